@@ -1,0 +1,95 @@
+# ------------------------------------------------------------------------------
+# kit.py    Process kit paths and the sizes file reader
+# ------------------------------------------------------------------------------
+
+import os
+import tomllib
+from pathlib import Path
+
+KITS = ("sky130A",)
+MODEL_PREFIX = "sky130_fd_pr__"
+LIBRARY = "libs.tech/combined/sky130.lib.spice"
+
+
+class SizesError(ValueError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SizesError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def model_library(kit="sky130A"):
+    path = pdk_root() / kit / LIBRARY
+    if not path.is_file():
+        raise SizesError(f"model library {path} is missing")
+    return path
+
+
+def magic_rcfile(kit="sky130A"):
+    path = pdk_root() / kit / "libs.tech" / "magic" / f"{kit}.magicrc"
+    if not path.is_file():
+        raise SizesError(f"Magic start-up file {path} is missing")
+    return path
+
+
+# ---- Sizes -------------------------------------------------------------------
+
+REQUIRED_DEVICES = (
+    "buffer_n", "buffer_p", "mirror_top", "mirror_bottom", "mirror_switch",
+    "sink", "bias_sink", "pmos_mirror", "pmos_cascode", "output_protect",
+    "bias_top", "bias_bottom", "pullup", "shifter_switch", "shifter_protect",
+    "shifter_load", "pulldown", "ladder",
+)
+
+MIN_LENGTH_UM = 0.5
+MIN_WIDTH_UM = 0.42
+
+
+def read_sizes(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizesError(f"sizes file {path} is missing")
+    try:
+        sizes = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"sizes file {path} is not valid TOML: {error}") from None
+
+    kit = sizes.get("kit")
+    if kit not in KITS:
+        raise SizesError(f"sizes file {path} names kit {kit!r}; this tool knows {', '.join(KITS)}")
+
+    devices = sizes.get("device")
+    if not isinstance(devices, dict):
+        raise SizesError(f"sizes file {path} has no [device] tables")
+    missing = [name for name in REQUIRED_DEVICES if name not in devices]
+    if missing:
+        raise SizesError(f"sizes file {path} lacks device groups: {', '.join(missing)}")
+
+    for name, device in devices.items():
+        for key, least in (("w", MIN_WIDTH_UM), ("l", MIN_LENGTH_UM)):
+            value = device.get(key)
+            if not isinstance(value, (int, float)) or isinstance(value, bool):
+                raise SizesError(f"sizes file {path}: device {name} has no number for {key}")
+            if value < least:
+                raise SizesError(f"sizes file {path}: device {name} {key} = {value} um is below {least} um")
+        multiplier = device.get("m", 1)
+        if not isinstance(multiplier, int) or multiplier < 1:
+            raise SizesError(f"sizes file {path}: device {name} m must be a whole number of 1 or more")
+
+    for table, keys in (("mirror", ("ratio", "bias_ratio")), ("output", ("diode_m", "output_m")),
+                        ("ladder", ("depth", "cap_w", "cap_l")), ("sense", ("model", "l"))):
+        section = sizes.get(table)
+        if not isinstance(section, dict):
+            raise SizesError(f"sizes file {path} has no [{table}] table")
+        for key in keys:
+            if key not in section:
+                raise SizesError(f"sizes file {path}: [{table}] lacks {key}")
+
+    depth = sizes["ladder"]["depth"]
+    if not isinstance(depth, int) or depth < 2 or depth % 2:
+        raise SizesError(f"sizes file {path}: ladder depth must be an even whole number of 2 or more")
+    return sizes

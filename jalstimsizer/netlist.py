@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------------------
+# netlist.py    Renders a block's sizes into its SPICE netlist
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import jinja2
+
+from .kit import read_sizes
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+
+def ladder_steps(depth):
+    nodes = ["vcc"] + [f"tap{index}" for index in range(1, depth)] + ["vss"]
+    nodes[depth // 2] = "tap"
+    return [{"high": nodes[index], "low": nodes[index + 1]} for index in range(depth)]
+
+
+def render(sizes, block="stim_driver"):
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    template = environment.get_template(f"{block}.spice.j2")
+    ladder = dict(sizes["ladder"])
+    ladder["steps"] = ladder_steps(ladder["depth"])
+    ladder["gate_tap"] = "tap"
+    return template.render(
+        stage=sizes.get("stage", "hand"),
+        d=sizes["device"],
+        mirror=sizes["mirror"],
+        output=sizes["output"],
+        ladder=ladder,
+        sense=sizes["sense"],
+    )
+
+
+def write_netlist(block_dir, out=None):
+    block_dir = Path(block_dir)
+    sizes = read_sizes(block_dir / "sizes.toml")
+    text = render(sizes, block_dir.name)
+    out = Path(out) if out else block_dir / f"{block_dir.name}.spice"
+    out.write_text(text)
+    return out

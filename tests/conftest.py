@@ -1,0 +1,19 @@
+# ------------------------------------------------------------------------------
+# conftest.py    Shared paths for the tests
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture
+def root():
+    return ROOT
+
+
+@pytest.fixture
+def cases():
+    return ROOT / "tests" / "cases"

@@ -1,0 +1,66 @@
+# ------------------------------------------------------------------------------
+# test_kit.py    Sizes file reader
+# ------------------------------------------------------------------------------
+
+import re
+
+import pytest
+
+from jalstimsizer.kit import SizesError, read_sizes
+
+
+def test_committed_sizes_read(root):
+    sizes = read_sizes(root / "blocks/stim_driver/sizes.toml")
+    assert sizes["kit"] == "sky130A"
+    assert sizes["device"]["pmos_mirror"]["l"] >= 0.5
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(SizesError, match="is missing"):
+        read_sizes(tmp_path / "sizes.toml")
+
+
+def test_garbled_file_fails(cases):
+    with pytest.raises(SizesError, match="not valid TOML"):
+        read_sizes(cases / "garbled_sizes.toml")
+
+
+def test_unknown_kit_fails(cases):
+    with pytest.raises(SizesError, match="names kit 'nokit'"):
+        read_sizes(cases / "nokit_sizes.toml")
+
+
+def with_length(root, tmp_path, length):
+    text = (root / "blocks/stim_driver/sizes.toml").read_text()
+    text = re.sub(r"(\[device\.sink\]\nw = [0-9.]+\nl = )[0-9.]+", rf"\g<1>{length}", text)
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    return path
+
+
+def test_length_at_limit_passes(root, tmp_path):
+    sizes = read_sizes(with_length(root, tmp_path, 0.5))
+    assert sizes["device"]["sink"]["l"] == 0.5
+
+
+def test_length_just_under_limit_fails(root, tmp_path):
+    with pytest.raises(SizesError, match="sink l = 0.49"):
+        read_sizes(with_length(root, tmp_path, 0.49))
+
+
+def test_missing_group_fails(root, tmp_path):
+    text = (root / "blocks/stim_driver/sizes.toml").read_text()
+    text = text.replace("[device.pullup]", "[device.pull_up]")
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    with pytest.raises(SizesError, match="lacks device groups: pullup"):
+        read_sizes(path)
+
+
+def test_odd_ladder_depth_fails(root, tmp_path):
+    text = (root / "blocks/stim_driver/sizes.toml").read_text()
+    text = re.sub(r"depth\s*=\s*2", "depth = 3", text)
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    with pytest.raises(SizesError, match="ladder depth"):
+        read_sizes(path)
