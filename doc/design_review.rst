@@ -92,9 +92,9 @@ and the matching row stays in ``signoff/pending``.
 2. Cases of the second review
 =============================
 
-The second review of the plan raised the cases below. Each was checked with
-one short simulation of the hand-sized schematic, and each held for the plan
-as written.
+The second review of the plan raised the cases below, and each held for the
+plan as written. Case 1 is held by a row of its own. Case 2 waits for the
+``ripple`` bench, so no kept run covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -112,8 +112,9 @@ as written.
        voltage must be 0.3 V or more. The hand sizing keeps the reference pair
        near weak inversion for this reason.
      - Row ``iref_headroom`` of ``signoff/stim_driver.toml``, printed by the
-       ``load`` bench at every corner. The optimiser constraint is part of the
-       unbuilt optimiser row.
+       ``load`` bench at every corner. After extraction,
+       ``signoff run signoff/stim_driver.toml`` gives 0.52 V at slow_cold. The
+       optimiser constraint is part of the unbuilt optimiser row.
    * - 2
      - The ripple row never runs at ss/125 C, where VDSAT is largest and the
        headroom at the region 1 trough is least.
