@@ -11,7 +11,7 @@ from pathlib import Path
 
 import jinja2
 
-from .kit import SizesError, pdk_root
+from .kit import SizesError, magic_rcfile
 
 TEMPLATES = Path(__file__).parent / "templates"
 UNIT = 200  # Magic internal units per micron at magscale 1 2
@@ -124,9 +124,13 @@ def number(text):
     match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
     if not match:
         raise LayoutError(f"size {text} is not a number")
-    value = float(match.group(1))
     suffix = match.group(2).lower()
-    return value * scale.get(suffix[:1], 1.0) if suffix else value
+    if suffix and suffix not in scale:
+        raise LayoutError(f"size {text} has an unknown unit")
+    try:
+        return float(match.group(1)) * scale.get(suffix, 1.0)
+    except ValueError:
+        raise LayoutError(f"size {text} is not a number") from None
 
 
 # ==============================================================================
@@ -551,8 +555,7 @@ def draw(block_dir: Path, build_dir: Path, run: bool = True) -> Path:
         return tcl
 
     gds.unlink(missing_ok=True)
-    rcfile = pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(tcl.resolve())]
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rcfile()), str(tcl.resolve())]
     try:
         result = subprocess.run(command, cwd=out, stdin=subprocess.DEVNULL, capture_output=True,
                                 text=True, timeout=300, env=dict(os.environ))

@@ -48,6 +48,24 @@ def test_length_just_under_limit_fails(root, tmp_path):
         read_sizes(with_length(root, tmp_path, 0.49))
 
 
+def with_width(root, tmp_path, width):
+    text = (root / "blocks/stim_driver/sizes.toml").read_text()
+    text = re.sub(r"(\[device\.pullup\]\nw = )[0-9.]+", rf"\g<1>{width}", text)
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    return path
+
+
+def test_width_at_limit_passes(root, tmp_path):
+    sizes = read_sizes(with_width(root, tmp_path, 0.42))
+    assert sizes["device"]["pullup"]["w"] == 0.42
+
+
+def test_width_just_under_limit_fails(root, tmp_path):
+    with pytest.raises(SizesError, match="pullup w = 0.41"):
+        read_sizes(with_width(root, tmp_path, 0.41))
+
+
 def test_missing_group_fails(root, tmp_path):
     text = (root / "blocks/stim_driver/sizes.toml").read_text()
     text = text.replace("[device.pullup]", "[device.pull_up]")

@@ -59,6 +59,27 @@ def test_unknown_model(copy, tmp_path):
         draw(copy, tmp_path / "build", run=False)
 
 
+def test_netlist_without_block(copy, tmp_path):
+    netlist = copy / "stim_driver.spice"
+    netlist.write_text(netlist.read_text().replace("stim_driver", "other_block"))
+    with pytest.raises(LayoutError, match="holds no subckt stim_driver"):
+        draw(copy, tmp_path / "build", run=False)
+
+
+def test_garbled_size(copy, tmp_path):
+    netlist = copy / "stim_driver.spice"
+    netlist.write_text(re.sub(r"W=([0-9.]+) L", r"W=\1x1 L", netlist.read_text(), count=1))
+    with pytest.raises(LayoutError, match="is not a number"):
+        draw(copy, tmp_path / "build", run=False)
+
+
+def test_unknown_unit(copy, tmp_path):
+    netlist = copy / "stim_driver.spice"
+    netlist.write_text(re.sub(r"W=([0-9.]+) L", r"W=\1x L", netlist.read_text(), count=1))
+    with pytest.raises(LayoutError, match="unknown unit"):
+        draw(copy, tmp_path / "build", run=False)
+
+
 def test_magic_draws_clean(copy, tmp_path):
     gds = draw(copy, tmp_path / "build")
     assert gds.is_file() and gds.stat().st_size > 0
