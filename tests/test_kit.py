@@ -30,55 +30,50 @@ def test_unknown_kit_fails(cases):
         read_sizes(cases / "nokit_sizes.toml")
 
 
-def with_length(root, tmp_path, length):
-    text = (root / "blocks/stim_driver/sizes.toml").read_text()
-    text = re.sub(r"(\[device\.sink\]\nw = [0-9.]+\nl = )[0-9.]+", rf"\g<1>{length}", text)
+def sizes_text(root):
+    return (root / "blocks/stim_driver/sizes.toml").read_text()
+
+
+def written(tmp_path, text):
     path = tmp_path / "sizes.toml"
     path.write_text(text)
     return path
 
 
+def with_size(root, tmp_path, group, key, value):
+    pattern = rf"(\[device\.{group}\]\n(?:\w+ = [0-9.]+\n)*?{key} = )[0-9.]+"
+    text, count = re.subn(pattern, rf"\g<1>{value}", sizes_text(root))
+    assert count == 1
+    return written(tmp_path, text)
+
+
 def test_length_at_limit_passes(root, tmp_path):
-    sizes = read_sizes(with_length(root, tmp_path, 0.5))
+    sizes = read_sizes(with_size(root, tmp_path, "sink", "l", 0.5))
     assert sizes["device"]["sink"]["l"] == 0.5
 
 
 def test_length_just_under_limit_fails(root, tmp_path):
     with pytest.raises(SizesError, match="sink l = 0.49"):
-        read_sizes(with_length(root, tmp_path, 0.49))
-
-
-def with_width(root, tmp_path, width):
-    text = (root / "blocks/stim_driver/sizes.toml").read_text()
-    text = re.sub(r"(\[device\.pullup\]\nw = )[0-9.]+", rf"\g<1>{width}", text)
-    path = tmp_path / "sizes.toml"
-    path.write_text(text)
-    return path
+        read_sizes(with_size(root, tmp_path, "sink", "l", 0.49))
 
 
 def test_width_at_limit_passes(root, tmp_path):
-    sizes = read_sizes(with_width(root, tmp_path, 0.42))
+    sizes = read_sizes(with_size(root, tmp_path, "pullup", "w", 0.42))
     assert sizes["device"]["pullup"]["w"] == 0.42
 
 
 def test_width_just_under_limit_fails(root, tmp_path):
     with pytest.raises(SizesError, match="pullup w = 0.41"):
-        read_sizes(with_width(root, tmp_path, 0.41))
+        read_sizes(with_size(root, tmp_path, "pullup", "w", 0.41))
 
 
 def test_missing_group_fails(root, tmp_path):
-    text = (root / "blocks/stim_driver/sizes.toml").read_text()
-    text = text.replace("[device.pullup]", "[device.pull_up]")
-    path = tmp_path / "sizes.toml"
-    path.write_text(text)
+    path = written(tmp_path, sizes_text(root).replace("[device.pullup]", "[device.pull_up]"))
     with pytest.raises(SizesError, match="lacks device groups: pullup"):
         read_sizes(path)
 
 
 def test_odd_ladder_depth_fails(root, tmp_path):
-    text = (root / "blocks/stim_driver/sizes.toml").read_text()
-    text = re.sub(r"depth\s*=\s*2", "depth = 3", text)
-    path = tmp_path / "sizes.toml"
-    path.write_text(text)
+    path = written(tmp_path, re.sub(r"depth\s*=\s*2", "depth = 3", sizes_text(root)))
     with pytest.raises(SizesError, match="ladder depth"):
         read_sizes(path)
