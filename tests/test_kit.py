@@ -47,24 +47,19 @@ def with_size(root, tmp_path, group, key, value):
     return written(tmp_path, text)
 
 
-def test_length_at_limit_passes(root, tmp_path):
-    sizes = read_sizes(with_size(root, tmp_path, "sink", "l", 0.5))
-    assert sizes["device"]["sink"]["l"] == 0.5
+LIMITS = [("sink", "l", 0.5, 0.49), ("pullup", "w", 0.42, 0.41)]
 
 
-def test_length_just_under_limit_fails(root, tmp_path):
-    with pytest.raises(SizesError, match="sink l = 0.49"):
-        read_sizes(with_size(root, tmp_path, "sink", "l", 0.49))
+@pytest.mark.parametrize("group, key, least, under", LIMITS)
+def test_size_at_limit_passes(root, tmp_path, group, key, least, under):
+    sizes = read_sizes(with_size(root, tmp_path, group, key, least))
+    assert sizes["device"][group][key] == least
 
 
-def test_width_at_limit_passes(root, tmp_path):
-    sizes = read_sizes(with_size(root, tmp_path, "pullup", "w", 0.42))
-    assert sizes["device"]["pullup"]["w"] == 0.42
-
-
-def test_width_just_under_limit_fails(root, tmp_path):
-    with pytest.raises(SizesError, match="pullup w = 0.41"):
-        read_sizes(with_size(root, tmp_path, "pullup", "w", 0.41))
+@pytest.mark.parametrize("group, key, least, under", LIMITS)
+def test_size_just_under_limit_fails(root, tmp_path, group, key, least, under):
+    with pytest.raises(SizesError, match=f"{group} {key} = {under}"):
+        read_sizes(with_size(root, tmp_path, group, key, under))
 
 
 def test_missing_group_fails(root, tmp_path):
