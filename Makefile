@@ -7,8 +7,9 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 BLOCK  := blocks/stim_driver
 BUILD  := build
+GMID   := $(BUILD)/gmid
 
-.PHONY: all setup netlist layout signoff test clean
+.PHONY: all setup tools tables netlist layout signoff test clean
 
 all: netlist layout
 
@@ -19,7 +20,22 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-setup: $(VENV)/installed
+# gnuplot draws the gm/ID plots; it comes from Debian when the machine lacks it.
+tools:
+	@command -v gnuplot >/dev/null || { apt-get update -qq && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox; }
+
+setup: $(VENV)/installed tools
+
+# ---- gm/ID tables ------------------------------------------------------------
+$(GMID)/index.json: jalstimsizer/gmid.toml jalstimsizer/gmid.py jalstimsizer/templates/gmid_sweep.spice.j2 | $(VENV)/installed
+	$(PY) -m jalstimsizer.cli tables --out $(GMID)
+
+$(GMID)/plots/done: $(GMID)/index.json jalstimsizer/plots.py | setup
+	$(PY) -m jalstimsizer.cli plot --tables $(GMID) --out $(GMID)/plots
+	touch $@
+
+tables: $(GMID)/index.json $(GMID)/plots/done
 
 # ---- Views -------------------------------------------------------------------
 netlist: setup
@@ -32,7 +48,7 @@ layout: netlist
 signoff: all
 	signoff run signoff/stim_driver.toml
 
-test: setup
+test: setup tables
 	$(PY) -m pytest -q
 
 clean:

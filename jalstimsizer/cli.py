@@ -22,6 +22,15 @@ def main(argv=None):
     layout.add_argument("--build", default="build")
     layout.add_argument("--script-only", action="store_true")
 
+    tables = commands.add_parser("tables", help="sweep the kit transistors into gm/ID tables")
+    tables.add_argument("--grid", help="sweep grid, the package's gmid.toml by default")
+    tables.add_argument("--out", default="build/gmid")
+    tables.add_argument("--jobs", type=int, help="parallel ngspice runs, one for each core by default")
+
+    plot = commands.add_parser("plot", help="draw the gm/ID curves of the 5 V transistors as PNG")
+    plot.add_argument("--tables", default="build/gmid")
+    plot.add_argument("--out", default="build/gmid/plots")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "netlist":
@@ -30,6 +39,14 @@ def main(argv=None):
         elif args.command == "layout":
             from .layout import draw
             print(draw(Path(args.block), Path(args.build), run=not args.script_only))
+        elif args.command == "tables":
+            from .gmid import GRID, build_tables
+            build_tables(args.grid or GRID, args.out, args.jobs,
+                         echo=lambda text: print(text, flush=True))
+        elif args.command == "plot":
+            from .plots import draw_gmid
+            for path in draw_gmid(args.tables, args.out):
+                print(path)
     except SizesError as error:
         print(f"jalstimsizer: {error}", file=sys.stderr)
         return 2

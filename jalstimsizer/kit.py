@@ -15,6 +15,17 @@ class SizesError(ValueError):
     pass
 
 
+# ---- Transistors -------------------------------------------------------------
+# Polarity and least drawn length (um) of each kit transistor the tool sizes
+TRANSISTORS = {
+    "nfet_g5v0d10v5": (1, 0.5),
+    "pfet_g5v0d10v5": (-1, 0.5),
+    "nfet_01v8":      (1, 0.15),
+    "pfet_01v8":      (-1, 0.15),
+    "pfet_01v8_lvt":  (-1, 0.35),
+}
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:

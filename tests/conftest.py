@@ -17,3 +17,9 @@ def root():
 @pytest.fixture
 def cases():
     return ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="session")
+def tables():
+    from jalstimsizer.lookup import Tables
+    return Tables(ROOT / "build" / "gmid")

@@ -1,0 +1,194 @@
+# ------------------------------------------------------------------------------
+# lookup.py    Interpolated lookups in the gm/ID tables
+# ------------------------------------------------------------------------------
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+from scipy.interpolate import RegularGridInterpolator
+from scipy.optimize import brentq
+
+from .gmid import AXES, GRID, INDEX, QUANTITIES, read_grid
+from .kit import SizesError
+
+# Derived quantities as numerator, denominator and scale
+DERIVED = {
+    "gm_id":  ("gm", "id", 1.0),
+    "id_w":   ("id", None, None),
+    "gm_gds": ("gm", "gds", 1.0),
+    "ft":     ("gm", "cgg", 1.0 / (2 * math.pi)),
+}
+UNITS = {"l": "um", "vsb": "V", "vds": "V", "vgs": "V"}
+
+# Grid points are written with nine decimals, so this is well inside one step.
+EDGE = 1e-9
+
+
+class TableError(SizesError):
+    pass
+
+
+class Tables:
+    """The tables of one build folder, read one device at a time."""
+
+    def __init__(self, folder="build/gmid", grid=GRID):
+        self.folder = Path(folder)
+        index = self.folder / INDEX
+        if not index.is_file():
+            raise TableError(f"gm/ID tables in {self.folder} are missing or incomplete "
+                             f"(no {INDEX}); run jalstimsizer tables")
+        try:
+            self.index = json.loads(index.read_text())
+            self.devices = dict(self.index["devices"])
+        except (ValueError, KeyError, TypeError) as error:
+            raise TableError(f"{index} is garbled: {error}") from None
+        if grid is not None and self.index.get("grid_sha256") != read_grid(grid).digest:
+            raise TableError(f"gm/ID tables in {self.folder} were built from another grid "
+                             f"than {grid}; run jalstimsizer tables")
+        self.cache = {}
+
+    def device(self, name):
+        if name not in self.devices:
+            raise TableError(f"no gm/ID table for device {name!r}; the tables hold "
+                             f"{', '.join(self.devices)}")
+        if name not in self.cache:
+            path = self.folder / str(self.devices[name].get("file", ""))
+            self.cache[name] = Table.read(path, name)
+        return self.cache[name]
+
+    def lookup(self, quantity, *, device, corner, l, vgs, vds, vsb):
+        return self.device(device).lookup(quantity, corner=corner, l=l, vgs=vgs, vds=vds, vsb=vsb)
+
+
+class Table:
+    """One device over corner, L, VSB, VDS and VGS, all voltages as magnitudes."""
+
+    def __init__(self, frame, name):
+        self.name = name
+        missing = [column for column in ("corner", *AXES, *QUANTITIES) if column not in frame]
+        if missing:
+            raise TableError(f"table of {name} lacks columns {', '.join(missing)}")
+        self.w = frame.attrs.get("w")
+        if not isinstance(self.w, (int, float)) or not self.w > 0:
+            raise TableError(f"table of {name} does not give its width")
+
+        corners = frame["corner"]
+        if not isinstance(corners.dtype, pd.CategoricalDtype):
+            corners = corners.astype("category")
+        self.corners = [str(value) for value in corners.cat.categories]
+        codes = [corners.cat.codes.to_numpy()]
+        self.axes = {}
+        for axis in AXES:
+            column = frame[axis].to_numpy(dtype=float)
+            values = np.unique(column)
+            if not np.all(np.isfinite(values)) or values.size < 2:
+                raise TableError(f"table of {name}: axis {axis} needs two or more finite values")
+            self.axes[axis] = values
+            codes.append(np.searchsorted(values, column))
+        if self.axes["l"][0] <= 0:
+            raise TableError(f"table of {name}: lengths must be positive, not {self.axes['l'][0]:g}")
+
+        shape = (len(self.corners), *(self.axes[axis].size for axis in AXES))
+        if codes[0].min() < 0 or len(frame) != math.prod(shape):
+            raise TableError(f"table of {name} is not a whole grid: {len(frame)} rows "
+                             f"for {' x '.join(map(str, shape))} points")
+        flat = np.ravel_multi_index(codes, shape)
+        if np.any(np.bincount(flat, minlength=flat.size) != 1):
+            raise TableError(f"table of {name} repeats grid points")
+
+        self.values = {}
+        for quantity in QUANTITIES:
+            column = frame[quantity].to_numpy(dtype=float)
+            if not np.all(np.isfinite(column)):
+                raise TableError(f"table of {name}: {quantity} is not finite everywhere")
+            values = np.empty(flat.size)
+            values[flat] = column
+            self.values[quantity] = values.reshape(shape)
+        self.interpolators = {}
+
+    @classmethod
+    def read(cls, path, name):
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(f"gm/ID table {path} of {name} is missing; run jalstimsizer tables")
+        try:
+            frame = pd.read_pickle(path)
+        except Exception as error:
+            raise TableError(f"gm/ID table {path} is garbled: {type(error).__name__}: {error}") from None
+        if not isinstance(frame, pd.DataFrame):
+            raise TableError(f"gm/ID table {path} holds no table")
+        return cls(frame, name)
+
+    # ---- Lookups -------------------------------------------------------------
+    def corner_index(self, corner):
+        if corner not in self.corners:
+            raise TableError(f"table of {self.name} has no corner {corner!r}; it holds "
+                             f"{', '.join(self.corners)}")
+        return self.corners.index(corner)
+
+    def points(self, l, vsb, vds, vgs):
+        query = dict(zip(AXES, np.broadcast_arrays(*(np.asarray(value, dtype=float)
+                                                     for value in (l, vsb, vds, vgs)))))
+        for axis, values in query.items():
+            low, high = self.axes[axis][0], self.axes[axis][-1]
+            outside = ~((values >= low - EDGE) & (values <= high + EDGE))
+            if np.any(outside):
+                bad = values[outside].flat[0]
+                raise TableError(f"{self.name}: {axis} = {bad:g} {UNITS[axis]} is outside the "
+                                 f"table's {low:g} to {high:g} {UNITS[axis]}")
+            query[axis] = np.clip(values, low, high)
+        query["l"] = np.log(query["l"])
+        return np.stack([query[axis] for axis in AXES], axis=-1)
+
+    def base(self, quantity, corner, points):
+        key = (quantity, corner)
+        if key not in self.interpolators:
+            grid = (np.log(self.axes["l"]), *(self.axes[axis] for axis in AXES[1:]))
+            self.interpolators[key] = RegularGridInterpolator(
+                grid, self.values[quantity][self.corner_index(corner)], method="linear")
+        return self.interpolators[key](points)
+
+    def lookup(self, quantity, *, corner, l, vgs, vds, vsb):
+        """quantity at the given point; a scalar for scalar axes, else an array."""
+        points = self.points(l, vsb, vds, vgs)
+        shape = points.shape[:-1]
+        if quantity in QUANTITIES:
+            result = self.base(quantity, corner, points)
+        elif quantity in DERIVED:
+            numerator, denominator, scale = DERIVED[quantity]
+            top = self.base(numerator, corner, points)
+            if denominator is None:
+                result = top / self.w
+            else:
+                bottom = self.base(denominator, corner, points)
+                if np.any(bottom <= 0):
+                    raise TableError(f"{self.name}: {quantity} is undefined where {denominator} "
+                                     f"is not positive (at corner {corner}, vds = "
+                                     f"{np.asarray(vds).flat[0]:g} V)")
+                result = scale * top / bottom
+        else:
+            raise TableError(f"unknown quantity {quantity!r}; the tables give "
+                             f"{', '.join((*QUANTITIES, *DERIVED))}")
+        result = np.asarray(result).reshape(shape)
+        return float(result) if not shape else result
+
+    def vgs_for(self, gm_id, *, corner, l, vds, vsb):
+        """The VGS at which gm/ID falls to gm_id, above the weak-inversion peak."""
+        vgs = self.axes["vgs"]
+        ratio = self.lookup("gm_id", corner=corner, l=l, vgs=vgs, vds=vds, vsb=vsb)
+        peak = int(np.argmax(ratio))
+        falling = ratio[peak:]
+        if not falling[-1] <= gm_id <= falling[0]:
+            raise TableError(f"{self.name}: gm/ID = {gm_id:g} /V is outside the "
+                             f"{falling[-1]:.3g} to {falling[0]:.3g} /V of the table at "
+                             f"l = {l:g} um, vds = {vds:g} V, corner {corner}")
+        step = int(np.argmax(falling <= gm_id))
+        if step == 0:
+            return float(vgs[peak])
+
+        def error(value):
+            return self.lookup("gm_id", corner=corner, l=l, vgs=value, vds=vds, vsb=vsb) - gm_id
+        return float(brentq(error, vgs[peak + step - 1], vgs[peak + step], xtol=1e-9))
