@@ -10,6 +10,7 @@ import shutil
 import subprocess
 
 import numpy as np
+import pandas as pd
 import pytest
 
 from jalstimsizer.gmid import GRID
@@ -214,7 +215,7 @@ def test_tables_of_another_grid_fail(root, tmp_path):
 
 
 def test_partial_table_fails(root):
-    frame = __import__("pandas").read_pickle(root / "build/gmid/pfet_01v8_lvt.pkl")
+    frame = pd.read_pickle(root / "build/gmid/pfet_01v8_lvt.pkl")
     with pytest.raises(TableError, match="is not a whole grid"):
         Table(frame.iloc[:-1], "pfet_01v8_lvt")
     repeated = frame.copy()
