@@ -28,7 +28,8 @@ tools:
 setup: $(VENV)/installed tools
 
 # ---- gm/ID tables ------------------------------------------------------------
-$(GMID)/index.json: jalstimsizer/gmid.toml jalstimsizer/gmid.py jalstimsizer/templates/gmid_sweep.spice.j2 | $(VENV)/installed
+$(GMID)/index.json: jalstimsizer/gmid.toml jalstimsizer/gmid.py jalstimsizer/kit.py \
+                    jalstimsizer/templates/gmid_sweep.spice.j2 | $(VENV)/installed
 	$(PY) -m jalstimsizer.cli tables --out $(GMID)
 
 $(GMID)/plots/done: $(GMID)/index.json jalstimsizer/plots.py | setup

@@ -12,14 +12,13 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 import pandas as pd
 
 from .kit import KITS, MODEL_PREFIX, TRANSISTORS, SizesError, model_library
+from .netlist import template
 
 GRID = Path(__file__).with_name("gmid.toml")
-TEMPLATES = Path(__file__).parent / "templates"
 INDEX = "index.json"
 
 AXES = ("l", "vsb", "vds", "vgs")
@@ -201,15 +200,10 @@ def read_grid(path=GRID):
 # ==============================================================================
 
 def render_sweep(grid, family, corner):
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
-    template = environment.get_template("gmid_sweep.spice.j2")
     members = [device for device in grid.devices.values() if device.family == family.name]
-    return template.render(library=model_library(grid.kit), family=family, corner=corner,
-                           devices=members, parameters=PARAMETERS)
+    return template("gmid_sweep.spice.j2").render(
+        library=model_library(grid.kit), family=family, corner=corner,
+        devices=members, parameters=PARAMETERS)
 
 
 def trace_map(raw):

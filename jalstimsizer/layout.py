@@ -9,11 +9,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import jinja2
-
 from .kit import SizesError, magic_rcfile
+from .netlist import template
 
-TEMPLATES = Path(__file__).parent / "templates"
 UNIT = 200  # Magic internal units per micron at magscale 1 2
 
 # ---- Kit devices -------------------------------------------------------------
@@ -526,12 +524,7 @@ def script(block_dir, cell):
     block_dir = Path(block_dir)
     ports, elements = read_netlist(block_dir / f"{cell}.spice", cell)
     drawing, bounds = layout(ports, elements, read_floorplan(block_dir))
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
-    text = environment.get_template("layout.tcl.j2").render(
+    text = template("layout.tcl.j2").render(
         source=f"{block_dir}/{cell}.spice",
         cell=cell,
         devices=drawing.devices,

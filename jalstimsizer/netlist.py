@@ -11,6 +11,15 @@ from .kit import read_sizes
 TEMPLATES = Path(__file__).parent / "templates"
 
 
+def template(name):
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    return environment.get_template(name)
+
+
 def ladder_steps(depth):
     nodes = ["vcc"] + [f"tap{index}" for index in range(1, depth)] + ["vss"]
     nodes[depth // 2] = "tap"
@@ -18,16 +27,11 @@ def ladder_steps(depth):
 
 
 def render(sizes, block="stim_driver"):
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
-    template = environment.get_template(f"{block}.spice.j2")
+    deck = template(f"{block}.spice.j2")
     ladder = dict(sizes["ladder"])
     ladder["steps"] = ladder_steps(ladder["depth"])
     ladder["gate_tap"] = "tap"
-    return template.render(
+    return deck.render(
         stage=sizes.get("stage", "hand"),
         d=sizes["device"],
         mirror=sizes["mirror"],

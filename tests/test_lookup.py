@@ -13,7 +13,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from jalstimsizer.gmid import GRID
+from jalstimsizer.gmid import GRID, SPICEINIT
 from jalstimsizer.kit import model_library
 from jalstimsizer.lookup import Table, TableError, Tables
 
@@ -61,7 +61,7 @@ def operating_points(library):
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
     folder = tmp_path_factory.mktemp("operating_point")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "points.spice").write_text(operating_points(model_library()))
     run = subprocess.run(["ngspice", "-b", "points.spice"], cwd=folder, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr[-2000:]
