@@ -9,7 +9,7 @@ BLOCK  := blocks/stim_driver
 BUILD  := build
 GMID   := $(BUILD)/gmid
 
-.PHONY: all setup tools tables headroom netlist layout signoff test clean
+.PHONY: all setup tools tables headroom netlist layout cascode signoff test clean
 
 all: netlist layout
 
@@ -50,6 +50,11 @@ netlist: setup
 
 layout: netlist
 	$(PY) -m jalstimsizer.cli layout $(BLOCK) --build $(BUILD)
+
+# ---- Studies -----------------------------------------------------------------
+# Ripple against the output cascode length; doc/cascode_study.md is committed.
+cascode: setup
+	$(PY) -m jalstimsizer.cli cascode $(BLOCK)
 
 # ---- Checks ------------------------------------------------------------------
 signoff: all

@@ -33,9 +33,11 @@ and the matching row stays in ``signoff/pending``.
        current, one VSG and one VDSAT below VCC. Ladder taps bias only the
        protecting devices (``MP3``, ``MNS``, ``MNB``, ``MLA2``, ``MLB2``,
        ``MND2``).
-     - Not yet covered. The ``ripple`` bench (rows ``vcc_ripple`` and
-       ``vcc_ripple_mismatch``), the saturation test of the headroom equations
-       and the ``short_cascode`` fault are unbuilt rows of ``signoff/pending``.
+     - Rows ``vcc_ripple``, ``vcc_ripple_mismatch`` and
+       ``vcc_ripple_temperature`` of ``signoff run`` (the ``ripple`` bench),
+       and the saturation margin of the headroom equations. The
+       ``short_cascode`` fault is not caught and stays open in
+       ``signoff/pending``, with its study in ``doc/cascode_study.md``.
    * - R2
      - A 1.8 V inverter on VDD = 1.95 V at fast_hot has VGS and VDS at its
        rating, and every VST edge lifts it past.
@@ -68,8 +70,8 @@ and the matching row stays in ``signoff/pending``.
      - Row ``output_current_mismatch`` (40 samples at tt) in ``signoff run``.
        ``jalstimsizer headroom`` prints the window at each of the seven table
        corners, and ``tests/test_headroom.py`` checks its upper end against an
-       ngspice run at the region 1 top. Row ``vcc_ripple_mismatch`` is an
-       unbuilt row of ``signoff/pending``.
+       ngspice run at the region 1 top. Row ``vcc_ripple_mismatch`` holds the
+       ripple row over 20 samples at tt.
    * - R5
      - Verification read a netlist that was not written yet.
      - medium
@@ -100,8 +102,7 @@ and the matching row stays in ``signoff/pending``.
 =============================
 
 The second review of the plan raised the cases below, and each held for the
-plan as written. Case 1 is held by a row of its own. Case 2 waits for the
-``ripple`` bench, so no kept run covers it yet.
+plan as written. Each is held by a row of its own.
 
 .. list-table::
    :header-rows: 1
@@ -125,11 +126,13 @@ plan as written. Case 1 is held by a row of its own. Case 2 waits for the
    * - 2
      - The ripple row never runs at ss/125 C, where VDSAT is largest and the
        headroom at the region 1 trough is least.
-     - The ``ripple`` bench is to run at ss/125 C and ff/-25 C in the
-       crossings as well as ``load``, and the gm/ID tables and the headroom
-       window are to include ss/125 C.
-     - Unbuilt rows ``stim_driver:spec:vcc_ripple``, ``unbuilt:crossings``
-       and ``unbuilt:gmid_tables`` of ``signoff/pending`` carry the rule.
+     - The project row ``vcc_ripple_temperature`` runs the ``ripple`` bench
+       at -25 and 125 C at each process corner, and the gm/ID tables and the
+       headroom window include ss/125 C.
+     - Row ``vcc_ripple_temperature`` of ``signoff run``. After extraction
+       the worst ripple at ss/125 C is 0.215 uA and at ff/-25 C 0.225 uA.
+       The ``load`` bench at the crossings is the unbuilt row
+       ``unbuilt:crossings``.
 
 3. Cases found after layout
 ===========================
@@ -221,5 +224,6 @@ extraction of the repaired driver, at tt, slow_cold and fast_hot, each at -25,
 
 The headroom equations also show that the output cascode leaves saturation at
 the region 1 trough at 125 C (by 29 mV at fast_hot and 58 mV at slow_hot at the
-committed sizes). The ripple sag that they predict there stays below 0.1 uA,
-and the ``ripple`` bench, an unbuilt row of ``signoff/pending``, will measure it.
+committed sizes). ngspice on the schematic gives a margin of -31 mV at
+slow_hot (``doc/cascode_study.md``). After extraction the ``ripple`` bench gives at most
+0.215 uA at ss/125 C.

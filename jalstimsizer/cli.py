@@ -36,6 +36,12 @@ def main(argv=None):
     headroom.add_argument("--tables", default="build/gmid")
     headroom.add_argument("--check", action="store_true", help="print the result and leave sizes.toml alone")
 
+    cascode = commands.add_parser("cascode", help="ripple against the output cascode length, as a study in doc/")
+    cascode.add_argument("block", nargs="?", default="blocks/stim_driver")
+    cascode.add_argument("--build", default="build/cascode")
+    cascode.add_argument("--out", default="doc/cascode_study.md")
+    cascode.add_argument("--jobs", type=int, default=2)
+
     args = parser.parse_args(argv)
     try:
         if args.command == "netlist":
@@ -53,6 +59,10 @@ def main(argv=None):
             result = run(args.block, args.tables, write=not args.check,
                          echo=lambda text: print(text, flush=True))
             print(report(result))
+        elif args.command == "cascode":
+            from .cascode import study, write_report
+            rows, sized = study(args.block, args.build, args.jobs, echo=lambda text: print(text, flush=True))
+            print(write_report(rows, sized, args.out, "jalstimsizer cascode"))
         elif args.command == "plot":
             from .plots import draw_gmid
             for path in draw_gmid(args.tables, args.out):

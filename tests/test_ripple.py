@@ -1,0 +1,212 @@
+# ------------------------------------------------------------------------------
+# test_ripple.py    ripple reduction and the ripple bench against .ac
+# ------------------------------------------------------------------------------
+
+import math
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from jalstimsizer.cascode import ADMITTANCE, STAND
+from jalstimsizer.gmid import SPICEINIT
+from jalstimsizer.kit import model_library
+from jalstimsizer.ripple import RippleError, main, peak_to_peak, report
+
+RIPPLE_PP = 0.42
+ELECTRODE_C = 5e-12
+
+# ---- Synthetic traces --------------------------------------------------------
+TRACE = """* synthetic electrode current
+V1 a 0 sin({mean} {amplitude} {frequency})
+R1 a 0 1
+.control
+tran {step} {stop} {start} {step}
+let iout = v(a) / 1
+{extra}
+write {name} {vectors}
+.endc
+.end
+"""
+
+
+def run_ngspice(folder, deck_name):
+    return subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+
+
+def finish(process):
+    output, _ = process.communicate()
+    assert process.returncode == 0, output[-2000:]
+    return output
+
+
+def write_trace(folder, index, amplitude, frequency=1e5, periods=2.25, with_period=True):
+    period = 1 / frequency
+    extra = f"let period_s = time * 0 + {period}" if with_period else ""
+    vectors = "iout period_s" if with_period else "iout"
+    deck = folder / f"trace_{index}.sp"
+    deck.write_text(TRACE.format(mean=32e-6, amplitude=amplitude, frequency=frequency,
+                                 step=period / 100, stop=(1 + periods) * period, start=period,
+                                 extra=extra, name=f"ripple_{index}.raw", vectors=vectors))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    finish(run_ngspice(folder, deck.name))
+
+
+def sine(periods, amplitude=1e-6, phase=0.0, points=100):
+    time = np.linspace(0, periods * 1e-5, int(periods * points) + 1)
+    return time, 32e-6 + amplitude * np.sin(2 * np.pi * time / 1e-5 + phase)
+
+
+# ---- Reduction ---------------------------------------------------------------
+
+@pytest.mark.parametrize("phase", [0.0, math.pi])
+def test_sine_gives_its_peak_to_peak(phase):
+    time, current = sine(2.25, phase=phase)
+    assert peak_to_peak(time, current, 1e-5) == pytest.approx(2e-6, rel=1e-3)
+
+
+def test_start_is_left_out():
+    # A start-up spike in the first quarter period lies before the whole periods.
+    time, current = sine(2.25)
+    current[time < 0.2e-5] += 5e-6
+    assert peak_to_peak(time, current, 1e-5) == pytest.approx(2e-6, rel=1e-3)
+
+
+def test_short_trace_fails():
+    time, current = sine(0.9)
+    with pytest.raises(RippleError, match="under one period"):
+        peak_to_peak(time, current, 1e-5)
+
+
+@pytest.mark.parametrize("time, current, period, message", [
+    (np.array([0.0, 1e-5, 0.5e-5]), np.zeros(3), 1e-6, "does not rise"),
+    (np.linspace(0, 2e-5, 5), np.array([0, 1, np.nan, 1, 0]), 1e-5, "not finite"),
+    (np.linspace(0, 2e-5, 5), np.zeros(4), 1e-5, "trace of"),
+    (np.linspace(0, 2e-5, 5), np.zeros(5), 0.0, "not positive"),
+])
+def test_garbled_trace_fails(time, current, period, message):
+    with pytest.raises(RippleError, match=message):
+        peak_to_peak(time, current, period)
+
+
+@pytest.mark.parametrize("amplitudes", [(1e-6, 0.25e-6), (0.25e-6, 1e-6)])
+def test_unequal_traces_keep_their_order(tmp_path, amplitudes):
+    for index, amplitude in enumerate(amplitudes):
+        write_trace(tmp_path, index, amplitude)
+    values = [float(line.split("=")[1]) for line in report(tmp_path, 2)]
+    assert values == pytest.approx([2 * amplitude * 1e6 for amplitude in amplitudes], rel=2e-3)
+
+
+def test_ngspice_trace_shorter_than_a_period_fails(tmp_path):
+    write_trace(tmp_path, 0, 1e-6, periods=0.8)
+    with pytest.raises(RippleError, match="under one period"):
+        report(tmp_path, 1)
+
+
+def test_missing_vector_fails(tmp_path):
+    write_trace(tmp_path, 0, 1e-6, with_period=False)
+    with pytest.raises(RippleError, match="no vector period_s"):
+        report(tmp_path, 1)
+
+
+def test_missing_trace_exits_nonzero(tmp_path, capsys):
+    write_trace(tmp_path, 0, 1e-6)
+    write_trace(tmp_path, 2, 1e-6)
+    assert main(["--points", "3", "--folder", str(tmp_path)]) == 1
+    assert "not 0 to 2" in capsys.readouterr().err
+
+
+def test_garbled_raw_fails(tmp_path):
+    (tmp_path / "ripple_0.raw").write_bytes(b"Title: nothing\nNo. Variables: x\n\x00\x01")
+    with pytest.raises(RippleError):
+        report(tmp_path, 1)
+
+
+def test_no_run_folder_exits_nonzero(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert main(["--points", "16"]) == 2
+
+
+# ---- Bench against .ac -------------------------------------------------------
+# The first region 1 top point (RL 133 kOhm at 5.04 V) of each waveform.
+SLOW_POINT, FAST_POINT = 1, 9
+LOAD = 133e3
+
+HEADER = """* ripple
+.lib {library} tt
+.include {netlist}
+.temp 27
+.param vdd=1.8
+"""
+
+SMALL_SIGNAL = """* supply transfer and output admittance at the region 1 top
+.lib {library} tt
+.include {netlist}
+.temp 27
+""" + STAND.format(vdd=1.8, vcc_wave="ac 1") + """.control
+op
+let electrode_v = v(vro2)
+set electrode_v = "$&electrode_v"
+ac lin 1 100e3 100e3
+let slow_transfer = mag(i(vsense))
+print slow_transfer
+ac lin 1 25e6 25e6
+let fast_transfer = mag(i(vsense))
+print fast_transfer
+""" + ADMITTANCE.format(frequency=100e3) + """let slow_admittance = mag(i(vsense))
+print slow_admittance
+.endc
+.end
+"""
+
+
+def figure(text, name):
+    found = re.findall(rf"^{name} = (\S+)", text, re.M)
+    assert len(found) == 1, f"{name} printed {len(found)} times"
+    return float(found[0])
+
+
+@pytest.fixture(scope="module")
+def ripple_runs(root, tmp_path_factory):
+    library = model_library()
+    netlist = root / "blocks/stim_driver/stim_driver.spice"
+    bench = (root / "blocks/stim_driver/benches/ripple.sp").read_text()
+
+    bench_folder = tmp_path_factory.mktemp("ripple")
+    (bench_folder / ".spiceinit").write_text(SPICEINIT)
+    (bench_folder / "ripple.sp").write_text(HEADER.format(library=library, netlist=netlist) + bench)
+
+    ac_folder = tmp_path_factory.mktemp("small_signal")
+    (ac_folder / ".spiceinit").write_text(SPICEINIT)
+    (ac_folder / "small_signal.sp").write_text(SMALL_SIGNAL.format(library=library, netlist=netlist))
+
+    runs = [run_ngspice(bench_folder, "ripple.sp"), run_ngspice(ac_folder, "small_signal.sp")]
+    finish(runs[0])
+    small_signal = finish(runs[1])
+    values = [float(line.split("=")[1]) for line in report(bench_folder, 16)]
+    return values, small_signal
+
+
+def test_bench_prints_every_point(ripple_runs):
+    values, _ = ripple_runs
+    assert len(values) == 16
+    assert all(0 < value < 2 for value in values)
+
+
+@pytest.mark.parametrize("point, name", [(SLOW_POINT, "slow_transfer"), (FAST_POINT, "fast_transfer")])
+def test_ripple_matches_supply_transfer(ripple_runs, point, name):
+    values, small_signal = ripple_runs
+    expected = RIPPLE_PP * figure(small_signal, name) * 1e6
+    assert values[point] == pytest.approx(expected, rel=0.05)
+
+
+@pytest.mark.xfail(strict=True, reason="the 100 kHz ripple is about 3 times the estimate from the output "
+                   "impedance, because the mirror gate lags VCC and the output devices' gm turns the lag "
+                   "into current")
+def test_ripple_matches_output_impedance(ripple_runs):
+    values, small_signal = ripple_runs
+    electrode = 1 / abs(1 + 2j * math.pi * 100e3 * LOAD * ELECTRODE_C)
+    expected = RIPPLE_PP * figure(small_signal, "slow_admittance") * electrode * 1e6
+    assert expected / 1.5 < values[SLOW_POINT] < expected * 1.5

@@ -52,6 +52,7 @@ SciPy is pinned at 1.17.1, the newest release that still installs on Python
 | Netlist | `jalstimsizer netlist blocks/stim_driver` | `blocks/stim_driver/stim_driver.spice` (committed) |
 | Layout | `jalstimsizer layout blocks/stim_driver` | `build/stim_driver/stim_driver.tcl`, `.mag` and `.gds` |
 | Sign-off | `signoff run signoff/stim_driver.toml` | `build/signoff/stim_driver/report.json` |
+| Cascode study | `jalstimsizer cascode blocks/stim_driver` (`make cascode`) | `doc/cascode_study.md` (committed) |
 
 The device sizes in `blocks/stim_driver/sizes.toml` are a first hand sizing,
 and its `[ladder]` table is written by the headroom step (Sect. 5). The
@@ -192,3 +193,80 @@ at each sample as the channel end nearer the body's rail. It prints
 pairs as plain text, and writes `stress_worst.csv` into the run folder. A
 missing vector, an unreadable netlist line, a device without a rating, an
 ideal element in the cell and a failed ngspice run each end it with an error.
+
+## 7. Ripple and mismatch benches
+
+The ripple row is measured by `blocks/stim_driver/benches/ripple.sp` with VST
+high. VCC is each region's value plus a 0.42 V peak-to-peak sine, and RL takes
+both ends of each region, with 5 pF on the electrode. Two waveforms are run at
+each of the 8 points, 100 kHz for the generator's regulation and 25 MHz for the
+charge pump's clock. Each run starts from the operating point at the region's
+VCC and keeps nothing for the first period or three electrode time constants,
+whichever is longer. The deck then writes the current through RL over a
+further 2 periods at 100 kHz, or 4 at 25 MHz, into one raw file a point.
+The bench's `post` command, `python -m jalstimsizer.ripple --points 16`, reads
+the 16 files of the run folder in the deck's order. It prints `iout_pp_ua`, the
+peak-to-peak current over the whole periods that end at the last point, once a
+point. A missing or unreadable file, a missing vector, a trace shorter than
+one period and a time axis that does not rise each end it with an error.
+
+The ripple row runs at the three corners, at 20 mismatch samples at tt, and,
+as the project row `vcc_ripple_temperature`, at -25 and 125 C at each process
+corner, so that ss at 125 C and ff at -25 C are run as well.
+
+The current spread row is measured by `blocks/stim_driver/benches/mismatch.sp`,
+an operating point with VST high that prints `iout_ua` once a sample. Its
+default point is the region 2 top (6.48 V, 168 kOhm). The project row
+`current_spread_region4` sets the deck's `vcc_v` and `rl` parameters for the
+region 4 top (9.36 V, 250 kOhm) and holds the same sigma there.
+
+The test of the bench compares the 100 kHz and 25 MHz figures at the region 1
+top with the supply-to-electrode transfer of an `.ac` run times 0.42 V, within
+5 %. The same test holds the 100 kHz figure against 0.42 V over the driver's
+output impedance at 100 kHz, reduced by the electrode's RC, within a factor of
+1.5. That case fails and is kept as an expected failure: the ripple is about
+3.2 times that estimate, because the mirror gate lags VCC at 100 kHz
+(Sect. 8).
+
+## 8. Output cascode study
+
+`jalstimsizer cascode blocks/stim_driver` renders the netlist with the
+VCC-referenced cascode (MP2 and MPD2) at six lengths from the kit's least length
+to the sized one. At each length it runs the ripple deck at tt, at ss with
+125 C and at ff with -25 C on the schematic netlist, and writes
+`doc/cascode_study.md`. Beside the ripple at the region 1 top, it gives the
+output resistance, the ripple that it alone would give, the part of the
+100 kHz ripple that comes from the output devices' gate-source voltage, and the
+cascode's saturation margin at the 4.83 V trough.
+
+The ripple at 100 kHz comes mostly from the mirror gate lagging VCC, and the
+output devices' gm turns that lag into current. The sink's protect devices
+(MNS and MNB) have their gates on the protect tap, which carries half the
+ripple, so the sink nodes under them follow it. The charge of those nodes
+passes through the protect devices into the PMOS diode and the cascode bias,
+whose gate-source voltages move with it. In a scratch run at tt that was not
+kept, the same netlist with those two gates on a quiet 2.52 V source gave 45
+times less gate lag and 81 instead of 232 nA of electrode current per volt of
+VCC at 100 kHz. The cascode has no part in this path. Its length changes the
+output resistance, but the ripple that the output resistance alone gives is a
+small part of the whole. The kit's PMOS model is binned in length at 0.6, 0.8
+and 1.0 um, so the output resistance steps rather than rises smoothly with the
+length.
+
+The `short_cascode` fault (`tests/faults/short_cascode.patch`) draws the
+cascode at 0.5 um and must fail the ripple row. It does not, and it stays open
+in `signoff/pending`. The worst ripple of each waveform after extraction is
+given in the table below, from `signoff run` of 2026-12-21 and its
+`short_cascode` fault run. Each worst lies at region 4 (9.36 V, 213 kOhm) for
+100 kHz and at the region 1 top for 25 MHz.
+
+| Corner | 100 kHz, 1.0 um | 100 kHz, 0.5 um | 25 MHz, 1.0 um | 25 MHz, 0.5 um |
+|---|---|---|---|---|
+| tt | 0.218 | 0.222 | 0.178 | 0.187 |
+| slow_cold | 0.206 | 0.209 | 0.180 | 0.189 |
+| fast_hot | 0.238 | 0.243 | 0.176 | 0.187 |
+
+After extraction the ripple is about twice the schematic's, from the junction
+capacitance of the drawn devices, and it stays below 0.25 uA against the row's
+2 uA at every corner, temperature and mismatch sample that the sign-off runs.
+
