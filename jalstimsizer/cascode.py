@@ -11,12 +11,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .gmid import SPICEINIT
 import numpy as np
 
+from .gmid import SPICEINIT
 from .kit import TRANSISTORS, SizesError, model_library, read_sizes
 from .netlist import render, template
-from .ripple import report as ripple_report
+from .ripple import ripple_ua
 
 STEPS = 5
 LIMITS = "signoff/stim_driver.limits.toml"
@@ -159,7 +159,7 @@ def study_point(build, bench, sizes, length, corner):
                            netlist=netlist.resolve(), temp=temp, vdd=vdd)
 
     run(folder / "ripple", header + bench)
-    values = [float(line.split("=")[1]) for line in ripple_report(folder / "ripple", POINTS)]
+    values = ripple_ua(folder / "ripple", POINTS)
     figures = small_signal(folder / "small_signal", header, vdd, sizes["output"]["output_m"])
     return Row(length, name, values[SLOW_POINT], values[FAST_POINT], **figures)
 

@@ -73,12 +73,13 @@ def traces(folder, count):
     return [found[index] for index in range(count)]
 
 
+def ripple_ua(folder, count):
+    """Peak-to-peak current of each trace in uA, in the deck's order."""
+    return [peak_to_peak(*read_trace(path)) * 1e6 for path in traces(folder, count)]
+
+
 def report(folder, count):
-    lines = []
-    for path in traces(folder, count):
-        time, current, period = read_trace(path)
-        lines.append(f"iout_pp_ua = {peak_to_peak(time, current, period) * 1e6:.6g}")
-    return lines
+    return [f"iout_pp_ua = {value:.6g}" for value in ripple_ua(folder, count)]
 
 
 def main(argv=None):

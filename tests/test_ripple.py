@@ -9,12 +9,11 @@ import subprocess
 import numpy as np
 import pytest
 
-from jalstimsizer.cascode import ADMITTANCE, STAND
+from jalstimsizer.cascode import ADMITTANCE, FAST_POINT, POINTS, RIPPLE_PP, SLOW_POINT, STAND
 from jalstimsizer.gmid import SPICEINIT
 from jalstimsizer.kit import model_library
-from jalstimsizer.ripple import RippleError, main, peak_to_peak, report
+from jalstimsizer.ripple import RippleError, main, peak_to_peak, report, ripple_ua
 
-RIPPLE_PP = 0.42
 ELECTRODE_C = 5e-12
 
 # ---- Synthetic traces --------------------------------------------------------
@@ -130,8 +129,7 @@ def test_no_run_folder_exits_nonzero(monkeypatch):
 
 
 # ---- Bench against .ac -------------------------------------------------------
-# The first region 1 top point (RL 133 kOhm at 5.04 V) of each waveform.
-SLOW_POINT, FAST_POINT = 1, 9
+# The region 1 top point (RL 133 kOhm at 5.04 V) of each waveform
 LOAD = 133e3
 
 HEADER = """* ripple
@@ -185,13 +183,12 @@ def ripple_runs(root, tmp_path_factory):
     runs = [run_ngspice(bench_folder, "ripple.sp"), run_ngspice(ac_folder, "small_signal.sp")]
     finish(runs[0])
     small_signal = finish(runs[1])
-    values = [float(line.split("=")[1]) for line in report(bench_folder, 16)]
-    return values, small_signal
+    return ripple_ua(bench_folder, POINTS), small_signal
 
 
 def test_bench_prints_every_point(ripple_runs):
     values, _ = ripple_runs
-    assert len(values) == 16
+    assert len(values) == POINTS
     assert all(0 < value < 2 for value in values)
 
 
