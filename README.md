@@ -218,7 +218,11 @@ The current spread row is measured by `blocks/stim_driver/benches/mismatch.sp`,
 an operating point with VST high that prints `iout_ua` once a sample. Its
 default point is the region 2 top (6.48 V, 168 kOhm). The project row
 `current_spread_region4` sets the deck's `vcc_v` and `rl` parameters for the
-region 4 top (9.36 V, 250 kOhm) and holds the same sigma there.
+region 4 top (9.36 V, 250 kOhm) and holds the same sigma there. At tt the 40
+samples of the rows give 0.28 uA after extraction. With 200 samples
+(`signoff sim ... mismatch --samples 200`, 2026-12-21) the sigma at tt is
+0.35 uA, both after extraction and on the schematic, so the 40-sample figure
+reads about a fifth low by chance.
 
 The test of the bench compares the 100 kHz and 25 MHz figures at the region 1
 top with the supply-to-electrode transfer of an `.ac` run times 0.42 V, within
