@@ -5,7 +5,6 @@
 import copy
 import datetime
 import re
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -13,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .gmid import SPICEINIT
+from .gmid import run_ngspice
 from .kit import TRANSISTORS, SizesError, model_library, read_sizes
 from .netlist import render, template
 from .ripple import ripple_ua
@@ -125,14 +124,10 @@ def netlist_with(sizes, length):
 
 
 def run(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT + "set strict_errorhandling\n")
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "deck.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    code, log = run_ngspice(deck, folder, "deck", StudyError)
+    if code != 0:
         raise StudyError(f"ngspice failed in {folder}, see deck.log")
-    return done.stdout
+    return log.read_text(errors="replace")
 
 
 def figure(text, name, where):

@@ -6,6 +6,7 @@ import hashlib
 import json
 import os
 import shutil
+import subprocess
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -31,6 +32,27 @@ SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
 """
+
+
+def run_ngspice(deck_text, folder, name, error, timeout=None):
+    """One batch deck in its own folder; the exit code and the log's path."""
+    if shutil.which("ngspice") is None:
+        raise error("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    # Strict error handling stops ngspice at the first failed analysis, before
+    # a later write can append the previous plot in its place.
+    (folder / ".spiceinit").write_text(SPICEINIT + "set strict_errorhandling\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    try:
+        with log.open("w") as handle:
+            code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                  stderr=subprocess.STDOUT, timeout=timeout).returncode
+    except subprocess.TimeoutExpired:
+        raise error(f"ngspice had not finished after {timeout} s, see {log}") from None
+    return code, log
 
 
 class GmidError(SizesError):

@@ -6,15 +6,13 @@ import argparse
 import csv
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .gmid import SPICEINIT, open_raw
+from .gmid import open_raw, run_ngspice
 from .kit import MODEL_PREFIX, PASSIVE_RATINGS, RATINGS, TRANSISTORS, WELL_RATING, SizesError
 
 # ---- Ratings -----------------------------------------------------------------
@@ -314,24 +312,9 @@ def render(bench, header, netlist, leakage, saved):
 
 
 def run_deck(deck_text, folder, conditions):
-    if shutil.which("ngspice") is None:
-        raise StressError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     for condition in conditions:
-        (folder / f"{condition}.raw").unlink(missing_ok=True)
-    # Strict error handling stops ngspice at the first failed analysis, before
-    # a later write can append the previous plot in its place.
-    (folder / ".spiceinit").write_text(SPICEINIT + "set strict_errorhandling\n")
-    deck = folder / "stress_run.sp"
-    deck.write_text(deck_text)
-    log = folder / "stress_run.log"
-    try:
-        with log.open("w") as handle:
-            code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                  stderr=subprocess.STDOUT, timeout=HANG_LIMIT).returncode
-    except subprocess.TimeoutExpired:
-        raise StressError(f"ngspice had not finished after {HANG_LIMIT} s, see {log}") from None
+        (Path(folder) / f"{condition}.raw").unlink(missing_ok=True)
+    code, log = run_ngspice(deck_text, folder, "stress_run", StressError, HANG_LIMIT)
     said = [line.strip() for line in log.read_text(errors="replace").splitlines()
             if line.strip().lower().startswith("error") or "aborted" in line.lower()]
     if code != 0 or said:
