@@ -230,9 +230,60 @@ top with the supply-to-electrode transfer of an `.ac` run times 0.42 V, within
 output impedance at 100 kHz, reduced by the electrode's RC, within a factor of
 1.5. That case fails and is kept as an expected failure: the ripple is about
 3.2 times that estimate, because the mirror gate lags VCC at 100 kHz
-(Sect. 8).
+(Sect. 9).
 
-## 8. Output cascode study
+## 8. Idle and settle benches
+
+The idle row is measured by `blocks/stim_driver/benches/idle.sp`. VST runs
+three pulses of the paper's train (800 Hz, 40 % duty, 1 ns edges), the first
+starting 20 us after an operating point with VST low. The deck takes each
+region's VCC with RL at 250 kOhm and with an open electrode (1 GOhm), with
+5 pF on the electrode in both cases, and writes VST and the electrode voltage
+into one raw file a point. Its `post` command,
+`python -m jalstimsizer.idle --points 8`, prints `electrode_mv` once a point:
+the largest electrode voltage magnitude from 2 us after each VST falling edge
+(the middle of its swing) to the start of the next rising edge (a tenth of its
+swing), or to the end of the run after the last pulse. The figure is a
+fraction of a millivolt against the row's 50 mV, so the bench lists it in
+`as_printed`.
+
+The settling row is measured by `blocks/stim_driver/benches/settle.sp`. VST
+rises in 1 ns, 1 us after an operating point with VST low, at each region's
+VCC and both ends of its load. Each run lasts 60 us after the edge, five times
+the row's limit and more. The `post` command,
+`python -m jalstimsizer.settle --points 8`, prints `t90_us` once a point: the
+time from the VST edge until the electrode current stays within a tenth of
+the step from its final value, which is read at the end of the run. The current
+is taken at the edge as the start of the step, so overshoot and ringing past
+the band count against the figure.
+
+Both reductions end with an error on a missing, extra or unreadable file, a
+missing vector, a time axis that does not rise and a VST that never switches.
+The idle reduction also fails on a trace with no falling edge and on a gap
+shorter than 2 us. The settle reduction fails on a trace with no rising edge,
+on a current that moves by less than half its larger end, and on a run shorter
+than five times the figure, because its last point is then no final value.
+
+The worst figures after extraction, from `signoff run` of 2026-12-21, are
+given in the table below. The idle voltage is largest in region 1 with
+250 kOhm, where the tail of the pull-down's discharge is still in the window,
+and t90 is longest in region 4 with 250 kOhm, where RL and the electrode
+capacitance set a time constant of 1.25 us before the extracted wiring is
+counted.
+
+| Corner | Idle electrode (mV) | t90 (us) |
+|---|---|---|
+| tt | 0.017 | 3.40 |
+| slow_cold | 0.019 | 3.40 |
+| fast_hot | 0.023 | 3.36 |
+
+The tests hold each reduction against synthetic traces (a first-order step
+gives 2.303 time constants, upward and downward) and run each deck on a
+stand-in cell of ideal elements in `tests/cases/`. On the stand-in the settle
+bench gives RL times 5 pF times 2.303 at every point within 1 %, and the idle
+bench gives the stand-in's leakage over its pull-down and loads within 0.2 %.
+
+## 9. Output cascode study
 
 `jalstimsizer cascode blocks/stim_driver` renders the netlist with the
 VCC-referenced cascode (MP2 and MPD2) at six lengths from the kit's least length
