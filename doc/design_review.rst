@@ -46,8 +46,10 @@ and the matching row stays in ``signoff/pending``.
        VDD.
      - The netlist renderer test checks that every transistor is a
        ``g5v0d10v5`` device. Row ``rated_voltage`` runs the ``stress`` bench
-       at fast_hot with VDD at 1.95 V after extraction. The ``settle`` bench
-       at slow_cold is an unbuilt row of ``signoff/pending``.
+       at fast_hot with VDD at 1.95 V after extraction. Row ``settling`` runs
+       the ``settle`` bench at slow_cold with VDD at 1.60 V after extraction,
+       and its longest t90 there is 3.40 us (``signoff run`` of
+       2026-12-21).
    * - R3
      - With its gate at VCC/3 the lowest PMOS of the output branch exceeds
        5.5 V source-gate at dropout in region 4 and with an open electrode.
