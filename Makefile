@@ -9,7 +9,7 @@ BLOCK  := blocks/stim_driver
 BUILD  := build
 GMID   := $(BUILD)/gmid
 
-.PHONY: all setup tools tables headroom netlist layout cascode signoff test clean
+.PHONY: all setup tools tables headroom netlist layout cascode crossings train signoff test clean
 
 all: netlist layout
 
@@ -55,6 +55,16 @@ layout: netlist
 # Ripple against the output cascode length; doc/cascode_study.md is committed.
 cascode: setup
 	$(PY) -m jalstimsizer.cli cascode $(BLOCK)
+
+# Characterisation on the extracted netlist, outside CI; doc/crossings.md,
+# doc/pulse_train.md and doc/pulse_train.csv are committed.
+crossings: setup
+	test -f $(BUILD)/extracted/stim_driver.spice || signoff extract signoff/stim_driver.toml stim_driver
+	$(PY) -m jalstimsizer.cli crossings
+
+train: setup
+	test -f $(BUILD)/extracted/stim_driver.spice || signoff extract signoff/stim_driver.toml stim_driver
+	$(PY) -m jalstimsizer.cli train
 
 # ---- Checks ------------------------------------------------------------------
 signoff: all

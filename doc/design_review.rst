@@ -229,3 +229,40 @@ the region 1 trough at 125 C (by 29 mV at fast_hot and 58 mV at slow_hot at the
 committed sizes). ngspice on the schematic gives a margin of -31 mV at
 slow_hot (``doc/cascode_study.md``). After extraction the ``ripple`` bench gives at most
 0.215 uA at ss/125 C.
+
+4. Cases found at the crossings
+===============================
+
+The crossings of ``doc/crossings.md`` ran the ``load``, ``ripple`` and
+``settle`` benches on the extraction at ten cases that the sign-off corners
+do not cover. The table below holds the one row that a case misses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - X1
+     - RO reads 2.428 kOhm at ff, 125 C with resistors high, and 1.645 kOhm
+       at ss, -25 C with resistors low, against the 1.70 to 2.30 kOhm band
+       of row ``sense_resistance`` (``jalstimsizer crossings`` of
+       2026-12-21). The band covers the sheet-resistance spread of
+       ``res_high_po`` (325 Ohm/sq, +45 and -48 at the res corners). The
+       poly width corner adds 3 % at ff and takes 3 % at ss, and the body's
+       temperature coefficient adds 5 % from -25 to 125 C. The sign-off
+       corners pair these so that they partly cancel.
+     - medium
+     - None yet. A scratch sweep of one-resistor decks, not kept, ran
+       ``res_high_po`` in series with ``res_xhigh_po``, whose body has a
+       negative temperature coefficient, at tt, ss and ff, resistors high and
+       low, and -25 and 125 C. The best pairs span 0.849 to 1.150 of their
+       nominal at 1.41 um width and 0.850 to 1.149 at 5.73 um. The kit's
+       ``res_xhigh_po`` corners are 2000 Ohm/sq plus and minus 300 by
+       themselves, so a series that cancels the temperature coefficient
+       reaches the band's 0.85 and 1.15 of 2 kOhm with no margin.
+     - Row ``crossing_sense_resistance`` of ``signoff run`` (the command
+       bench ``crossing``), open in ``signoff/pending``.

@@ -42,6 +42,17 @@ def main(argv=None):
     cascode.add_argument("--out", default="doc/cascode_study.md")
     cascode.add_argument("--jobs", type=int, default=2)
 
+    crossings = commands.add_parser("crossings", help="load, ripple and settle benches at corner crossings")
+    crossings.add_argument("--netlist", default="build/extracted/stim_driver.spice")
+    crossings.add_argument("--build", default="build/crossings")
+    crossings.add_argument("--out", default="doc/crossings.md")
+
+    train = commands.add_parser("train", help="electrode current over the whole stimulus train")
+    train.add_argument("--netlist", default="build/extracted/stim_driver.spice")
+    train.add_argument("--build", default="build/train")
+    train.add_argument("--out", default="doc/pulse_train.md")
+    train.add_argument("--table", default="doc/pulse_train.csv")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "netlist":
@@ -63,6 +74,15 @@ def main(argv=None):
             from .cascode import study, write_report
             rows, sized = study(args.block, args.build, args.jobs, echo=lambda text: print(text, flush=True))
             print(write_report(rows, sized, args.out, "jalstimsizer cascode"))
+        elif args.command == "crossings":
+            from .crossings import run, write_report
+            results, limits = run(args.netlist, args.build, echo=lambda text: print(text, flush=True))
+            print(write_report(results, limits, args.out, "jalstimsizer crossings", args.netlist))
+        elif args.command == "train":
+            from .train import run, write_report
+            results = run(args.netlist, args.build, echo=lambda text: print(text, flush=True))
+            for path in write_report(results, args.out, args.table, "jalstimsizer train", args.netlist):
+                print(path)
         elif args.command == "plot":
             from .plots import draw_gmid
             for path in draw_gmid(args.tables, args.out):

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from .waves import WaveError, edges, post_main, reduce_traces
+from .waves import WaveError, edges, post_main, reduce_traces, stimulus_trace
 
 # The electrode is judged from this long after each VST falling edge, and up
 # to the point where VST has risen by a tenth of its swing.
@@ -36,10 +36,7 @@ def gaps(time, vst, delay=DELAY):
 
 def idle_voltage(time, vst, electrode, delay=DELAY):
     """Largest electrode voltage magnitude over every gap between pulses."""
-    time = np.asarray(time, dtype=float)
-    electrode = np.asarray(electrode, dtype=float)
-    if time.shape != electrode.shape or time.shape != np.shape(vst):
-        raise IdleError(f"trace of {time.size} times, {np.size(vst)} VST and {electrode.size} electrode values")
+    time, vst, electrode = stimulus_trace(time, vst, electrode, IdleError)
     # The electrode at the start of a window is interpolated
     largest = 0.0
     for start, end in gaps(time, vst, delay):

@@ -62,6 +62,52 @@ def model_library(kit="sky130A"):
     return path
 
 
+# ---- Corner header -----------------------------------------------------------
+# The combined library has a section for each process at nominal resistors and
+# capacitors only, so a corner with high or low resistors and capacitors is
+# assembled from the library's own files, in the order of its sections.
+COMBINED = "libs.tech/combined"
+RESCAP_FILES = {"nom": "typical", "high": "high", "low": "low"}
+CORNER_SWITCHES = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
+                   "process_mc_factor=1", "mismatch_factor=1")
+CONTINUOUS_MODELS = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
+
+
+def corner_header(process, temp, vdd, netlist, res="nom", cap="nom", options="reltol=1e-4", kit="sky130A"):
+    """Model, temperature and VDD lines of one corner, ending with the netlist."""
+    for name, value in (("res", res), ("cap", cap)):
+        if value not in RESCAP_FILES:
+            raise SizesError(f"{name} corner {value!r} is none of {', '.join(RESCAP_FILES)}")
+    combined = pdk_root() / kit / COMBINED
+    rescap = f"res_{RESCAP_FILES[res]}__cap_{RESCAP_FILES[cap]}"
+    files = [
+        f"continuous/parameters_fet_{process}.spice",
+        f"continuous/parameters_res_{res}.spice",
+        f"continuous/parameters_cap_{cap}.spice",
+        *(f"continuous/models_{name}.spice" for name in CONTINUOUS_MODELS),
+        f"corners/{process}.spice",
+        f"corners/{process}/specialized_cells.spice",
+        f"rescap/{rescap}.spice",
+        f"rescap/{rescap}__lin.spice",
+    ]
+    paths = [combined / name for name in files]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise SizesError(f"model files missing for {process}, res {res}, cap {cap}: {', '.join(missing)}")
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SizesError(f"netlist {netlist} is missing")
+
+    title = f"* run at {process}, {vdd:g} V, {temp:g} C"
+    if (res, cap) != ("nom", "nom"):
+        title += f", res {res}, cap {cap}"
+    lines = [title]
+    lines += [f".param {switch}" for switch in CORNER_SWITCHES]
+    lines += [f".include {path}" for path in paths]
+    lines += [f".option {options}", f".temp {temp:g}", f".param vdd={vdd:g}", f".include {netlist.resolve()}"]
+    return "\n".join(lines) + "\n"
+
+
 def magic_rcfile(kit="sky130A"):
     path = pdk_root() / kit / "libs.tech" / "magic" / f"{kit}.magicrc"
     if not path.is_file():

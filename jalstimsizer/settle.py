@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from .waves import WaveError, edges, post_main, reduce_traces
+from .waves import WaveError, edges, post_main, reduce_traces, stimulus_trace
 
 # The current is settled once it stays within this part of the step from its
 # final value, and the final value is read at the end of a window at least
@@ -21,10 +21,7 @@ class SettleError(WaveError):
 
 def settling_time(time, vst, current):
     """Time from the first VST rising edge until the current stays within the band."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.shape != current.shape or time.shape != np.shape(vst):
-        raise SettleError(f"trace of {time.size} times, {np.size(vst)} VST and {current.size} currents")
+    time, vst, current = stimulus_trace(time, vst, current, SettleError)
     rises = edges(time, vst, rising=True, error=SettleError)
     if rises.size == 0:
         raise SettleError("VST has no rising edge")

@@ -78,6 +78,14 @@ def reduce_traces(folder, prefix, count, names, function, error=WaveError):
     return values
 
 
+def stimulus_trace(time, vst, response, error=WaveError):
+    """Time, VST and one response as float arrays of one length."""
+    time, vst, response = (np.asarray(values, dtype=float) for values in (time, vst, response))
+    if time.ndim != 1 or time.shape != vst.shape or time.shape != response.shape:
+        raise error(f"trace of {time.size} times, {vst.size} VST and {response.size} response values")
+    return time, vst, response
+
+
 def edges(time, wave, rising, error=WaveError, level=0.5):
     """Times at which a logic wave crosses a level, given as a part of its swing."""
     time = np.asarray(time, dtype=float)

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from jalstimsizer.gmid import run_ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -23,3 +25,11 @@ def cases():
 def tables():
     from jalstimsizer.lookup import Tables
     return Tables(ROOT / "build" / "gmid")
+
+
+def run_on_stand_in(bench, netlist, folder):
+    """A bench deck of the driver run on a stand-in cell of ideal elements at VDD 1.8 V."""
+    header = f"* {bench} bench on a stand-in\n.include {netlist}\n.param vdd=1.8\n"
+    deck = (ROOT / "blocks" / "stim_driver" / "benches" / f"{bench}.sp").read_text()
+    code, log = run_ngspice(header + deck, folder, bench, AssertionError)
+    assert code == 0, log.read_text()[-2000:]

@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from conftest import run_on_stand_in
 from jalstimsizer.gmid import run_ngspice
 from jalstimsizer.idle import DELAY, IdleError, electrode_mv, idle_voltage, main
 
@@ -127,24 +128,13 @@ def test_missing_vector_fails(tmp_path):
         electrode_mv(tmp_path, 1)
 
 
-
-
-
 # ---- Bench on a stand-in driver ----------------------------------------------
 # Between pulses the stand-in holds the electrode at its 10 uA leakage over the
 # 1 mS pull-down, 100 kOhm and RL in parallel.
 
-HEADER = """* idle bench on a stand-in
-.include {netlist}
-.param vdd=1.8
-"""
 
-
-def test_bench_reads_the_held_voltage(root, cases, tmp_path):
-    bench = (root / "blocks/stim_driver/benches/idle.sp").read_text()
-    deck = HEADER.format(netlist=cases / "stand_in_idle.spice") + bench
-    code, log = run_ngspice(deck, tmp_path, "idle", IdleError)
-    assert code == 0, log.read_text()[-2000:]
+def test_bench_reads_the_held_voltage(cases, tmp_path):
+    run_on_stand_in("idle", cases / "stand_in_idle.spice", tmp_path)
     loads = [250e3, 1e9] * 4
     expected = [10e-6 / (1e-3 + 1 / 100e3 + 1 / load) * 1e3 for load in loads]
     assert electrode_mv(tmp_path, 8) == pytest.approx(expected, rel=2e-3)

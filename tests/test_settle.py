@@ -7,6 +7,7 @@ import math
 import numpy as np
 import pytest
 
+from conftest import run_on_stand_in
 from jalstimsizer.gmid import run_ngspice
 from jalstimsizer.settle import WINDOW, SettleError, main, settling_time, t90_us
 
@@ -117,24 +118,13 @@ def test_missing_vector_fails(tmp_path):
         t90_us(tmp_path, 1)
 
 
-
-
-
 # ---- Bench on a stand-in driver ----------------------------------------------
 # The stand-in switches 32 uA into RL and the 5 pF at once, so every point
 # settles as RL times 5 pF.
 
-HEADER = """* settle bench on a stand-in
-.include {netlist}
-.param vdd=1.8
-"""
 
-
-def test_bench_settles_as_the_electrode_rc(root, cases, tmp_path):
-    bench = (root / "blocks/stim_driver/benches/settle.sp").read_text()
-    deck = HEADER.format(netlist=cases / "stand_in_settle.spice") + bench
-    code, log = run_ngspice(deck, tmp_path, "settle", SettleError)
-    assert code == 0, log.read_text()[-2000:]
+def test_bench_settles_as_the_electrode_rc(cases, tmp_path):
+    run_on_stand_in("settle", cases / "stand_in_settle.spice", tmp_path)
     loads = [100e3, 133e3, 133e3, 168e3, 168e3, 213e3, 213e3, 250e3]
     expected = [load * 5e-12 * math.log(10) * 1e6 for load in loads]
     assert t90_us(tmp_path, 8) == pytest.approx(expected, rel=1e-2)

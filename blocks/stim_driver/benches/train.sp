@@ -1,0 +1,40 @@
+* train: electrode current over the paper's whole stimulus train, VST switching
+* ------------------------------------------------------------------------------
+* train.sp    Electrode current over the 800 Hz stimulus train
+* ------------------------------------------------------------------------------
+
+.param vcc_v  = 5.04
+.param rl     = 133k
+.param pulses = 400
+.csparam pulses = {pulses}
+
+* ---- Supplies and stimulus ---------------------------------------------------
+* The paper's train of 800 Hz at 40 % duty, with 1 ns edges. The first pulse
+* starts 20 us after the operating point, and the run ends where the pulse
+* after the last would start, so 400 pulses make the whole 0.5 s train.
+Vcc  vcc  0 {vcc_v}
+Vdd  vdd  0 {vdd}
+Vst  vst  0 pulse(0 {vdd} 20u 1n 1n 0.5m 1.25m)
+Iref vdd  iref 2u
+
+* ---- Driver and electrode ----------------------------------------------------
+Xdut vcc vdd 0 vst iref vro1 vro2 stim_driver
+Rl   vro2 0 {rl}
+Cl   vro2 0 5p
+
+.control
+set noaskquit
+save v(vst) v(vro2)
+
+* ---- Train -------------------------------------------------------------------
+* The time step is capped at 5 us, 100 steps a pulse, to keep the whole train
+* to minutes. The PULSE breakpoints still shorten the step at every edge,
+* where the electrode settles within a few us.
+let stop = 20e-6 + pulses * 1.25e-3
+tran 5u $&stop 0 5u
+let vst_v = v(vst)
+let iout = v(vro2) / @rl[resistance]
+let electrode_v = v(vro2)
+write train.raw vst_v iout electrode_v
+.endc
+.end

@@ -53,6 +53,14 @@ SciPy is pinned at 1.17.1, the newest release that still installs on Python
 | Layout | `jalstimsizer layout blocks/stim_driver` | `build/stim_driver/stim_driver.tcl`, `.mag` and `.gds` |
 | Sign-off | `signoff run signoff/stim_driver.toml` | `build/signoff/stim_driver/report.json` |
 | Cascode study | `jalstimsizer cascode blocks/stim_driver` (`make cascode`) | `doc/cascode_study.md` (committed) |
+| Crossings | `jalstimsizer crossings` (`make crossings`) | `doc/crossings.md` (committed) |
+| Pulse train | `jalstimsizer train` (`make train`) | `doc/pulse_train.md` and `doc/pulse_train.csv` (committed) |
+
+The last three steps are characterisation runs outside CI. The crossings and
+the pulse train run on the extracted netlist that
+`signoff extract signoff/stim_driver.toml stim_driver` writes to
+`build/extracted/`, and their make targets run that command first when the
+file is missing.
 
 The device sizes in `blocks/stim_driver/sizes.toml` are a first hand sizing,
 and its `[ladder]` table is written by the headroom step (Sect. 5). The
@@ -324,4 +332,61 @@ given in the table below, from `signoff run` of 2026-12-21 and its
 After extraction the ripple is about twice the schematic's, from the junction
 capacitance of the drawn devices, and it stays below 0.25 uA against the row's
 2 uA at every corner, temperature and mismatch sample that the sign-off runs.
+
+## 10. Crossings
+
+`jalstimsizer crossings` runs the `load`, `ripple` and `settle` benches on the
+extracted netlist at ten crossings of the ranges that the three sign-off
+corners do not cover. They are given in the table below.
+
+| Case | Process | Temperature (C) | VDD (V) | Resistors and capacitors |
+|---|---|---|---|---|
+| `ss_cold_vdd_low` | ss | -25 | 1.60 | nominal |
+| `ff_hot_vdd_low` | ff | 125 | 1.60 | nominal |
+| `sf_cold`, `sf_hot` | sf | -25, 125 | 1.60 | nominal |
+| `fs_cold`, `fs_hot` | fs | -25, 125 | 1.60 | nominal |
+| `ff_rc_high_cold`, `ff_rc_high_hot` | ff | -25, 125 | 1.95 | high |
+| `ss_rc_low_cold`, `ss_rc_low_hot` | ss | -25, 125 | 1.60 | low |
+
+The combined model library has a section for each process at nominal
+resistors and capacitors only, so `corner_header` in `jalstimsizer/kit.py`
+builds a case's header from the library's parameter and model files in the
+order of its sections, as the sign-off command does. The limits are read from
+the specification rows of the three benches, other than the mismatch rows, and
+every value is judged. The test of the header holds RO's one-resistor deck at
+resistors high and low against the ratio of the kit's sheet resistances
+within 3 %.
+
+The load bench also runs at every case in `signoff run`, through the command
+bench `crossing` (`python -m jalstimsizer.crossings`), which takes the netlist
+that sign-off simulates and prints the load figures of all ten cases. Its rows
+`crossing_output_current`, `crossing_iref_headroom` and
+`crossing_sense_resistance` hold the output current row and the two project
+rows of the load bench at each crossing. They run once, at tt, because each
+case sets its own corner.
+
+In the run of 2026-12-21 (`doc/crossings.md`) every case meets every row
+except `sense_resistance`. RO reads 2.428 kOhm at ff, 125 C with resistors
+high, and 1.645 kOhm at ss, -25 C with resistors low, against the band of 1.70
+to 2.30 kOhm. The band covers the sheet-resistance spread of `res_high_po`.
+The poly width corner moves RO up by 3 % at ff and down by 3 % at ss, and the
+body's temperature coefficient moves it by 5 % from -25 to 125 C. The sign-off
+corners pair resistors high with ss and -25 C, and resistors low with ff and
+125 C, so these effects partly cancel there. The row
+`crossing_sense_resistance` stays open in `signoff/pending`, and
+`doc/design_review.rst` gives the analysis.
+
+## 11. Pulse train
+
+`jalstimsizer train` runs `blocks/stim_driver/benches/train.sp`, the paper's
+whole train of 400 pulses (0.5 s at 800 Hz and 40 % duty), on the extracted
+netlist at tt, at the region 1 top (5.04 V, 133 kOhm) and the region 4 top
+(9.36 V, 250 kOhm). It reports the current of the first, middle and last pulse,
+the charge of every pulse and the largest idle voltage between pulses, and
+writes `doc/pulse_train.md` with the per-pulse figures in `doc/pulse_train.csv`.
+The time step is capped at 5 us, so the whole train takes under two minutes of
+ngspice time a point. The test runs three pulses on the schematic and holds
+the first pulse's current against an operating point of the same stand
+within 1 %, and each pulse's charge against that current times 0.5 ms within
+5 %.
 
