@@ -71,7 +71,7 @@ signoff: all
 	signoff run signoff/stim_driver.toml
 
 test: setup tables
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -rxX
 
 clean:
 	rm -rf $(BUILD) spec

@@ -8,10 +8,8 @@ import numpy as np
 
 from .waves import WaveError, edges, post_main, reduce_traces, stimulus_trace
 
-# The electrode is judged from this long after each VST falling edge, and up
-# to the point where VST has risen by a tenth of its swing.
+# The electrode is judged from this long after each VST falling edge
 DELAY = 2e-6
-RISE_LEVEL = 0.1
 
 
 class IdleError(WaveError):
@@ -23,7 +21,15 @@ def gaps(time, vst, delay=DELAY):
     falls = edges(time, vst, rising=False, error=IdleError)
     if falls.size == 0:
         raise IdleError("VST has no falling edge")
-    rises = edges(time, vst, rising=True, error=IdleError, level=RISE_LEVEL)
+
+    # A sample inside a rising edge already sees the edge couple into the
+    # electrode, so each rise starts where its 10 to 50 % line meets the low
+    # level.
+    tenth = edges(time, vst, rising=True, error=IdleError, level=0.1)
+    half = edges(time, vst, rising=True, error=IdleError, level=0.5)
+    if tenth.size != half.size:
+        raise IdleError(f"VST rises through a tenth of its swing {tenth.size} times and through half {half.size}")
+    rises = tenth - (half - tenth) / 4
     windows = []
     for fall in falls:
         later = rises[rises > fall]

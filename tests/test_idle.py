@@ -56,6 +56,18 @@ def test_excursion_counts_from_the_delay(after, expected):
     assert idle_voltage(time, vst, electrode) == pytest.approx(expected, abs=1e-9)
 
 
+@pytest.mark.parametrize("offset, expected", [(-5e-9, 2e-3), (5e-9, 0.0)])
+def test_window_ends_where_the_rise_starts(offset, expected):
+    # One pulse, then a rise of 100 ns at 0.8 ms; one sample of 2 mV just
+    # before the rise or inside its first tenth
+    edge = 0.8e-3
+    time = np.union1d(np.linspace(0, 1e-3, 10001), edge + np.arange(-20, 121) * 1e-9)
+    vst = np.interp(time, [0, 0.2e-3, 0.2e-3 + 1e-9, edge, edge + 100e-9, 1e-3], [1.8, 1.8, 0, 0, 1.8, 1.8])
+    electrode = np.zeros(time.size)
+    electrode[np.argmin(np.abs(time - (edge + offset)))] = 2e-3
+    assert idle_voltage(time, vst, electrode) == pytest.approx(expected, abs=1e-9)
+
+
 def test_pulse_itself_is_left_out():
     time, vst, electrode = train()
     assert idle_voltage(time, vst, electrode) == 0.0

@@ -10,6 +10,7 @@ import pytest
 
 from jalstimsizer.cascode import STAND
 from jalstimsizer.crossings import printed, simulate, spice_options
+from jalstimsizer.idle import electrode_mv
 from jalstimsizer.kit import corner_header
 from jalstimsizer.train import CORNER, POINTS, Result, TrainError, pulses, run_point, with_params
 
@@ -132,3 +133,31 @@ def test_short_run_charge(region1):
     result, current = region1
     for pulse in result.pulses:
         assert pulse.charge == pytest.approx(current * WIDTH, rel=0.05)
+
+
+# ---- Idle voltage against the idle bench -------------------------------------
+# Point 6 of the idle bench is the region 4 top (9.36 V, 250 kOhm), the train's
+# second point.
+IDLE_POINT = 6
+
+
+@pytest.fixture(scope="module")
+def region4_idle(root, tmp_path_factory):
+    netlist = root / "blocks/stim_driver/stim_driver.spice"
+    process, temp, vdd = CORNER
+    folder = tmp_path_factory.mktemp("train_idle")
+    options = spice_options(root / "signoff/stim_driver.toml")
+    deck = root / "blocks/stim_driver/benches/train.sp"
+    bench = corner_header(process, temp, vdd, netlist, options=options) + \
+        (root / "blocks/stim_driver/benches/idle.sp").read_text()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        train = pool.submit(run_point, folder, POINTS[1], netlist, options, 3, deck)
+        idle = pool.submit(simulate, bench, folder / "idle", "idle")
+        idle.result()
+        return train.result(), electrode_mv(folder / "idle", 8)[IDLE_POINT] * 1e-3
+
+
+def test_short_run_idle_matches_idle_bench(region4_idle):
+    result, bench = region4_idle
+    assert (result.point.vcc, result.point.rl) == (9.36, 250e3)
+    assert result.idle_v == pytest.approx(bench, rel=0.25)

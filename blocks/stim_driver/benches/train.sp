@@ -27,11 +27,11 @@ set noaskquit
 save v(vst) v(vro2)
 
 * ---- Train -------------------------------------------------------------------
-* The time step is capped at 5 us, 100 steps a pulse, to keep the whole train
-* to minutes. The PULSE breakpoints still shorten the step at every edge,
-* where the electrode settles within a few us.
+* The time step is capped at 2 us, as in the idle bench, so that the idle
+* voltage 2 us after each falling edge is read from the same samples. The
+* PULSE breakpoints shorten the step at every edge.
 let stop = 20e-6 + pulses * 1.25e-3
-tran 5u $&stop 0 5u
+tran 1u $&stop 0 2u
 let vst_v = v(vst)
 let iout = v(vro2) / @rl[resistance]
 let electrode_v = v(vro2)

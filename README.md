@@ -250,8 +250,13 @@ region's VCC with RL at 250 kOhm and with an open electrode (1 GOhm), with
 into one raw file a point. Its `post` command,
 `python -m jalstimsizer.idle --points 8`, prints `electrode_mv` once a point:
 the largest electrode voltage magnitude from 2 us after each VST falling edge
-(the middle of its swing) to the start of the next rising edge (a tenth of its
-swing), or to the end of the run after the last pulse. The figure is a
+(the middle of its swing) to the start of the next rising edge, or to the end
+of the run after the last pulse. The start of a rise is where the line through
+its 10 % and 50 % crossings meets the low level, because a sample inside the
+edge already sees the edge couple into the electrode. In a `jalstimsizer train` run
+of 2026-12-21 with the window ending at the 10 % crossing, a sample inside the
+edge of one gap of 400 read 0.057 mV at the region 4 top, against 0.0073 mV
+with the window ending where the rise starts. The figure is a
 fraction of a millivolt against the row's 50 mV, so the bench lists it in
 `as_printed`.
 
@@ -384,9 +389,10 @@ netlist at tt, at the region 1 top (5.04 V, 133 kOhm) and the region 4 top
 (9.36 V, 250 kOhm). It reports the current of the first, middle and last pulse,
 the charge of every pulse and the largest idle voltage between pulses, and
 writes `doc/pulse_train.md` with the per-pulse figures in `doc/pulse_train.csv`.
-The time step is capped at 5 us, so the whole train takes under two minutes of
-ngspice time a point. The test runs three pulses on the schematic and holds
-the first pulse's current against an operating point of the same stand
-within 1 %, and each pulse's charge against that current times 0.5 ms within
-5 %.
+The time step is capped at 2 us, as in the `idle` bench, so that both read the
+electrode from the same samples after a falling edge. The test runs three
+pulses on the schematic and holds the first pulse's current against an
+operating point of the same stand within 1 %, each pulse's charge against that
+current times 0.5 ms within 5 %, and the idle voltage at the region 4 top
+against the `idle` bench at the same point within 25 %.
 

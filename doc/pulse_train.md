@@ -26,8 +26,8 @@ middle pulse is pulse 201 of 400.
 
 | VCC (V) | RL (kOhm) | First pulse (uA) | Middle pulse (uA) | Last pulse (uA) | Least charge (nC) | Greatest charge (nC) | Idle voltage (mV) | ngspice time (s) |
 |---|---|---|---|---|---|---|---|---|
-| 5.04 | 133 | 32.016 | 32.016 | 32.016 | 15.9732 | 15.9734 | 0.054 | 96 |
-| 9.36 | 250 | 32.377 | 32.377 | 32.377 | 16.1355 | 16.1357 | 0.057 | 99 |
+| 5.04 | 133 | 32.016 | 32.016 | 32.016 | 15.9732 | 15.9733 | 0.0194 | 223 |
+| 9.36 | 250 | 32.377 | 32.377 | 32.377 | 16.1355 | 16.1356 | 0.0073 | 243 |
 
 The current and charge of every pulse are listed in `doc/pulse_train.csv`.
 
@@ -35,5 +35,4 @@ Each charge lies within 0.33 % of the first pulse's current times the
 0.5 ms pulse. The charge falls short of that product because the electrode
 capacitor takes part of it on each rising edge and returns it through the
 pull-down after the falling edge, not through RL. The time step is capped at
-5 us, so the idle voltage interpolates across the tail of the pull-down's
-discharge, and it reads higher than the `idle` testbench at its 2 us step.
+2 us, as in the `idle` testbench.
