@@ -9,13 +9,12 @@ import os
 import re
 import shutil
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .gmid import run_ngspice
-from .kit import SizesError, corner_header
+from .kit import SizesError, corner_header, read_toml
 from .netlist import template
 from .ripple import ripple_ua
 from .settle import t90_us
@@ -121,14 +120,7 @@ def bound(row, key, path):
 
 def read_rows(path):
     """Rows of the load, ripple and settle figures that are not mismatch rows."""
-    path = Path(path)
-    if not path.is_file():
-        raise CrossingError(f"limits file {path} is missing")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as problem:
-        raise CrossingError(f"limits file {path} is not valid TOML: {problem}") from None
-    specs = table.get("spec", [])
+    specs = read_toml(path, "limits file", CrossingError).get("spec", [])
     if not isinstance(specs, list) or not all(isinstance(row, dict) for row in specs):
         raise CrossingError(f"limits file {path}: spec is not a list of tables")
 
@@ -234,15 +226,9 @@ class Result:
 
 
 def spice_options(config=CONFIG):
-    path = Path(config)
-    if not path.is_file():
-        raise CrossingError(f"sign-off configuration {path} is missing")
-    try:
-        options = tomllib.loads(path.read_text()).get("spice", {}).get("options")
-    except tomllib.TOMLDecodeError as problem:
-        raise CrossingError(f"sign-off configuration {path} is not valid TOML: {problem}") from None
+    options = read_toml(config, "sign-off configuration", CrossingError).get("spice", {}).get("options")
     if not isinstance(options, str):
-        raise CrossingError(f"{path} has no [spice] options")
+        raise CrossingError(f"{config} has no [spice] options")
     return options
 
 
@@ -281,11 +267,16 @@ def run_bench(build, case, bench, netlist, options, bench_dir=BENCH_DIR):
     return {"settle.t90_us": t90_us(folder, FIGURES["settle.t90_us"])}
 
 
-def run(netlist=NETLIST, build="build/crossings", cases=CASES, echo=print):
+def extracted(netlist, error=CrossingError):
+    """The netlist to characterise, with the command that writes it when it is missing."""
     netlist = Path(netlist)
     if not netlist.is_file():
-        raise CrossingError(f"netlist {netlist} is missing; "
-                            f"signoff extract {CONFIG} stim_driver writes the extracted one")
+        raise error(f"netlist {netlist} is missing; signoff extract {CONFIG} stim_driver writes the extracted one")
+    return netlist
+
+
+def run(netlist=NETLIST, build="build/crossings", cases=CASES, echo=print):
+    netlist = extracted(netlist)
     limits = read_limits()
     options = spice_options()
     results = {case.name: Result(case) for case in cases}

@@ -46,8 +46,9 @@ def idle_voltage(time, vst, electrode, delay=DELAY):
     # The electrode at the start of a window is interpolated
     largest = 0.0
     for start, end in gaps(time, vst, delay):
-        inside = electrode[(time > start) & (time < end)]
-        largest = max(largest, abs(float(np.interp(start, time, electrode))), float(np.max(np.abs(inside), initial=0)))
+        inside = np.abs(electrode[(time > start) & (time < end)])
+        first = abs(float(np.interp(start, time, electrode)))
+        largest = max(largest, first, float(np.max(inside, initial=0)))
     return largest
 
 

@@ -128,14 +128,20 @@ MIN_LENGTH_UM = 0.5
 MIN_WIDTH_UM = 0.42
 
 
-def read_sizes(path):
+def read_toml(path, what, error=SizesError):
+    """A TOML file as a dict, or error(message) when it is missing or garbled."""
     path = Path(path)
     if not path.is_file():
-        raise SizesError(f"sizes file {path} is missing")
+        raise error(f"{what} {path} is missing")
     try:
-        sizes = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"sizes file {path} is not valid TOML: {error}") from None
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{what} {path} is not valid TOML: {problem}") from None
+
+
+def read_sizes(path):
+    path = Path(path)
+    sizes = read_toml(path, "sizes file")
 
     kit = sizes.get("kit")
     if kit not in KITS:

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .crossings import spice_options
+from .crossings import extracted, spice_options
 from .gmid import run_ngspice
 from .idle import idle_voltage
 from .kit import corner_header
@@ -162,10 +162,7 @@ def run_point(build, point, netlist, options, pulse_count=PULSES, deck=DECK):
 
 
 def run(netlist=NETLIST, build="build/train", pulse_count=PULSES, echo=print):
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise TrainError(f"netlist {netlist} is missing; "
-                         f"signoff extract signoff/stim_driver.toml stim_driver writes the extracted one")
+    netlist = extracted(netlist, TrainError)
     options = spice_options()
     with ThreadPoolExecutor(max_workers=len(POINTS)) as pool:
         futures = [pool.submit(run_point, build, point, netlist, options, pulse_count) for point in POINTS]
