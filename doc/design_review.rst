@@ -266,3 +266,165 @@ do not cover. The table below holds the one row that a case misses.
        reaches the band's 0.85 and 1.15 of 2 kOhm with no margin.
      - Row ``crossing_sense_resistance`` of ``signoff run`` (the command
        bench ``crossing``), open in ``signoff/pending``.
+
+5. Cases of the third review
+============================
+
+The third review read the headroom tests against the product code, ran their
+decks once in ngspice, and drew six faults on the schematic with a fixed seed.
+The table below holds its findings R17 to R22. Figures marked as pytest come
+from the tests named in the last column, run on the sizes of this revision;
+the schematic now carries the drain and source diffusion that the layout
+draws (0.29 um beside each gate), so that a node between two off devices has
+its junction capacitance before extraction as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R17
+     - The pair proof of the headroom step could not fail. The search returns
+       only a ladder whose worst pair is within its rating, and it stopped at
+       the first pair over it, before the clamp list was written, so that
+       list was always empty.
+     - high
+     - ``jalstimsizer headroom`` now evaluates the chosen ladder once more in
+       full, with no early stop, at all seven table corners, and reports
+       that evaluation. With 8 um capacitors the tap swings by 3.9 V at
+       fast_hot and the list names ``XMP3`` among others. The schematic
+       stress bench at tt and 27 C gave 1.098 before this revision (``XMND1``
+       gate to drain, with ``pd1`` pumped to 6.0 V by the raised-IREF
+       pulse), because the schematic had no junctions. With the diffusion
+       drawn it gives 0.924 (``XMP3`` gate to well), against 0.991 from the
+       equations (``XMLA2`` gate to source, fast_hot).
+     - ``tests/test_headroom.py`` (full evaluation, clamp case) and
+       ``test_stress_bench_on_schematic`` in ``tests/test_stress.py``, which
+       holds the bench at 1.0 or under and the equations no lower than the
+       bench less 0.05.
+   * - R18
+     - Predictions were held only to a factor of 2. The cascode margin was
+       compared with the product's own formula, the window top with a
+       window of 1 to 4 uA, and the tap swing read 9 % under the simulation.
+     - medium
+     - The gm/ID tables now step VSB by 0.25 V below 0.5 V, and the lookup
+       interpolates the current geometrically along VSB. Read at ngspice's
+       own nodes at the region 1 trough, the cascode's current was 46 % high
+       and is now 2 % low. The predicted margin moved from +29 to +32 mV
+       against ngspice's +81 mV. The rest of the miss is the cascode bias
+       pair, whose 1 um device carries 12 % less in the 10 um tables than in
+       ngspice. The tap charge is now a bound: the output protect device's
+       whole gate capacitance while its source and drain fall together, then
+       its drain overlap. It reads 0.50 V against a simulated 0.345 V at
+       fast_hot. The headroom step then asks for 20 um capacitors in place
+       of 18 um. The bound stays conservative because the ladder diodes give
+       back charge during the 240 ns fall of the electrode.
+     - Strict expected failures in ``tests/test_headroom.py``, listed in
+       ``signoff/pending`` as ``tests:misses``: the margin within 30 mV, the
+       window-top sag within 25 % (1.09 uA against 2 uA), and the tap swing
+       within 30 %. ``test_tap_swing_bounds_transient`` holds the bound.
+   * - R19
+     - Tests that pick a worst value had symmetric inputs.
+     - low
+     - The far-end test uses unequal far ends in both orders, the pair test
+       swaps drain and source, and the row-width search is run on boxes whose
+       least area lies inside the range, once nearer each end.
+     - ``tests/test_headroom.py`` and ``tests/test_layout.py``.
+   * - R20
+     - The uncaught ``short_cascode`` fault had two recorded attempts.
+     - low
+     - A 0.42 V ripple moves the current by 2 uA only through an output
+       resistance under about 210 kOhm, and the shortest cascode of the kit
+       still gives 17.3 MOhm at 32 uA, so the fault is out of reach of the
+       ripple row. The three attempts are listed below the table.
+     - Row ``stim_driver:faults:short_cascode`` in ``signoff/pending``,
+       marked out of reach with its best figure.
+   * - R21
+     - A missing ladder capacitor (``XCL2``, tap1 to the protect tap)
+       survived every row.
+     - low
+     - The equations take the capacitors out of the side of the tap that
+       lacks one. Without ``XCL2`` they read 1.106 of the rating (tap swing
+       1.27 V) against 0.991 with it, while the stress bench on a copy
+       without it gives 0.949 against 0.924, both on the schematic at tt and
+       27 C. The bound reads above the bench by the ladder diodes' recovery
+       during the edge, as for R18, and the equations are run at all seven
+       table corners against the bench's one. The paper's 1 us VCC edges are
+       the fastest that the pump's storage and the driver's own draw allow,
+       so no faster stress condition is added.
+     - ``test_stress_without_second_ladder_capacitor`` in
+       ``tests/test_stress.py`` holds the equations no lower than that bench
+       less 0.05.
+   * - R22
+     - An output left on while VST is low passed every row.
+     - medium
+     - The project row ``off_current`` holds the current through RO with VST
+       low at 0.1 uA, at each region's VCC and both ends of its load, as the
+       drop across RO over RO itself taken with VST high. After extraction
+       (``signoff sim`` of the ``supply`` bench at the three sign-off
+       corners) the driver passes at most 0.35 nA, at fast_hot. With the
+       pull-up taken out the row reads 3.90 to 9.42 uA at every point, while
+       the electrode stays at 23 mV on the schematic at tt, 9.36 V and
+       250 kOhm.
+     - Row ``off_current`` of ``signoff run`` (the ``supply`` bench), and the
+       ``removed_pullup`` fault, whose entry must fail that row.
+
+The three attempts at the ``short_cascode`` fault are these.
+
+1. The schematic ripple bench at the three sign-off corners with the cascode
+   at 0.5 um, in ``doc/cascode_study.md``.
+2. The extraction at the three sign-off corners through ``signoff run``: the
+   worst ripple was 0.243 uA at 0.5 um against 0.238 uA at 1.0 um.
+3. The extraction of the previous revision (18 um ladder capacitors, commit
+   b65a16e) with and without the patch, at ss, 125 C and at ff, -25 C, at the
+   region 1 points only, with both waveforms, reduced by
+   ``jalstimsizer.ripple`` as in sign-off.
+   The table below gives ``iout_pp_ua`` with nominal resistors and
+   capacitors. With the resistors and capacitors paired as the sign-off
+   corners pair them the worst figures are 0.2042 and 0.1991 uA as sized and
+   0.2255 and 0.2015 uA with the fault (ss and ff). An operating point at the
+   4.83 V trough shows the shorter cascode losing margin, from -31 to -78 mV
+   at ss, 125 C and from +147 to +71 mV at ff, -25 C. The output devices
+   ``MP1`` take up that voltage and stay in saturation, so the current at the
+   trough moves by less than 0.1 uA.
+
+The third attempt gives the figures below, in uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 15 15 15 15
+
+   * - Netlist
+     - Corner
+     - 100 kHz, 100k
+     - 100 kHz, 133k
+     - 25 MHz, 100k
+     - 25 MHz, 133k
+   * - as sized, 1.0 um
+     - ss, 125 C
+     - 0.1767
+     - 0.2028
+     - 0.1209
+     - 0.1843
+   * - as sized, 1.0 um
+     - ff, -25 C
+     - 0.1782
+     - 0.1999
+     - 0.1234
+     - 0.1756
+   * - fault, 0.5 um
+     - ss, 125 C
+     - 0.1774
+     - 0.2197
+     - 0.1292
+     - 0.1966
+   * - fault, 0.5 um
+     - ff, -25 C
+     - 0.1789
+     - 0.2023
+     - 0.1294
+     - 0.1834

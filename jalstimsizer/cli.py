@@ -36,6 +36,11 @@ def main(argv=None):
     headroom.add_argument("--tables", default="build/gmid")
     headroom.add_argument("--check", action="store_true", help="print the result and leave sizes.toml alone")
 
+    predict = commands.add_parser("predict", help="headroom equations against ngspice at the region 1 top")
+    predict.add_argument("block", nargs="?", default="blocks/stim_driver")
+    predict.add_argument("--tables", default="build/gmid")
+    predict.add_argument("--build", default="build/prediction")
+
     cascode = commands.add_parser("cascode", help="ripple against the output cascode length, as a study in doc/")
     cascode.add_argument("block", nargs="?", default="blocks/stim_driver")
     cascode.add_argument("--build", default="build/cascode")
@@ -70,6 +75,11 @@ def main(argv=None):
             result = run(args.block, args.tables, write=not args.check,
                          echo=lambda text: print(text, flush=True))
             print(report(result))
+        elif args.command == "predict":
+            from .predict import report, run, write_report
+            comparison = run(args.block, args.tables, args.build)
+            print(report(comparison))
+            print(write_report(comparison, args.build, Path(args.block).name))
         elif args.command == "cascode":
             from .cascode import study, write_report
             rows, sized = study(args.block, args.build, args.jobs, echo=lambda text: print(text, flush=True))

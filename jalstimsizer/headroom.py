@@ -487,21 +487,36 @@ def cap_value(side):
     return MIM_DENSITY * (side + MIM_GROWTH) ** 2
 
 
-def tap_charge(g, corner, vcc, tap, branch):
-    """Charge that the protect tap takes when the electrode slews by VCC. The
-    output protect device couples its channel until its source falls to one
-    threshold above the tap, and its overlap over the whole swing; the
-    pull-down protect device couples its overlap."""
-    n2 = branch.nodes["n2"]
-    on = g["mp3"].cgd(corner, n2 - tap, 0.1, vsb=vcc - n2)
-    off = g["mp3"].cgd(corner, 0.0, 2.0)
-    channel = max(0.0, vcc - tap - g["mp3"].threshold(corner, 2.0))
-    return (on - off) * channel + (off + g["mnd2"].cgd(corner, 0.0, 2.0)) * vcc
+def tap_charge(g, corner, vcc, tap, branch, count=41):
+    """Charge that the protect tap takes when an open electrode falls from
+    VCC. The output protect device's source and drain fall together while
+    it conducts, so its whole gate capacitance couples until its source sits
+    one threshold above the tap; its drain overlap then couples the rest of
+    the fall, and the pull-down protect device couples its overlap. The
+    ladder's recovery during the edge is left out, so this is a bound."""
+    device = g["mp3"]
+    scale = device.w * device.m / device.table.w
+    threshold = device.threshold(corner, 2.0)
+    top = vcc - tap
+    if top <= threshold:
+        return (device.cgd(corner, 0.0, 2.0) + g["mnd2"].cgd(corner, 0.0, 2.0)) * vcc
+    gates = np.linspace(threshold, top, count)
+    body = np.clip(vcc - tap - gates, 0.0, device.table.axes["vsb"][-1])
+    coupled = sum(device.table.lookup(quantity, corner=corner, l=device.l, vgs=gates, vds=0.1, vsb=body)
+                  for quantity in ("cgs", "cgd")) * scale
+    channel = float(np.trapezoid(coupled, gates))
+    return channel + device.cgd(corner, 0.0, 2.0) * (tap + threshold) + g["mnd2"].cgd(corner, 0.0, 2.0) * vcc
 
 
-def tap_kick(charge, depth, steps_down, side):
-    """Swing of the protect tap for a charge, through the ladder capacitors."""
-    return charge / (cap_value(side) / steps_down + cap_value(side) / (depth - steps_down))
+def tap_kick(charge, depth, steps_down, side, missing=()):
+    """Swing of the protect tap for a charge, through the ladder capacitors.
+    missing holds the steps, counted from VCC, drawn without a capacitor; a
+    side of the tap that lacks one holds it through its diodes alone."""
+    chains = (range(steps_down), range(steps_down, depth))
+    held = sum(cap_value(side) / len(chain) for chain in chains if not set(chain) & set(missing))
+    if held == 0:
+        raise HeadroomError("neither side of the protect tap has a capacitor chain")
+    return charge / held
 
 
 @dataclass
@@ -565,10 +580,11 @@ class Study:
             self.points[key] = (branch, charge, states)
         return self.points[key]
 
-    def evaluate(self, depth, protect, leaker, side, stop=None):
+    def evaluate(self, depth, protect, leaker, side, stop=None, missing=()):
         """Worst pair over every state, supply and corner for one ladder, with
         the tap held still where no capacitor side is given. With stop, the
-        first pair over that fraction ends the evaluation."""
+        first pair over that fraction ends the evaluation; missing names the
+        ladder steps drawn without a capacitor."""
         elements = netlist_elements(trial_sizes(self.sizes, depth, protect, leaker, side or CAP_SIDES[0]))
         ladder = {name: 1 - index / depth for index, name in enumerate(ladder_nodes(depth))
                   if name not in ("vcc", "vss")}
@@ -581,7 +597,7 @@ class Study:
                     branch, charge, states = self.point(corner, vcc, load, protect)
                 except ValueError:
                     return None
-                kick = 0.0 if side is None else tap_kick(charge, depth, steps_down, side)
+                kick = 0.0 if side is None else tap_kick(charge, depth, steps_down, side, missing)
                 kick_worst = max(kick_worst, kick)
                 taps = {name: (fraction * vcc - kick, fraction * vcc + kick) if name == protect_node
                         else (fraction * vcc,) * 2 for name, fraction in ladder.items()}
@@ -714,13 +730,28 @@ def write_ladder(path, result):
     return path
 
 
+def assess(sizes, tables, conditions, ladder, missing=()):
+    """One ladder evaluated in full at every table corner, with no early stop,
+    so that its worst pair, its margins and its clamp list are whole."""
+    depth, protect, leaker, side = ladder
+    result = Study(sizes, tables, conditions, corners=CORNERS).evaluate(depth, protect, leaker, side,
+                                                                         missing=missing)
+    if result is None:
+        raise HeadroomError(f"the equations have no solution for the ladder of {depth} steps, "
+                            f"protect tap {protect:g}, leaker tap {leaker:g}")
+    return result
+
+
 def run(block_dir, tables, write=True, echo=None):
     from .lookup import Tables
     block_dir = Path(block_dir)
     sizes = read_sizes(block_dir / "sizes.toml")
     conditions = read_conditions(block_dir)
-    study = Study(sizes, tables if not isinstance(tables, (str, Path)) else Tables(tables), conditions)
-    result = study.search(echo)
+    tables = tables if not isinstance(tables, (str, Path)) else Tables(tables)
+    study = Study(sizes, tables, conditions)
+    found = study.search(echo)
+    result = assess(sizes, tables, conditions,
+                    (found.depth, found.protect_tap, found.leaker_tap, found.cap_side))
     result.window = {corner: current_window(study.g, conditions, corner, result.protect_tap)
                      for corner in CORNERS}
     result.saturation = {corner: ripple_saturation(study.g, conditions, corner, result.protect_tap)

@@ -21,6 +21,9 @@ DERIVED = {
     "gm_gds": ("gm", "gds", 1.0),
     "ft":     ("gm", "cgg", 1.0 / (2 * math.pi)),
 }
+# Quantities interpolated geometrically along VSB
+GEOMETRIC = ("id", "gm")
+
 UNITS = {"l": "um", "vsb": "V", "vds": "V", "vgs": "V"}
 
 # Grid points are written with nine decimals, so this is well inside one step.
@@ -149,7 +152,25 @@ class Table:
             grid = (np.log(self.axes["l"]), *(self.axes[axis] for axis in AXES[1:]))
             self.interpolators[key] = RegularGridInterpolator(
                 grid, self.values[quantity][self.corner_index(corner)], method="linear")
-        return self.interpolators[key](points)
+        interpolate = self.interpolators[key]
+        if quantity not in GEOMETRIC:
+            return interpolate(points)
+
+        # The body effect moves the current by a factor, not an amount: near
+        # threshold one step of VSB can divide it by eight, where a straight
+        # line between the steps reads it half again too high.
+        grid = self.axes["vsb"]
+        vsb = points[..., 1]
+        upper = np.clip(np.searchsorted(grid, vsb, side="right"), 1, grid.size - 1)
+        low, high = grid[upper - 1], grid[upper]
+        share = (vsb - low) / (high - low)
+        below, above = points.copy(), points.copy()
+        below[..., 1], above[..., 1] = low, high
+        first, second = interpolate(below), interpolate(above)
+        straight = first + share * (second - first)
+        positive = (first > 0) & (second > 0)
+        ratio = np.where(positive, second / np.where(positive, first, 1.0), 1.0)
+        return np.where(positive, first * ratio ** share, straight)
 
     def lookup(self, quantity, *, corner, l, vgs, vds, vsb):
         """quantity at the given point; a scalar for scalar axes, else an array."""

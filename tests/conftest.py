@@ -27,6 +27,13 @@ def tables():
     return Tables(ROOT / "build" / "gmid")
 
 
+@pytest.fixture(scope="session")
+def headroom(tables):
+    """The headroom step on the committed sizes, without writing them."""
+    from jalstimsizer.headroom import run
+    return run(ROOT / "blocks" / "stim_driver", tables, write=False)
+
+
 def run_on_stand_in(bench, netlist, folder):
     """A bench deck of the driver run on a stand-in cell of ideal elements at VDD 1.8 V."""
     header = f"* {bench} bench on a stand-in\n.include {netlist}\n.param vdd=1.8\n"

@@ -9,9 +9,9 @@ import subprocess
 import pytest
 
 from jalstimsizer.gmid import SPICEINIT
-from jalstimsizer.headroom import (CORNERS, HeadroomError, Study, bias_point, largest, off_node,
+from jalstimsizer.headroom import (CORNERS, HeadroomError, Study, bias_point, cap_value, largest, off_node,
                                    on_state, output_point, pair_fractions, read_conditions,
-                                   run, tap_charge, tap_kick, write_ladder)
+                                   tap_charge, tap_kick, write_ladder)
 from jalstimsizer.kit import SizesError, model_library, read_sizes
 from jalstimsizer.stress import Device, parse_cell
 
@@ -87,8 +87,8 @@ def study(root, tables):
 
 
 @pytest.fixture(scope="module")
-def result(root, tables):
-    return run(root / BLOCK, tables, write=False)
+def result(headroom):
+    return headroom
 
 
 # ---- The committed ladder ----------------------------------------------------
@@ -101,8 +101,22 @@ def test_committed_ladder_is_the_result(root, result):
 
 
 def test_every_pair_within_rating(result):
+    """The committed ladder, evaluated in full at every table corner."""
     assert result.worst[0] <= 1.0
     assert result.clamp == []
+    assert len(result.margins) > 100
+
+
+def test_small_capacitors_need_clamps(root, tables, result):
+    """Capacitors of 8 um leave the protect tap swinging by volts on an
+    electrode edge, which takes the output protect device's gate past its
+    rating while VST is low, so the full evaluation must name it."""
+    study = Study(read_sizes(root / BLOCK / "sizes.toml"), tables, read_conditions(root / BLOCK),
+                  corners=("fast_hot",))
+    small = study.evaluate(result.depth, result.protect_tap, result.leaker_tap, 8.0)
+    assert small.kick > 1.0
+    assert small.worst[0] > 1.0
+    assert "XMP3_1" in small.clamp, small.clamp
 
 
 def test_lowest_pmos_tap(root, result):
@@ -134,19 +148,21 @@ def test_on_state_nodes(study, simulated):
         assert vcc - branch.nodes[node] == pytest.approx(vcc - simulated[node], rel=0.1), node
 
 
+CASCODE_MISS = ("the cascode bias pair reads 35 mV too far below VCC: MBA (1 um wide) carries 12 % "
+                "less in the 10 um tables than in ngspice at the same nodes, so the predicted margin "
+                "is +32 mV against ngspice's +81 mV at tt")
+
+
+@pytest.mark.xfail(strict=True, reason=CASCODE_MISS)
 def test_cascode_saturation_at_trough(study, simulated):
-    """Drop and saturation voltage of the output cascode at the region 1
-    trough, each against ngspice, since their difference sits near zero."""
+    """Saturation margin of the output cascode at the region 1 trough, held
+    to ngspice's own drop less its own VDSAT."""
     vcc, load = 4.83, 133e3
     branch = on_state(study.g, study.conditions, "tt", vcc, load, 0.5 * vcc)
     simulated = simulated[TROUGH]
-    n1, n2, pc = (branch.nodes[node] for node in ("n1", "n2", "pc"))
-    vdsat = study.g["mp2"].vdsat("tt", n1 - pc, n1 - n2, vsb=vcc - n1)
-    # The drop is a difference of two nodes near 4.5 V, each within tens of
-    # mV, so it is held to what a factor of 2 would break.
-    assert 0.6 < (n1 - n2) / (simulated["n1"] - simulated["n2"]) < 1.6
-    assert vdsat == pytest.approx(simulated["cascode_vdsat"], rel=0.25)
-    assert branch.saturation["mp2"] == pytest.approx(n1 - n2 - vdsat)
+    margin = simulated["n1"] - simulated["n2"] - simulated["cascode_vdsat"]
+    assert margin > 0
+    assert branch.saturation["mp2"] == pytest.approx(margin, abs=0.030)
 
 
 def test_dropout_nodes(study, simulated):
@@ -173,13 +189,20 @@ def test_off_state_nodes(study, simulated):
 
 
 # ---- Current window ----------------------------------------------------------
-def test_window_edge_against_ngspice(study, simulated):
+SAG_MISS = ("at the predicted window top (35.2 uA at tt) ngspice gives a sag of 1.09 uA against the "
+            "2 uA that the equations put there, because the cascode's margin at the trough is "
+            "predicted 49 mV short")
+
+
+@pytest.mark.xfail(strict=True, reason=SAG_MISS)
+def test_window_edge_against_ngspice(study, result, simulated):
     """At the predicted upper end the ripple sag at the region 1 top is the
-    specification's 2 uA; ngspice must give it within a factor of 2."""
+    specification's 2 uA; ngspice must give it within 25 %."""
     load = study.conditions.regions[0][2]
     trough, crest = simulated[-2:]
     sag = (crest["vro2"] - trough["vro2"]) / load
-    assert 1e-6 < sag < 4e-6
+    assert sag > 0
+    assert sag == pytest.approx(study.conditions.ripple_limit, rel=0.25)
 
 
 def test_delivered_current_against_ngspice(result, simulated):
@@ -197,8 +220,11 @@ def fractions(elements, nodes):
     return {pair: value for value, name, pair in pair_fractions(elements, nodes) if name == "XM1"}
 
 
-def test_pairs_by_hand():
-    elements, nodes = one_device(drain=7.0, gate=3.0, source=1.0, body=0.5)
+@pytest.mark.parametrize("drain, source", [(7.0, 1.0), (1.0, 7.0)])
+def test_pairs_by_hand(drain, source):
+    """Magic writes drain and source in either order; the lower channel end
+    of an NMOS is taken as its source."""
+    elements, nodes = one_device(drain=drain, gate=3.0, source=source, body=0.5)
     values = fractions(elements, nodes)
     assert values["gs"] == pytest.approx(2.0 / 5.5)
     assert values["gd"] == pytest.approx(4.0 / 5.5)
@@ -217,9 +243,12 @@ def test_just_over_rating(terminal, volts, pair):
 
 
 def test_interval_takes_the_far_ends():
-    nodes = {"a": (1.0, 4.0), "b": (2.0, 3.0)}
-    assert largest(nodes, "a", "b") == pytest.approx(2.0)
-    assert largest(nodes, "b", "a") == pytest.approx(2.0)
+    nodes = {"a": (1.0, 4.0), "b": (2.0, 6.0)}
+    assert largest(nodes, "a", "b") == pytest.approx(5.0)
+    assert largest(nodes, "b", "a") == pytest.approx(5.0)
+    nodes = {"a": (2.0, 6.0), "b": (1.0, 4.0)}
+    assert largest(nodes, "a", "b") == pytest.approx(5.0)
+    assert largest(nodes, "b", "a") == pytest.approx(5.0)
 
 
 def test_unknown_model_fails():
@@ -282,11 +311,15 @@ meas tran high max v(xdut.tap)
 """
 
 
-def test_tap_swing_against_transient(root, study, result, tmp_path):
-    (tmp_path / ".spiceinit").write_text(SPICEINIT)
-    deck = tmp_path / "edge.sp"
+@pytest.fixture(scope="module")
+def tap_swing(root, study, result, tmp_path_factory):
+    """Simulated and predicted swing of the protect tap on an open-electrode
+    pulse at fast_hot."""
+    folder = tmp_path_factory.mktemp("edge")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / "edge.sp"
     deck.write_text(EDGE.format(library=model_library(), netlist=root / BLOCK / "stim_driver.spice"))
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stderr[-2000:]
     low, high = (float(re.search(rf"^{name}\s+=\s+(\S+)", run.stdout, re.M).group(1)) for name in ("low", "high"))
     simulated = max(0.5 * 9.63 - low, high - 0.5 * 9.63)
@@ -294,5 +327,31 @@ def test_tap_swing_against_transient(root, study, result, tmp_path):
     branch = on_state(study.g, study.conditions, "fast_hot", 9.63, 250e3, 0.5 * 9.63)
     charge = tap_charge(study.g, "fast_hot", 9.63, 0.5 * 9.63, branch)
     steps_down = round(result.depth * (1 - result.protect_tap))
-    predicted = tap_kick(charge, result.depth, steps_down, result.cap_side)
-    assert 0.8 * simulated < predicted < 2 * simulated
+    return simulated, tap_kick(charge, result.depth, steps_down, result.cap_side)
+
+
+def test_tap_swing_bounds_transient(tap_swing):
+    simulated, predicted = tap_swing
+    assert 0.2 < simulated <= predicted
+
+
+TAP_MISS = ("the charge bound reads the open-electrode fall at 1.45 times the simulated swing, because "
+            "the ladder diodes give back charge during the 240 ns fall, which a charge bound leaves out")
+
+
+@pytest.mark.xfail(strict=True, reason=TAP_MISS)
+def test_tap_swing_within_30_percent(tap_swing):
+    simulated, predicted = tap_swing
+    assert predicted <= 1.3 * simulated
+
+
+def test_tap_kick_without_a_capacitor():
+    """A side of the tap without a capacitor leaves the other side alone
+    to take the charge."""
+    both = tap_kick(1e-13, 4, 2, 18.0)
+    assert tap_kick(1e-13, 4, 2, 18.0, missing=(1,)) == pytest.approx(2 * both)
+    assert tap_kick(1e-13, 4, 2, 18.0, missing=(3,)) == pytest.approx(2 * both)
+    assert tap_kick(1e-13, 4, 1, 18.0, missing=(0,)) == pytest.approx(1e-13 / (cap_value(18.0) / 3))
+    assert tap_kick(1e-13, 4, 1, 18.0, missing=(2,)) == pytest.approx(1e-13 / cap_value(18.0))
+    with pytest.raises(HeadroomError, match="neither side"):
+        tap_kick(1e-13, 4, 2, 18.0, missing=(0, 3))

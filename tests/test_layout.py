@@ -157,6 +157,22 @@ def test_row_width_search_keeps_smallest_box(block):
     assert area(bounds) == min(fixed)
 
 
+@pytest.mark.parametrize("best", [53.0, 57.0])
+def test_row_width_search_takes_inner_minimum(monkeypatch, best):
+    """Box areas that fall and rise again over the range, with the least
+    inside it, once nearer each end."""
+    import jalstimsizer.layout as module
+
+    def drawn(ports, elements, plan):
+        width = plan["row_width"]
+        return width, (0.0, 0.0, width, (1000.0 + (width - best) ** 2) / width)
+
+    monkeypatch.setattr(module, "layout", drawn)
+    drawing, bounds = best_layout([], [], dict(DEFAULTS, row_width=[50.0, 60.0]))
+    assert drawing == best
+    assert bounds[2] * bounds[3] == pytest.approx(1000.0)
+
+
 @pytest.mark.parametrize("width", [[60.0, 50.0], [50.0], ["wide", 60.0], "wide"])
 def test_garbled_row_width(width):
     with pytest.raises(LayoutError, match="row_width"):

@@ -10,7 +10,8 @@ import sys
 import numpy as np
 import pytest
 
-from jalstimsizer.kit import model_library
+from jalstimsizer.headroom import assess, read_conditions
+from jalstimsizer.kit import model_library, read_sizes
 from jalstimsizer.stress import (Device, StressError, main, prepare, read_cell,
                                  read_condition, stress, worst)
 
@@ -226,7 +227,19 @@ def test_missing_setting_exits_nonzero(cases, monkeypatch):
 
 
 # ---- Bench on the driver -----------------------------------------------------
-def test_stress_bench_on_schematic(root, header, tmp_path):
+def committed_ladder(block):
+    sizes = read_sizes(block / "sizes.toml")
+    ladder = sizes["ladder"]
+    return sizes, (ladder["depth"], ladder["protect_tap"], ladder["leaker_tap"], ladder["cap_w"])
+
+
+def rated_fraction(said):
+    figures = [line for line in said if " = " in line]
+    assert len(figures) == 1 and figures[0].startswith("rated_fraction = ")
+    return float(figures[0].split(" = ")[1])
+
+
+def test_stress_bench_on_schematic(root, header, headroom, tmp_path):
     said = []
     block = root / "blocks/stim_driver"
     stress(block / "benches/stress.sp", block / "stim_driver.spice", header, tmp_path, 27,
@@ -235,5 +248,26 @@ def test_stress_bench_on_schematic(root, header, tmp_path):
         conditions = {row["condition"] for row in csv.DictReader(handle)}
     assert conditions == {"regions", "ripple", "open_electrode", "shorted_electrode",
                           "iref_raised", "vcc_steps", "vcc_ramp", "vcc_droop", "vdd_absent"}
-    figures = [line for line in said if " = " in line]
-    assert len(figures) == 1 and figures[0].startswith("rated_fraction = ")
+    simulated = rated_fraction(said)
+    assert simulated <= 1.0
+
+    # The equations are a bound, so they may read above the bench but not
+    # below it by more than 5 % of the rating.
+    assert headroom.worst[0] >= simulated - 0.05, (headroom.worst, simulated)
+
+
+def test_stress_without_second_ladder_capacitor(root, header, tables, tmp_path):
+    """A copy without XCL2, the capacitor from tap1 to the protect tap, so
+    that the tap swings through the lower chain alone."""
+    block = root / "blocks/stim_driver"
+    text = (block / "stim_driver.spice").read_text()
+    copy = tmp_path / "stim_driver.spice"
+    copy.write_text(re.sub(r"^XCL2 .*\n", "", text, flags=re.M))
+    assert copy.read_text() != text
+
+    said = []
+    stress(block / "benches/stress.sp", copy, header, tmp_path, 27, echo=said.append)
+    simulated = rated_fraction(said)
+    sizes, ladder = committed_ladder(block)
+    predicted = assess(sizes, tables, read_conditions(block), ladder, missing=(1,))
+    assert predicted.worst[0] >= simulated - 0.05, (predicted.worst, simulated)

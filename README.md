@@ -50,6 +50,7 @@ SciPy is pinned at 1.17.1, the newest release that still installs on Python
 | Plots | `jalstimsizer plot` | `build/gmid/plots/*.png` |
 | Headroom | `jalstimsizer headroom blocks/stim_driver` | the `[ladder]` table of `blocks/stim_driver/sizes.toml` (committed) |
 | Netlist | `jalstimsizer netlist blocks/stim_driver` | `blocks/stim_driver/stim_driver.spice` (committed) |
+| Prediction | `jalstimsizer predict blocks/stim_driver` | `build/prediction/stim_driver.md` |
 | Layout | `jalstimsizer layout blocks/stim_driver` | `build/stim_driver/stim_driver.tcl`, `.mag` and `.gds` |
 | Sign-off | `signoff run signoff/stim_driver.toml` | `build/signoff/stim_driver/report.json` |
 | Cascode study | `jalstimsizer cascode blocks/stim_driver` (`make cascode`) | `doc/cascode_study.md` (committed) |
@@ -65,7 +66,18 @@ file is missing.
 The device sizes in `blocks/stim_driver/sizes.toml` are a first hand sizing,
 and its `[ladder]` table is written by the headroom step (Sect. 5). The
 netlist is generated from them and committed, and a test checks that the
-command reproduces it exactly.
+command reproduces it exactly. Each transistor carries the drain and source
+diffusion that the kit's device generator draws beside one gate (0.29 um
+long), so that a node between two off devices has its junction before
+extraction too.
+
+`jalstimsizer predict` sets the headroom equations beside one ngspice run of
+the committed netlist at tt, 5.04 V and 133 kOhm: the node voltages, the
+electrode, diode-branch and cascode-bias currents, the output resistance from
+an `.ac` run at 10 Hz, and gm/ID of each group of the output branch and the
+mirrors. It also reads the tables at ngspice's own nodes, which tells a miss of
+the equations from a miss of the tables. `tests/test_prediction.py` holds each
+figure within 25 % of ngspice.
 
 ## 4. gm/ID tables
 
@@ -93,7 +105,7 @@ family shares its voltage axes, and W is the width of the swept device.
 
 | Device | W (um) | L (um) | VGS, VDS (V) | VSB (V) |
 |---|---|---|---|---|
-| `nfet_g5v0d10v5`, `pfet_g5v0d10v5` | 10 | 0.5 to 16, 11 values | 0 to 5 in 25 mV, 0 to 5 in 0.1 V | 0, 0.5, 1, 2 |
+| `nfet_g5v0d10v5`, `pfet_g5v0d10v5` | 10 | 0.5 to 16, 11 values | 0 to 5 in 25 mV, 0 to 5 in 0.1 V | 0, 0.25, 0.5, 1, 2 |
 | `nfet_01v8`, `pfet_01v8` | 5 | 0.15 to 4, 10 values | 0 to 1.8 in 25 mV, 0 to 1.8 in 50 mV | 0, 0.3, 0.6 |
 | `pfet_01v8_lvt` | 5 | 0.35 to 8, 8 values | as above | as above |
 
@@ -113,7 +125,10 @@ pyarrow is not among the project's packages.
 
 `jalstimsizer.lookup.Tables` reads the tables. A lookup names every axis
 (`device`, `corner`, `l`, `vgs`, `vds`, `vsb`) and interpolates linearly in
-log L and in the voltages. The derived quantities `gm_id`, `id_w` (A/um),
+log L and in the voltages, except that ID and gm go geometrically along VSB.
+Near threshold one step of body bias divides the current by several times, and
+a straight line between the steps read the output cascode's current 46 % high
+at the region 1 trough, against 2 % low now. The derived quantities `gm_id`, `id_w` (A/um),
 `gm_gds` and `ft` are formed from the interpolated base quantities, so in weak
 inversion gm/ID stays exact between VGS points where ID and gm grow together.
 `Table.vgs_for` gives the VGS at which gm/ID falls to a target above its
@@ -143,15 +158,24 @@ Every other node is bounded by a lowest and a highest voltage in each state:
 open electrode (dropout up to VCC), shorted electrode, VST low, and VDD absent.
 A node under an off protect device is bounded by the tap less the gate voltage
 at which that device passes 1 nA, and a sink leg's drain by the tap plus the
-clamp diode at 100 pA. The protect tap swings on an electrode edge by the
-charge of the output and pull-down protect devices, and of the wiring from the
-tap to the electrode nets (`tap_wiring` in the conditions, taken from an
-extraction), over the ladder capacitance. Every pair is taken at the tap plus
-and minus that swing.
+clamp diode at 100 pA. The protect tap swings on an electrode edge by a
+bound on the charge it takes when an open electrode falls from VCC, over the
+ladder capacitance on both sides of the tap. The output protect device couples
+its whole gate capacitance while its source and drain fall together, until its
+source sits one threshold above the tap, and then its drain overlap; the
+pull-down protect device and the wiring from the tap to the electrode nets
+(`tap_wiring` in the conditions, taken from an extraction) couple the whole
+fall. The bound leaves out the charge that the ladder diodes give back during
+the edge, and reads 0.50 V against a simulated 0.345 V at fast_hot. Every pair
+is taken at the tap plus and minus that swing.
 Each terminal pair that the stress checker rates (Sect. 6) is taken at its
 widest, over the four corners at -25 and 125 C. The search keeps the smallest
 depth, then the smallest capacitor, for which every pair holds, with the lowest
 PMOS tap at 0.4 VCC or more, and among its taps the one with the most margin.
+The search stops a candidate at its first pair over the rating, so the chosen
+ladder is evaluated once more in full at all seven table corners. That
+evaluation gives the worst pair, the worst of each kind of pair and the gates
+that need a clamp while VST is low, which the command prints.
 
 The tables stop at a body bias of 2 V, and the equations take the body effect
 as flat above it. A higher body voltage then gives a lower threshold than in
