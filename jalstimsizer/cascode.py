@@ -120,7 +120,7 @@ class Row:
 def netlist_with(sizes, length):
     changed = copy.deepcopy(sizes)
     changed["device"]["pmos_cascode"]["l"] = length
-    return render(changed)
+    return render(changed, "stim_driver")
 
 
 def run(folder, deck):

@@ -71,10 +71,11 @@ def main(argv=None):
             build_tables(args.grid or GRID, args.out, args.jobs,
                          echo=lambda text: print(text, flush=True))
         elif args.command == "headroom":
-            from .headroom import report, run
-            result = run(args.block, args.tables, write=not args.check,
-                         echo=lambda text: print(text, flush=True))
-            print(report(result))
+            from .designs import load
+            design = load(Path(args.block).name)
+            result = design.run(args.block, args.tables, write=not args.check,
+                                echo=lambda text: print(text, flush=True))
+            print(design.report(result))
         elif args.command == "predict":
             from .predict import report, run, write_report
             comparison = run(args.block, args.tables, args.build)

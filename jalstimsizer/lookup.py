@@ -2,13 +2,13 @@
 # lookup.py    Interpolated lookups in the gm/ID tables
 # ------------------------------------------------------------------------------
 
+import bisect
 import json
 import math
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
-from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
 from .gmid import AXES, GRID, INDEX, QUANTITIES, read_grid
@@ -110,7 +110,8 @@ class Table:
             values = np.empty(flat.size)
             values[flat] = column
             self.values[quantity] = values.reshape(shape)
-        self.interpolators = {}
+        self.knots = {axis: np.log(values) if axis == "l" else values for axis, values in self.axes.items()}
+        self.spans = {axis: [float(value) for value in knots] for axis, knots in self.knots.items()}
 
     @classmethod
     def read(cls, path, name):
@@ -147,44 +148,94 @@ class Table:
         return np.stack([query[axis] for axis in AXES], axis=-1)
 
     def base(self, quantity, corner, points):
-        key = (quantity, corner)
-        if key not in self.interpolators:
-            grid = (np.log(self.axes["l"]), *(self.axes[axis] for axis in AXES[1:]))
-            self.interpolators[key] = RegularGridInterpolator(
-                grid, self.values[quantity][self.corner_index(corner)], method="linear")
-        interpolate = self.interpolators[key]
-        if quantity not in GEOMETRIC:
-            return interpolate(points)
+        """Multilinear interpolation at points (..., 4) of log L, VSB, VDS and
+        VGS, geometric along VSB for the quantities that take a factor there."""
+        grid = self.values[quantity][self.corner_index(corner)]
+        flat = points.reshape(-1, len(AXES))
+        indices, shares = [], []
+        for column, axis in enumerate(AXES):
+            knots = self.knots[axis]
+            value = flat[:, column]
+            index = np.clip(np.searchsorted(knots, value, side="right") - 1, 0, knots.size - 2)
+            indices.append(index)
+            shares.append((value - knots[index]) / (knots[index + 1] - knots[index]))
+        length, body, drain, gate = indices
+        along, share, across, up = shares
 
-        # The body effect moves the current by a factor, not an amount: near
-        # threshold one step of VSB can divide it by eight, where a straight
-        # line between the steps reads it half again too high.
-        grid = self.axes["vsb"]
-        vsb = points[..., 1]
-        upper = np.clip(np.searchsorted(grid, vsb, side="right"), 1, grid.size - 1)
-        low, high = grid[upper - 1], grid[upper]
-        share = (vsb - low) / (high - low)
-        below, above = points.copy(), points.copy()
-        below[..., 1], above[..., 1] = low, high
-        first, second = interpolate(below), interpolate(above)
+        planes = []
+        for side in (body, body + 1):
+            total = 0.0
+            for offset_l, weight_l in ((0, 1 - along), (1, along)):
+                for offset_d, weight_d in ((0, 1 - across), (1, across)):
+                    for offset_g, weight_g in ((0, 1 - up), (1, up)):
+                        total = total + weight_l * weight_d * weight_g * grid[
+                            length + offset_l, side, drain + offset_d, gate + offset_g]
+            planes.append(total)
+        first, second = planes
         straight = first + share * (second - first)
-        positive = (first > 0) & (second > 0)
-        ratio = np.where(positive, second / np.where(positive, first, 1.0), 1.0)
-        return np.where(positive, first * ratio ** share, straight)
+        if quantity in GEOMETRIC:
+            # The body effect moves the current by a factor, not an amount:
+            # near threshold one step of VSB can divide it by eight, where a
+            # straight line between the steps reads it half again too high.
+            positive = (first > 0) & (second > 0)
+            ratio = np.where(positive, second / np.where(positive, first, 1.0), 1.0)
+            straight = np.where(positive, first * ratio ** share, straight)
+        return straight.reshape(points.shape[:-1])
+
+    # ---- Single points -------------------------------------------------------
+    # The equations ask for one point at a time, thousands of times a solve,
+    # where the general interpolator's set-up costs far more than the sum.
+    def bracket(self, axis, value):
+        grid = self.spans[axis]
+        if axis == "l":
+            value = math.log(value)
+        value = min(max(value, grid[0]), grid[-1])
+        index = min(max(bisect.bisect_right(grid, value) - 1, 0), len(grid) - 2)
+        return index, (value - grid[index]) / (grid[index + 1] - grid[index])
+
+    def point(self, quantity, corner, values):
+        for axis, value in zip(AXES, values):
+            low, high = self.axes[axis][0], self.axes[axis][-1]
+            if not low - EDGE <= value <= high + EDGE:
+                raise TableError(f"{self.name}: {axis} = {value:g} {UNITS[axis]} is outside the "
+                                 f"table's {low:g} to {high:g} {UNITS[axis]}")
+        grid = self.values[quantity][self.corner_index(corner)]
+        (length, along), (body, share), (drain, across), (gate, up) = (
+            self.bracket(axis, value) for axis, value in zip(AXES, values))
+        planes = []
+        for side in (body, body + 1):
+            total = 0.0
+            for offset_l, weight_l in ((0, 1 - along), (1, along)):
+                for offset_d, weight_d in ((0, 1 - across), (1, across)):
+                    row = grid[length + offset_l, side, drain + offset_d]
+                    total += weight_l * weight_d * (row[gate] * (1 - up) + row[gate + 1] * up)
+            planes.append(total)
+        first, second = planes
+        if quantity in GEOMETRIC and first > 0 and second > 0:
+            return first * (second / first) ** share
+        return first + share * (second - first)
 
     def lookup(self, quantity, *, corner, l, vgs, vds, vsb):
         """quantity at the given point; a scalar for scalar axes, else an array."""
-        points = self.points(l, vsb, vds, vgs)
-        shape = points.shape[:-1]
+        values = (l, vsb, vds, vgs)
+        single = all(isinstance(value, (int, float)) for value in values)
+        if single:
+            def base(name, corner, points):
+                return self.point(name, corner, values)
+            points, shape = None, ()
+        else:
+            base = self.base
+            points = self.points(l, vsb, vds, vgs)
+            shape = points.shape[:-1]
         if quantity in QUANTITIES:
-            result = self.base(quantity, corner, points)
+            result = base(quantity, corner, points)
         elif quantity in DERIVED:
             numerator, denominator, scale = DERIVED[quantity]
-            top = self.base(numerator, corner, points)
+            top = base(numerator, corner, points)
             if denominator is None:
                 result = top / self.w
             else:
-                bottom = self.base(denominator, corner, points)
+                bottom = base(denominator, corner, points)
                 if np.any(bottom <= 0):
                     raise TableError(f"{self.name}: {quantity} is undefined where {denominator} "
                                      f"is not positive (at corner {corner}, vds = "

@@ -20,38 +20,9 @@ def template(name):
     return environment.get_template(name)
 
 
-def ladder_nodes(depth):
-    nodes = ["vcc"] + [f"tap{index}" for index in range(1, depth)] + ["vss"]
-    nodes[depth // 2] = "tap"
-    return nodes
-
-
-def ladder_steps(depth):
-    nodes = ladder_nodes(depth)
-    return [{"high": nodes[index], "low": nodes[index + 1]} for index in range(depth)]
-
-
-def tap_node(depth, fraction):
-    steps = depth * (1 - fraction)
-    if not 0 < fraction < 1 or abs(steps - round(steps)) > 1e-6:
-        raise SizesError(f"a ladder of {depth} steps has no tap at {fraction} VCC")
-    return ladder_nodes(depth)[round(steps)]
-
-
-def render(sizes, block="stim_driver"):
-    deck = template(f"{block}.spice.j2")
-    ladder = dict(sizes["ladder"])
-    ladder["steps"] = ladder_steps(ladder["depth"])
-    ladder["gate_tap"] = tap_node(ladder["depth"], ladder["protect_tap"])
-    ladder["leak_tap"] = tap_node(ladder["depth"], ladder["leaker_tap"])
-    return deck.render(
-        stage=sizes.get("stage", "hand"),
-        d=sizes["device"],
-        mirror=sizes["mirror"],
-        output=sizes["output"],
-        ladder=ladder,
-        sense=sizes["sense"],
-    )
+def render(sizes, block):
+    from .designs import load
+    return template(f"{block}.spice.j2").render(**load(block).context(sizes))
 
 
 def write_netlist(block_dir, out=None):

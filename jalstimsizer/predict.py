@@ -8,10 +8,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .gmid import read_grid, run_ngspice
-from .headroom import clip_vsb, groups, mirror_gate, on_state, read_conditions
+from .designs.stim_driver import clip_vsb, groups, mirror_gate, on_state, read_conditions, tap_node
 from .kit import SizesError, model_library, read_sizes
 from .lookup import Tables
-from .netlist import tap_node
 
 CORNER = "tt"
 VDD = 1.8

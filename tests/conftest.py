@@ -30,7 +30,7 @@ def tables():
 @pytest.fixture(scope="session")
 def headroom(tables):
     """The headroom step on the committed sizes, without writing them."""
-    from jalstimsizer.headroom import run
+    from jalstimsizer.designs.stim_driver import run
     return run(ROOT / "blocks" / "stim_driver", tables, write=False)
 
 

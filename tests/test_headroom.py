@@ -9,7 +9,7 @@ import subprocess
 import pytest
 
 from jalstimsizer.gmid import SPICEINIT
-from jalstimsizer.headroom import (CORNERS, HeadroomError, Study, bias_point, cap_value, largest, off_node,
+from jalstimsizer.designs.stim_driver import (CORNERS, HeadroomError, Study, bias_point, cap_value, largest, off_node,
                                    on_state, output_point, pair_fractions, read_conditions,
                                    tap_charge, tap_kick, write_ladder)
 from jalstimsizer.kit import SizesError, model_library, read_sizes
@@ -153,7 +153,7 @@ CASCODE_MISS = ("the cascode bias pair reads 35 mV too far below VCC: MBA (1 um 
                 "is +32 mV against ngspice's +81 mV at tt")
 
 
-@pytest.mark.xfail(strict=True, reason=CASCODE_MISS)
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=CASCODE_MISS)
 def test_cascode_saturation_at_trough(study, simulated):
     """Saturation margin of the output cascode at the region 1 trough, held
     to ngspice's own drop less its own VDSAT."""
@@ -194,7 +194,7 @@ SAG_MISS = ("at the predicted window top (35.2 uA at tt) ngspice gives a sag of 
             "predicted 49 mV short")
 
 
-@pytest.mark.xfail(strict=True, reason=SAG_MISS)
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=SAG_MISS)
 def test_window_edge_against_ngspice(study, result, simulated):
     """At the predicted upper end the ripple sag at the region 1 top is the
     specification's 2 uA; ngspice must give it within 25 %."""
@@ -339,7 +339,7 @@ TAP_MISS = ("the charge bound reads the open-electrode fall at 1.45 times the si
             "the ladder diodes give back charge during the 240 ns fall, which a charge bound leaves out")
 
 
-@pytest.mark.xfail(strict=True, reason=TAP_MISS)
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=TAP_MISS)
 def test_tap_swing_within_30_percent(tap_swing):
     simulated, predicted = tap_swing
     assert predicted <= 1.3 * simulated

@@ -8,7 +8,8 @@ import sys
 import pytest
 
 from jalstimsizer.kit import SizesError, read_sizes
-from jalstimsizer.netlist import ladder_steps, render, tap_node
+from jalstimsizer.designs.stim_driver import ladder_steps, tap_node
+from jalstimsizer.netlist import render
 
 PORTS = ["vcc", "vdd", "vss", "vst", "iref", "vro1", "vro2"]
 KIT_MODELS = {
@@ -40,7 +41,7 @@ def parse(text):
 def netlist():
     from pathlib import Path
     root = Path(__file__).resolve().parent.parent
-    return parse(render(read_sizes(root / "blocks/stim_driver/sizes.toml")))
+    return parse(render(read_sizes(root / "blocks/stim_driver/sizes.toml"), "stim_driver"))
 
 
 def test_every_port_present(netlist):

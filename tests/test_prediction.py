@@ -80,7 +80,7 @@ BIAS_TOP_MISS = ("MBA, 1 um wide against the tables' 10 um, sits in triode at VS
                  "3.20 /V against 2.44 /V (+31 %)")
 
 
-@pytest.mark.parametrize("group", [pytest.param(group, marks=pytest.mark.xfail(strict=True, reason=BIAS_TOP_MISS))
+@pytest.mark.parametrize("group", [pytest.param(group, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=BIAS_TOP_MISS))
                                    if group == "mba" else group for group in GROUPS])
 def test_gm_id_at_simulated_nodes(at_nodes, simulated, group):
     assert at_nodes.gm_id[group] == pytest.approx(simulated.gm_id[group], rel=0.25)

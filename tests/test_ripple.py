@@ -185,7 +185,7 @@ def test_ripple_matches_supply_transfer(ripple_runs, point, name):
     assert values[point] == pytest.approx(expected, rel=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason="the 100 kHz ripple is about 3 times the estimate from the output "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the 100 kHz ripple is about 3 times the estimate from the output "
                    "impedance, because the mirror gate lags VCC and the output devices' gm turns the lag "
                    "into current")
 def test_ripple_matches_output_impedance(ripple_runs):

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 import pytest
 
-from jalstimsizer.headroom import assess, read_conditions
+from jalstimsizer.designs.stim_driver import assess, read_conditions
 from jalstimsizer.kit import model_library, read_sizes
 from jalstimsizer.stress import (Device, StressError, main, prepare, read_cell,
                                  read_condition, stress, worst)

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# headroom.py    Stack nodes, ladder taps and current window
+# stim_driver.py    Design equations of the stimulus current driver
 # ------------------------------------------------------------------------------
 
 import math
@@ -11,9 +11,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from .kit import MIM_DENSITY, MIM_GROWTH, SizesError, read_sizes
-from .netlist import ladder_nodes, render, tap_node
-from .stress import checks, parse_cell
+from ..kit import MIM_DENSITY, MIM_GROWTH, SizesError, read_sizes
+from ..netlist import render
+from ..stress import checks, parse_cell
 
 NMOS = "nfet_g5v0d10v5"
 PMOS = "pfet_g5v0d10v5"
@@ -34,6 +34,38 @@ CAP_SIDES = (8.0, 10.0, 12.0, 14.0, 16.0, 18.0, 20.0, 24.0, 28.0)
 
 class HeadroomError(SizesError):
     pass
+
+
+# ==============================================================================
+# Ladder and template
+# ==============================================================================
+
+def ladder_nodes(depth):
+    nodes = ["vcc"] + [f"tap{index}" for index in range(1, depth)] + ["vss"]
+    nodes[depth // 2] = "tap"
+    return nodes
+
+
+def ladder_steps(depth):
+    nodes = ladder_nodes(depth)
+    return [{"high": nodes[index], "low": nodes[index + 1]} for index in range(depth)]
+
+
+def tap_node(depth, fraction):
+    steps = depth * (1 - fraction)
+    if not 0 < fraction < 1 or abs(steps - round(steps)) > 1e-6:
+        raise SizesError(f"a ladder of {depth} steps has no tap at {fraction} VCC")
+    return ladder_nodes(depth)[round(steps)]
+
+
+def context(sizes):
+    """What the netlist template reads from the sizes."""
+    ladder = dict(sizes["ladder"])
+    ladder["steps"] = ladder_steps(ladder["depth"])
+    ladder["gate_tap"] = tap_node(ladder["depth"], ladder["protect_tap"])
+    ladder["leak_tap"] = tap_node(ladder["depth"], ladder["leaker_tap"])
+    return {"stage": sizes.get("stage", "hand"), "d": sizes["device"], "mirror": sizes["mirror"],
+            "output": sizes["output"], "ladder": ladder, "sense": sizes["sense"]}
 
 
 # ==============================================================================
@@ -539,7 +571,7 @@ def trial_sizes(sizes, depth, protect, leaker, side):
 
 
 def netlist_elements(sizes):
-    return parse_cell(render(sizes), "stim_driver").devices
+    return parse_cell(render(sizes, "stim_driver"), "stim_driver").devices
 
 
 def verdict(result):
@@ -743,7 +775,7 @@ def assess(sizes, tables, conditions, ladder, missing=()):
 
 
 def run(block_dir, tables, write=True, echo=None):
-    from .lookup import Tables
+    from ..lookup import Tables
     block_dir = Path(block_dir)
     sizes = read_sizes(block_dir / "sizes.toml")
     conditions = read_conditions(block_dir)
