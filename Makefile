@@ -9,7 +9,7 @@ BLOCK  := blocks/stim_driver
 BUILD  := build
 GMID   := $(BUILD)/gmid
 
-.PHONY: all setup tools tables headroom netlist layout cascode crossings train signoff test clean
+.PHONY: all setup tools tables headroom size benchmark predict netlist layout cascode crossings train signoff test clean
 
 all: netlist layout
 
@@ -38,11 +38,22 @@ $(GMID)/plots/done: $(GMID)/index.json jalstimsizer/plots.py | setup
 
 tables: $(GMID)/index.json $(GMID)/plots/done
 
-# ---- Ladder ------------------------------------------------------------------
-# Rewrites the [ladder] table of sizes.toml from the tables; the result is
-# committed, so the build does not run it.
+# ---- Sizing ------------------------------------------------------------------
+# The study writes sizes.toml, which is committed, so the build does not run
+# it. The headroom step prints the ladder and window of the committed sizes.
 headroom: tables
 	$(PY) -m jalstimsizer.cli headroom $(BLOCK)
+
+size: tables
+	$(PY) -m jalstimsizer.cli size $(BLOCK)
+
+predict: tables
+	$(PY) -m jalstimsizer.cli predict $(BLOCK)
+
+# The study on the tables against the same study with ngspice in the loop,
+# outside CI; doc/size_benchmark.md is committed.
+benchmark: tables
+	$(PY) -m jalstimsizer.cli benchmark $(BLOCK)
 
 # ---- Views -------------------------------------------------------------------
 netlist: setup

@@ -272,11 +272,14 @@ do not cover. The table below holds the one row that a case misses.
 
 The third review read the headroom tests against the product code, ran their
 decks once in ngspice, and drew six faults on the schematic with a fixed seed.
-The table below holds its findings R17 to R22. Figures marked as pytest come
-from the tests named in the last column, run on the sizes of this revision;
-the schematic now carries the drain and source diffusion that the layout
-draws (0.29 um beside each gate), so that a node between two off devices has
-its junction capacitance before extraction as well.
+The table below holds its findings R17 to R22. Its figures come from the
+tests named in the last column and from single runs of their decks, on the
+hand sizing with 20 um ladder capacitors (commit 281b37c). The optimised sizes
+that followed move the figures of the strict expected failures, and
+``signoff/pending`` gives them as they stand. The schematic now carries the
+drain and source diffusion that the layout draws (0.29 um beside each gate),
+so that a node between two off devices has its junction capacitance before
+extraction as well.
 
 .. list-table::
    :header-rows: 1

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import re
 import tomllib
 from pathlib import Path
 
@@ -73,8 +74,10 @@ CORNER_SWITCHES = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
 CONTINUOUS_MODELS = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
 
 
-def corner_header(process, temp, vdd, netlist, res="nom", cap="nom", options="reltol=1e-4", kit="sky130A"):
-    """Model, temperature and VDD lines of one corner, ending with the netlist."""
+def corner_header(process, temp, vdd, netlist, res="nom", cap="nom", options="reltol=1e-4", kit="sky130A",
+                  seed=None):
+    """Model, temperature and VDD lines of one corner, ending with the netlist.
+    With a seed, the kit's mismatch is drawn from it."""
     for name, value in (("res", res), ("cap", cap)):
         if value not in RESCAP_FILES:
             raise SizesError(f"{name} corner {value!r} is none of {', '.join(RESCAP_FILES)}")
@@ -102,10 +105,29 @@ def corner_header(process, temp, vdd, netlist, res="nom", cap="nom", options="re
     if (res, cap) != ("nom", "nom"):
         title += f", res {res}, cap {cap}"
     lines = [title]
-    lines += [f".param {switch}" for switch in CORNER_SWITCHES]
+    switches = CORNER_SWITCHES if seed is None else ("MC_MM_SWITCH=1", *CORNER_SWITCHES[1:])
+    lines += [f".param {switch}" for switch in switches]
     lines += [f".include {path}" for path in paths]
     lines += [f".option {options}", f".temp {temp:g}", f".param vdd={vdd:g}", f".include {netlist.resolve()}"]
+    if seed is not None:
+        lines.insert(1, f".option seed={seed}")
     return "\n".join(lines) + "\n"
+
+
+def threshold_mismatch(device, kit="sky130A"):
+    """The kit's threshold mismatch of a transistor, in V um: one sigma of a
+    device of 1 um2 gate area."""
+    path = pdk_root() / kit / COMBINED / "continuous" / "models_global.spice"
+    if not path.is_file():
+        raise SizesError(f"model file {path} is missing")
+    name = f"sw_mm_vth0_{MODEL_PREFIX}{device}"
+    found = re.search(rf"^\+\s*{name}\s*=\s*(\S+)", path.read_text(), re.M)
+    if not found:
+        raise SizesError(f"{path} gives no threshold mismatch {name}")
+    try:
+        return float(found.group(1))
+    except ValueError:
+        raise SizesError(f"{path}: {name} = {found.group(1)} is not a number") from None
 
 
 def magic_rcfile(kit="sky130A"):
@@ -116,13 +138,6 @@ def magic_rcfile(kit="sky130A"):
 
 
 # ---- Sizes -------------------------------------------------------------------
-
-REQUIRED_DEVICES = (
-    "buffer_n", "buffer_p", "mirror_top", "mirror_bottom", "mirror_switch",
-    "sink", "bias_sink", "pmos_mirror", "pmos_cascode", "output_protect",
-    "bias_top", "bias_bottom", "pullup", "shifter_switch", "shifter_protect",
-    "shifter_load", "pulldown", "leaker", "clamp", "ladder",
-)
 
 MIN_LENGTH_UM = 0.5
 MIN_WIDTH_UM = 0.42
@@ -150,9 +165,6 @@ def read_sizes(path):
     devices = sizes.get("device")
     if not isinstance(devices, dict):
         raise SizesError(f"sizes file {path} has no [device] tables")
-    missing = [name for name in REQUIRED_DEVICES if name not in devices]
-    if missing:
-        raise SizesError(f"sizes file {path} lacks device groups: {', '.join(missing)}")
 
     for name, device in devices.items():
         for key, least in (("w", MIN_WIDTH_UM), ("l", MIN_LENGTH_UM)):
@@ -165,16 +177,9 @@ def read_sizes(path):
         if not isinstance(multiplier, int) or multiplier < 1:
             raise SizesError(f"sizes file {path}: device {name} m must be a whole number of 1 or more")
 
-    for table, keys in (("mirror", ("ratio", "bias_ratio")), ("output", ("diode_m", "output_m")),
-                        ("ladder", ("depth", "protect_tap", "leaker_tap", "cap_w", "cap_l")), ("sense", ("model", "l"))):
-        section = sizes.get(table)
-        if not isinstance(section, dict):
-            raise SizesError(f"sizes file {path} has no [{table}] table")
-        for key in keys:
-            if key not in section:
-                raise SizesError(f"sizes file {path}: [{table}] lacks {key}")
-
-    depth = sizes["ladder"]["depth"]
-    if not isinstance(depth, int) or isinstance(depth, bool) or depth < 2:
-        raise SizesError(f"sizes file {path}: ladder depth must be a whole number of 2 or more")
+    block = sizes.get("block")
+    if not isinstance(block, str):
+        raise SizesError(f"sizes file {path} names no block")
+    from .designs import load
+    load(block).check(sizes, path)
     return sizes

@@ -80,9 +80,12 @@ def read_netlist(path, cell):
     path = Path(path)
     if not path.is_file():
         raise LayoutError(f"netlist {path} is missing")
+    return parse_netlist(path.read_text(), cell, f"netlist {path}")
 
+
+def parse_netlist(source, cell, where="the netlist"):
     lines = []
-    for raw in path.read_text().splitlines():
+    for raw in source.splitlines():
         text = raw.split(";")[0].rstrip()
         if not text.strip() or text.lstrip().startswith("*"):
             continue
@@ -114,7 +117,7 @@ def read_netlist(path, cell):
             raise LayoutError(f"{words[0]}: only kit subcircuits can be drawn")
 
     if ports is None:
-        raise LayoutError(f"netlist {path} holds no subckt {cell}")
+        raise LayoutError(f"{where} holds no subckt {cell}")
     return ports, elements
 
 
@@ -588,6 +591,14 @@ def best_layout(ports, elements, plan):
         if best is None or area < best[0]:
             best = (area, drawing, bounds)
     return best[1], best[2]
+
+
+def box_area(source, cell, plan):
+    """Bounding box area of the drawn cell in um2, from its netlist text,
+    without Magic."""
+    ports, elements = parse_netlist(source, cell, "the rendered netlist")
+    _, bounds = best_layout(ports, elements, plan)
+    return (bounds[2] - bounds[0]) * (bounds[3] - bounds[1])
 
 
 def script(block_dir, cell):

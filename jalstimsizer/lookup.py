@@ -34,6 +34,19 @@ class TableError(SizesError):
     pass
 
 
+def blend(quantity, first, second, share):
+    """Between the two VSB planes that bracket a point. The body effect moves
+    the current by a factor, not an amount: near threshold one step of VSB
+    can divide it by eight, where a straight line between the steps reads it
+    half again too high."""
+    straight = first + share * (second - first)
+    if quantity not in GEOMETRIC:
+        return straight
+    positive = (first > 0) & (second > 0)
+    ratio = np.where(positive, second / np.where(positive, first, 1.0), 1.0)
+    return np.where(positive, first * ratio ** share, straight)
+
+
 class Tables:
     """The tables of one build folder, read one device at a time."""
 
@@ -171,16 +184,7 @@ class Table:
                         total = total + weight_l * weight_d * weight_g * grid[
                             length + offset_l, side, drain + offset_d, gate + offset_g]
             planes.append(total)
-        first, second = planes
-        straight = first + share * (second - first)
-        if quantity in GEOMETRIC:
-            # The body effect moves the current by a factor, not an amount:
-            # near threshold one step of VSB can divide it by eight, where a
-            # straight line between the steps reads it half again too high.
-            positive = (first > 0) & (second > 0)
-            ratio = np.where(positive, second / np.where(positive, first, 1.0), 1.0)
-            straight = np.where(positive, first * ratio ** share, straight)
-        return straight.reshape(points.shape[:-1])
+        return blend(quantity, *planes, share).reshape(points.shape[:-1])
 
     # ---- Single points -------------------------------------------------------
     # The equations ask for one point at a time, thousands of times a solve,
@@ -193,12 +197,15 @@ class Table:
         index = min(max(bisect.bisect_right(grid, value) - 1, 0), len(grid) - 2)
         return index, (value - grid[index]) / (grid[index + 1] - grid[index])
 
+    def inside(self, axis, value):
+        low, high = self.axes[axis][0], self.axes[axis][-1]
+        if not low - EDGE <= value <= high + EDGE:
+            raise TableError(f"{self.name}: {axis} = {value:g} {UNITS[axis]} is outside the "
+                             f"table's {low:g} to {high:g} {UNITS[axis]}")
+
     def point(self, quantity, corner, values):
         for axis, value in zip(AXES, values):
-            low, high = self.axes[axis][0], self.axes[axis][-1]
-            if not low - EDGE <= value <= high + EDGE:
-                raise TableError(f"{self.name}: {axis} = {value:g} {UNITS[axis]} is outside the "
-                                 f"table's {low:g} to {high:g} {UNITS[axis]}")
+            self.inside(axis, value)
         grid = self.values[quantity][self.corner_index(corner)]
         (length, along), (body, share), (drain, across), (gate, up) = (
             self.bracket(axis, value) for axis, value in zip(AXES, values))
@@ -215,14 +222,45 @@ class Table:
             return first * (second / first) ** share
         return first + share * (second - first)
 
+    def line(self, quantity, corner, values, axis):
+        """quantity along the whole of one voltage axis, the others fixed."""
+        for name, value in zip(AXES, values):
+            if name != axis:
+                self.inside(name, value)
+        grid = self.values[quantity][self.corner_index(corner)]
+        length, along = self.bracket("l", values[0])
+        body, share = self.bracket("vsb", values[1])
+        other = "vgs" if axis == "vds" else "vds"
+        fixed, across = self.bracket(other, values[AXES.index(other)])
+        planes = []
+        for side in (body, body + 1):
+            total = 0.0
+            for offset_l, weight_l in ((0, 1 - along), (1, along)):
+                for offset_f, weight_f in ((0, 1 - across), (1, across)):
+                    row = (grid[length + offset_l, side, :, fixed + offset_f] if axis == "vds"
+                           else grid[length + offset_l, side, fixed + offset_f, :])
+                    total = total + weight_l * weight_f * row
+            planes.append(total)
+        return blend(quantity, *planes, share)
+
     def lookup(self, quantity, *, corner, l, vgs, vds, vsb):
         """quantity at the given point; a scalar for scalar axes, else an array."""
         values = (l, vsb, vds, vgs)
         single = all(isinstance(value, (int, float)) for value in values)
+        scalars = all(isinstance(value, (int, float)) for value in (l, vsb))
+        axis = None
+        if scalars and vgs is self.axes["vgs"] and isinstance(vds, (int, float)):
+            axis = "vgs"
+        elif scalars and vds is self.axes["vds"] and isinstance(vgs, (int, float)):
+            axis = "vds"
         if single:
             def base(name, corner, points):
                 return self.point(name, corner, values)
             points, shape = None, ()
+        elif axis:
+            def base(name, corner, points):
+                return self.line(name, corner, values, axis)
+            points, shape = None, self.axes[axis].shape
         else:
             base = self.base
             points = self.points(l, vsb, vds, vgs)

@@ -106,16 +106,18 @@ class Comparison:
     tabled: Point
 
 
-def setup(block_dir, tables, vcc=None, load=None):
-    """Devices and conditions of a block, by default at the region 1 top."""
+def setup(block_dir, tables, vcc=None, load=None, sizes=None, netlist=None):
+    """Devices and conditions of a block, by default at the region 1 top and
+    with its committed sizes and netlist."""
     block_dir = Path(block_dir)
     tables = Tables(tables) if isinstance(tables, (str, Path)) else tables
-    sizes = read_sizes(block_dir / "sizes.toml")
+    sizes = read_sizes(block_dir / "sizes.toml") if sizes is None else sizes
     conditions = read_conditions(block_dir)
     region_vcc, _, region_load = conditions.regions[0]
     vcc = region_vcc if vcc is None else vcc
     ladder = sizes["ladder"]
-    return Setup(g=groups(sizes, tables), conditions=conditions, netlist=block_dir / f"{block_dir.name}.spice",
+    netlist = block_dir / f"{block_dir.name}.spice" if netlist is None else Path(netlist)
+    return Setup(g=groups(sizes, tables), conditions=conditions, netlist=netlist,
                  vcc=vcc, load=region_load if load is None else load, tap=ladder["protect_tap"] * vcc,
                  tap_name=tap_node(ladder["depth"], ladder["protect_tap"]))
 
@@ -296,9 +298,9 @@ def simulate(case, folder):
 # Comparison
 # ==============================================================================
 
-def run(block_dir, tables, build="build/prediction", vcc=None, load=None):
+def run(block_dir, tables, build="build/prediction", vcc=None, load=None, sizes=None, netlist=None):
     block_dir = Path(block_dir)
-    case = setup(block_dir, tables, vcc, load)
+    case = setup(block_dir, tables, vcc, load, sizes, netlist)
     simulated = simulate(case, Path(build) / block_dir.name)
     return Comparison(case, predict(case), simulated, tabled(case, simulated))
 

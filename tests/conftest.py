@@ -31,7 +31,7 @@ def tables():
 def headroom(tables):
     """The headroom step on the committed sizes, without writing them."""
     from jalstimsizer.designs.stim_driver import run
-    return run(ROOT / "blocks" / "stim_driver", tables, write=False)
+    return run(ROOT / "blocks" / "stim_driver", tables)
 
 
 def run_on_stand_in(bench, netlist, folder):

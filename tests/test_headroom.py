@@ -11,7 +11,7 @@ import pytest
 from jalstimsizer.gmid import SPICEINIT
 from jalstimsizer.designs.stim_driver import (CORNERS, HeadroomError, Study, bias_point, cap_value, largest, off_node,
                                    on_state, output_point, pair_fractions, read_conditions,
-                                   tap_charge, tap_kick, write_ladder)
+                                   tap_charge, tap_kick)
 from jalstimsizer.kit import SizesError, model_library, read_sizes
 from jalstimsizer.stress import Device, parse_cell
 
@@ -148,9 +148,9 @@ def test_on_state_nodes(study, simulated):
         assert vcc - branch.nodes[node] == pytest.approx(vcc - simulated[node], rel=0.1), node
 
 
-CASCODE_MISS = ("the cascode bias pair reads 35 mV too far below VCC: MBA (1 um wide) carries 12 % "
-                "less in the 10 um tables than in ngspice at the same nodes, so the predicted margin "
-                "is +32 mV against ngspice's +81 mV at tt")
+CASCODE_MISS = ("the cascode bias pair reads 43 mV too far below VCC, because its upper device MBA, 0.85 um "
+                "wide and in triode, is read from the 10 um tables, so the predicted margin is +7 mV against "
+                "ngspice's +54 mV at tt")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=CASCODE_MISS)
@@ -189,9 +189,9 @@ def test_off_state_nodes(study, simulated):
 
 
 # ---- Current window ----------------------------------------------------------
-SAG_MISS = ("at the predicted window top (35.2 uA at tt) ngspice gives a sag of 1.09 uA against the "
-            "2 uA that the equations put there, because the cascode's margin at the trough is "
-            "predicted 49 mV short")
+SAG_MISS = ("at the predicted window top (34.9 uA at tt) ngspice gives a sag of 1.08 uA against the "
+            "2 uA that the equations put there, because the cascode's margin at the trough is predicted "
+            "47 mV short")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=SAG_MISS)
@@ -278,18 +278,6 @@ def test_garbled_conditions_fail(root, tmp_path):
         read_conditions(block, root / "signoff/stim_driver.limits.toml")
 
 
-def test_ladder_written_in_place(root, result, tmp_path):
-    path = tmp_path / "sizes.toml"
-    shutil.copy(root / BLOCK / "sizes.toml", path)
-    text = path.read_text().replace("depth       = 4", "depth       = 6")
-    path.write_text(text)
-    write_ladder(path, result)
-    assert path.read_text() == (root / BLOCK / "sizes.toml").read_text()
-    path.write_text("kit = 'sky130A'\n")
-    with pytest.raises(HeadroomError, match="no \\[ladder\\]"):
-        write_ladder(path, result)
-
-
 # ---- Tap swing against a transient -------------------------------------------
 EDGE = """* protect tap swing on an open-electrode pulse
 .lib {library} ff
@@ -335,8 +323,9 @@ def test_tap_swing_bounds_transient(tap_swing):
     assert 0.2 < simulated <= predicted
 
 
-TAP_MISS = ("the charge bound reads the open-electrode fall at 1.45 times the simulated swing, because "
-            "the ladder diodes give back charge during the 240 ns fall, which a charge bound leaves out")
+TAP_MISS = ("the charge bound reads the open-electrode fall at 1.39 times the simulated swing (0.406 "
+            "against 0.292 V), because the ladder diodes give back charge during the 240 ns fall, which a "
+            "charge bound leaves out")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=TAP_MISS)

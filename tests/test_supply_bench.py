@@ -65,7 +65,7 @@ def without_pullup(root, folder):
     subprocess.run(["patch", "-p1", "-s", "-d", str(folder), "-i", str(patch)], check=True)
     with pytest.MonkeyPatch.context() as patcher:
         patcher.setattr(netlist, "TEMPLATES", folder / "jalstimsizer/templates")
-        text = netlist.render(read_sizes(root / "blocks/stim_driver/sizes.toml"))
+        text = netlist.render(read_sizes(root / "blocks/stim_driver/sizes.toml"), "stim_driver")
     assert "XMPU" not in text
     return text
 

@@ -5,13 +5,17 @@
 import math
 import re
 import tomllib
-from dataclasses import dataclass, field
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-from ..kit import MIM_DENSITY, MIM_GROWTH, SizesError, read_sizes
+from ..kit import (MIM_DENSITY, MIM_GROWTH, SizesError, corner_header, read_sizes, read_toml,
+                   threshold_mismatch)
+from ..crossings import Case, judge, printed, read_limits, run_bench, simulate, spice_options
+from ..layout import box_area, read_floorplan
 from ..netlist import render
 from ..stress import checks, parse_cell
 
@@ -66,6 +70,42 @@ def context(sizes):
     ladder["leak_tap"] = tap_node(ladder["depth"], ladder["leaker_tap"])
     return {"stage": sizes.get("stage", "hand"), "d": sizes["device"], "mirror": sizes["mirror"],
             "output": sizes["output"], "ladder": ladder, "sense": sizes["sense"]}
+
+
+# ==============================================================================
+# Sizes file
+# ==============================================================================
+
+DEVICE_GROUPS = (
+    "buffer_n", "buffer_p", "mirror_top", "mirror_bottom", "mirror_switch",
+    "sink", "bias_sink", "pmos_mirror", "pmos_cascode", "output_protect",
+    "bias_top", "bias_bottom", "pullup", "shifter_switch", "shifter_protect",
+    "shifter_load", "pulldown", "leaker", "clamp", "ladder",
+)
+TABLES = {
+    "mirror": ("ratio", "bias_ratio"),
+    "output": ("diode_m", "output_m"),
+    "ladder": ("depth", "protect_tap", "leaker_tap", "cap_w", "cap_l"),
+    "sense":  ("model", "l"),
+}
+
+
+def check(sizes, path):
+    """The driver's own groups and tables of a sizes file that the kit's
+    reader has read."""
+    missing = [name for name in DEVICE_GROUPS if name not in sizes["device"]]
+    if missing:
+        raise SizesError(f"sizes file {path} lacks device groups: {', '.join(missing)}")
+    for table, keys in TABLES.items():
+        section = sizes.get(table)
+        if not isinstance(section, dict):
+            raise SizesError(f"sizes file {path} has no [{table}] table")
+        for key in keys:
+            if key not in section:
+                raise SizesError(f"sizes file {path}: [{table}] lacks {key}")
+    depth = sizes["ladder"]["depth"]
+    if not isinstance(depth, int) or isinstance(depth, bool) or depth < 2:
+        raise SizesError(f"sizes file {path}: ladder depth must be a whole number of 2 or more")
 
 
 # ==============================================================================
@@ -128,11 +168,14 @@ def read_conditions(block_dir, limits=None):
 
 @dataclass
 class Device:
-    """One group of identical devices: width, length and count."""
+    """One group of identical devices: width, length and count. A threshold
+    shift is taken by the drain solve of the mirror legs alone, which is
+    where the spread's sensitivities are read."""
     table: object
     w: float
     l: float
     m: int = 1
+    shift: float = 0.0
 
     def current(self, corner, vgs, vds, vsb=0.0):
         """Drain current, with voltages past the table taken at its edge."""
@@ -162,6 +205,7 @@ class Device:
 
     def vds_for(self, corner, vgs, current, vsb=0.0):
         """Drain voltage at which the device carries the current, None if it can't."""
+        vgs = vgs - self.shift
         if vgs <= 0:
             return None
         grid = self.table.axes["vds"]
@@ -713,7 +757,7 @@ def current_window(g, conditions, corner, protect):
         top = brentq(excess, scale - 0.05, scale, xtol=1e-4) if excess(scale) >= 0 else scale
         upper = output_point(g, conditions, corner, vcc, load, protect * vcc, point, top).current
     return {"corner": corner, "delivered": delivered.current, "floor": conditions.floor,
-            "upper": upper, "sag": sag, "saturation": trough.saturation}
+            "upper": upper, "sag": sag, "saturation": trough.saturation, "top_saturation": delivered.saturation}
 
 
 def ripple_saturation(g, conditions, corner, protect):
@@ -733,34 +777,8 @@ def ripple_saturation(g, conditions, corner, protect):
 
 
 # ==============================================================================
-# Sizes
+# Headroom step
 # ==============================================================================
-
-LADDER_KEYS = ("depth", "protect_tap", "leaker_tap", "cap_w", "cap_l")
-
-
-def ladder_text(result):
-    return "\n".join([
-        "[ladder]",
-        f"depth       = {result.depth}",
-        f"protect_tap = {result.protect_tap:g}",
-        f"leaker_tap  = {result.leaker_tap:g}",
-        f"cap_w       = {result.cap_side:.1f}",
-        f"cap_l       = {result.cap_side:.1f}",
-    ])
-
-
-def write_ladder(path, result):
-    """Replace the [ladder] table of a sizes file with the headroom result."""
-    path = Path(path)
-    text = path.read_text()
-    match = re.search(r"^\[ladder\]\n(?:[a-z_]+\s*=.*\n?)*", text, re.M)
-    if not match:
-        raise HeadroomError(f"sizes file {path} has no [ladder] table to write")
-    body = ladder_text(result) + "\n"
-    path.write_text(text[:match.start()] + body + text[match.end():])
-    return path
-
 
 def assess(sizes, tables, conditions, ladder, missing=()):
     """One ladder evaluated in full at every table corner, with no early stop,
@@ -774,7 +792,9 @@ def assess(sizes, tables, conditions, ladder, missing=()):
     return result
 
 
-def run(block_dir, tables, write=True, echo=None):
+def run(block_dir, tables, echo=None):
+    """The headroom step on the block's sizes: its ladder search, then the
+    full evaluation, the current window and the saturation margins."""
     from ..lookup import Tables
     block_dir = Path(block_dir)
     sizes = read_sizes(block_dir / "sizes.toml")
@@ -788,8 +808,6 @@ def run(block_dir, tables, write=True, echo=None):
                      for corner in CORNERS}
     result.saturation = {corner: ripple_saturation(study.g, conditions, corner, result.protect_tap)
                          for corner in CORNERS}
-    if write:
-        write_ladder(block_dir / "sizes.toml", result)
     return result
 
 
@@ -826,3 +844,372 @@ def report(result):
                  (least["mp1"], least["mp2"])]
         lines.append(f"{corner:<11} {cells[0]:<26} {cells[1]}")
     return "\n".join(lines)
+
+
+# ==============================================================================
+# Optimiser
+# ==============================================================================
+
+# Groups sized from gm/ID: table device, lengths offered (um), gm/ID range
+# (1/V), and the VDS and VSB (V) at which gm/ID sets the width
+SIZED = {
+    "pmos_mirror":   (PMOS, (2.0, 3.0, 4.0, 6.0),           (6.0, 12.0),  0.3, 0.0),
+    "pmos_cascode":  (PMOS, (0.5, 0.6, 0.8, 1.0, 1.5, 2.0), (10.0, 18.0), 0.3, 0.3),
+    "mirror_top":    (NMOS, (1.0, 1.5, 2.0, 3.0, 4.0),      (12.0, 17.5), 1.0, 0.3),
+    "mirror_bottom": (NMOS, (4.0, 6.0, 10.0, 16.0),         (4.0, 9.0),   0.3, 0.0),
+    "bias_top":      (PMOS, (1.0, 1.5, 2.0, 3.0, 4.0),      (2.0, 6.0),   0.3, 0.0),
+    "bias_bottom":   (PMOS, (0.5, 0.6, 0.8, 1.0, 1.5, 2.0), (8.0, 16.0),  1.2, 0.3),
+    "sink":          (NMOS, (0.5, 0.6, 0.8, 1.0),           (6.0, 14.0),  2.0, 1.0),
+    "bias_sink":     (NMOS, (0.5, 0.6, 0.8, 1.0),           (6.0, 14.0),  2.0, 1.0),
+}
+GM_ID_STEP = 0.5
+WIDTH_STEP = 0.05
+WIDTH_MOST = 40.0
+
+# Mirror ratios as reference copies and output units over the four diode
+# units, each within a few uA of the middle of the current window
+RATIOS = {"3x22": (3, 22), "4x16": (4, 16), "4x17": (4, 17), "5x13": (5, 13)}
+
+# Corners of the study: the window's ends and the table corner of each
+# sign-off corner; the pairs are taken at fast_hot, where the worst falls.
+STUDY_CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot")
+PAIR_CORNERS = ("fast_hot",)
+
+# The 100 kHz ripple reaches 3.2 times what the output resistance alone lets
+# through, because the mirror gate lags VCC, so the resistance that the sag
+# from crest to trough gives is held to four times the bare need.
+GATE_LAG = 4.0
+
+# Saturation margin of the output device and its cascode at the region 1 top,
+# where the equations' output resistance holds to ngspice's
+CASCODE_MARGIN = 0.1
+
+# Margins on the spread and settling rows, and on the IREF pin
+SPREAD_SHARE = 0.5
+SETTLING_SHARE = 0.5
+IREF_MARGIN = 0.05
+
+# Electrode capacitance of the settle bench
+ELECTRODE_CAP = 5e-12
+
+TRIALS = 96
+SEED = 20261221
+CANDIDATES = 3
+CONSTRAINTS = ("floor", "window", "middle", "spread", "ripple", "settling", "iref", "pairs", "cascode")
+NAME = "the stimulus current driver"
+
+
+def start_sizes(block_dir):
+    """The hand sizing that the study starts from, and the source of every
+    group it does not size."""
+    return read_sizes(Path(block_dir) / "start.toml")
+
+
+def floorplan(block_dir):
+    return read_floorplan(Path(block_dir))
+
+
+def unit_currents(sizes, iref):
+    ratio, bias = sizes["mirror"]["ratio"], sizes["mirror"]["bias_ratio"]
+    diode = ratio * iref / sizes["output"]["diode_m"]
+    return {"pmos_mirror": diode, "pmos_cascode": diode, "mirror_top": iref, "mirror_bottom": iref,
+            "bias_top": bias * iref, "bias_bottom": bias * iref, "sink": ratio * iref, "bias_sink": bias * iref}
+
+
+def width_for(tables, group, length, gm_id, current):
+    """Width at which a group carries its unit current at a gm/ID, from the
+    tables at tt, rounded to the width step."""
+    device, _, _, vds, vsb = SIZED[group]
+    table = tables.device(device)
+    vgs = table.vgs_for(gm_id, corner="tt", l=length, vds=vds, vsb=vsb)
+    density = table.lookup("id_w", corner="tt", l=length, vgs=vgs, vds=vds, vsb=vsb)
+    # A group below the kit's least width runs there, at a lower gm/ID.
+    width = max(round(round(current / density / WIDTH_STEP) * WIDTH_STEP, 2), 0.42)
+    if width > WIDTH_MOST:
+        raise HeadroomError(f"{group} at L {length:g} um and gm/ID {gm_id:g} /V needs {width:.2f} um")
+    return width
+
+
+def suggest(trial):
+    """The study's variables for one trial: a length and a gm/ID for each
+    sized group, and the mirror ratio."""
+    choice = {"ratio": trial.suggest_categorical("ratio", list(RATIOS))}
+    for group, (_, lengths, (low, high), _, _) in SIZED.items():
+        choice[group] = (trial.suggest_categorical(f"{group}_l", list(lengths)),
+                         trial.suggest_float(f"{group}_gm_id", low, high, step=GM_ID_STEP))
+    return choice
+
+
+def start_choice(start, tables, conditions):
+    """The study's variables at the start sizes, so that its first trial is
+    the hand sizing: each length and the gm/ID at which the group carries
+    its unit current, on the variable's grid."""
+    currents = unit_currents(start, conditions.iref)
+    ratio = (start["mirror"]["ratio"], start["output"]["output_m"])
+    names = [name for name, value in RATIOS.items() if value == ratio]
+    if not names:
+        raise HeadroomError(f"the start sizes' mirror ratio {ratio} is none of {', '.join(RATIOS)}")
+    choice = {"ratio": names[0]}
+    for group, (device, lengths, (low, high), vds, vsb) in SIZED.items():
+        width, length = start["device"][group]["w"], start["device"][group]["l"]
+        if length not in lengths:
+            raise HeadroomError(f"the start length {length:g} um of {group} is none of the study's")
+        table = tables.device(device)
+        grid = table.axes["vgs"]
+        ids = table.lookup("id_w", corner="tt", l=length, vgs=grid, vds=vds, vsb=vsb) * width
+        vgs = float(np.interp(currents[group], np.maximum.accumulate(ids), grid))
+        gm_id = table.lookup("gm_id", corner="tt", l=length, vgs=vgs, vds=vds, vsb=vsb)
+        choice[f"{group}_l"] = length
+        choice[f"{group}_gm_id"] = min(max(round(gm_id / GM_ID_STEP) * GM_ID_STEP, low), high)
+    return choice
+
+
+def sizes_for(start, tables, conditions, choice, ladder=None):
+    """A sizes dict from the start sizes with the chosen groups and ratio."""
+    ratio, output_m = RATIOS[choice["ratio"]]
+    sizes = {**start, "stage": "optimised", "device": {name: dict(value) for name, value in start["device"].items()},
+             "mirror": {**start["mirror"], "ratio": ratio}, "output": {**start["output"], "output_m": output_m},
+             "ladder": dict(ladder or start["ladder"])}
+    currents = unit_currents(sizes, conditions.iref)
+    for group in SIZED:
+        length, gm_id = choice[group]
+        sizes["device"][group] = {"w": width_for(tables, group, length, gm_id, currents[group]), "l": length}
+    return sizes
+
+
+def drawn_area(sizes, plan):
+    """Bounding box of the layout that the sizes give, in um2."""
+    return box_area(render(sizes, "stim_driver"), "stim_driver", plan)
+
+
+LEG_DEVICES = ("mrt", "mrb", "mrs", "mot", "mob", "mos")
+
+
+def leg_sensitivities(g, corner, conditions, drain, step=1e-3):
+    """d ln I / d Vth of the NMOS mirror's output leg for a threshold shift
+    of each device of both legs, from the equations."""
+    vdd, iref = conditions.vdd[0], conditions.iref
+
+    def output(name=None):
+        legs = {key: replace(g[key], shift=step if key == name else 0.0) for key in LEG_DEVICES}
+
+        def error(gate):
+            drain_node = mirror_drain(legs["mrt"], legs["mrb"], legs["mrs"], corner, gate, vdd, iref)
+            return -5.0 if drain_node is None else gate - drain_node
+        gate = brentq(error, 0.05, 4.0, xtol=1e-9)
+        return mirror_current(legs["mot"], legs["mob"], legs["mos"], corner, gate, vdd, drain)
+
+    base = math.log(output())
+    return {name: (math.log(output(name)) - base) / step for name in LEG_DEVICES}
+
+
+def spread(g, corner, nodes, conditions):
+    """One sigma of the delivered current over the kit's threshold mismatch,
+    relative to it. Each device of the NMOS mirror's legs counts with its
+    own sensitivity, and the PMOS diode and output devices with their
+    gm/ID; a group of m units has the sigma of their mean."""
+    nmos, pmos = threshold_mismatch(NMOS), threshold_mismatch(PMOS)
+    total = 0.0
+    for name, sensitivity in leg_sensitivities(g, corner, conditions, nodes["nm"]).items():
+        device = g[name]
+        total += (sensitivity * nmos / math.sqrt(device.w * device.l * device.m)) ** 2
+    vcc = nodes["vcc"]
+    for name, drain in (("mpd1", nodes["m1"]), ("mp1", nodes["n1"])):
+        device = g[name]
+        gm_id = device.table.lookup("gm_id", corner=corner, l=device.l, vgs=vcc - nodes["pg"],
+                                    vds=max(vcc - drain, 0.05), vsb=0.0)
+        total += (gm_id * pmos / math.sqrt(device.w * device.l * device.m)) ** 2
+    return math.sqrt(total)
+
+
+def settling_time(g, corner, branch, conditions):
+    """t90 after a VST edge: the diode current slews the mirror gate from VCC
+    to its on level, then the electrode settles through RL and its
+    capacitance, at the region 4 top."""
+    nodes = branch.nodes
+    vsg = nodes["vcc"] - nodes["pg"]
+    gate = sum(group.table.lookup("cgg", corner=corner, l=group.l, vgs=vsg, vds=max(vsd, 0.0), vsb=0.0)
+               * group.w * group.m / group.table.w
+               for group, vsd in ((g["mp1"], nodes["vcc"] - nodes["n1"]), (g["mpd1"], nodes["vcc"] - nodes["m1"])))
+    load = conditions.regions[-1][2]
+    return gate * vsg / branch.diode + math.log(10) * (load + conditions.sense) * ELECTRODE_CAP
+
+
+@dataclass
+class Measure:
+    area: float
+    constraints: dict
+    figures: dict
+
+
+def measure(sizes, tables, conditions, limits, plan, corners=STUDY_CORNERS):
+    """Area, constraints (each met at zero or below) and figures of one
+    sizing, from the tables and the headroom equations."""
+    g = groups(sizes, tables)
+    ladder = sizes["ladder"]
+    protect = ladder["protect_tap"]
+    windows = {corner: current_window(g, conditions, corner, protect) for corner in corners}
+
+    # The spread at the corner where it is widest
+    vcc, _, load = conditions.regions[0]
+    sigmas = {}
+    for corner in corners:
+        point = bias_point(g, corner, vcc, protect * vcc, conditions.iref, vdd=conditions.vdd[0])
+        top = output_point(g, conditions, corner, vcc, load, protect * vcc, point)
+        sigmas[corner] = spread(g, corner, top.nodes, conditions) * top.current
+    sigma = max(sigmas.values())
+
+    # The sag from crest to trough at the region 1 top, the least headroom,
+    # read as a resistance
+    resistance = conditions.ripple_pp / max(max(window["sag"] for window in windows.values()), 1e-15)
+
+    high_vcc, _, high_load = conditions.regions[-1]
+    slow = bias_point(g, "slow_cold", high_vcc, protect * high_vcc, conditions.iref, vdd=conditions.vdd[0])
+    settling = settling_time(g, "slow_cold", output_point(g, conditions, "slow_cold", high_vcc, high_load,
+                                                          protect * high_vcc, slow), conditions)
+    pin = conditions.vdd[0] - mirror_gate(g, "slow_cold", conditions.iref, conditions.vdd[0])
+
+    paired = Study(sizes, tables, conditions, corners=PAIR_CORNERS).evaluate(
+        ladder["depth"], protect, ladder["leaker_tap"], ladder["cap_w"], stop=1.0)
+    worst = paired.worst[0] if paired else math.inf
+
+    floor = conditions.floor + 3 * sigma
+    upper = min(window["upper"] for window in windows.values())
+    middle = (floor + upper) / 2
+    needed = GATE_LAG * conditions.ripple_pp / conditions.ripple_limit
+    constraints = {
+        "floor":    max(floor - window["delivered"] for window in windows.values()) * 1e6,
+        "window":   max(window["delivered"] - window["upper"] for window in windows.values()) * 1e6,
+        "middle":   abs(windows["tt"]["delivered"] - middle) * 1e6 - 1.0,
+        "spread":   sigma * 1e6 - SPREAD_SHARE * limits["spread"],
+        "ripple":   needed / resistance - 1.0,
+        "settling": settling * 1e6 / (SETTLING_SHARE * limits["settling"]) - 1.0,
+        "iref":     limits["iref"] + IREF_MARGIN - pin,
+        "pairs":    worst - 1.0,
+        "cascode":  CASCODE_MARGIN - min(min(window["top_saturation"].values()) for window in windows.values()),
+    }
+    figures = {"delivered_ua": {corner: window["delivered"] * 1e6 for corner, window in windows.items()},
+               "upper_ua": {corner: window["upper"] * 1e6 for corner, window in windows.items()},
+               "sigma_ua": {corner: value * 1e6 for corner, value in sigmas.items()}, "middle_ua": middle * 1e6, "rout_mohm": resistance / 1e6,
+               "t90_us": settling * 1e6, "iref_headroom_v": pin, "worst_pair": worst}
+    return Measure(drawn_area(sizes, plan), constraints, figures)
+
+
+def study_limits(block_dir):
+    """The rows that the study holds: settling, IREF pin and current spread."""
+    block_dir = Path(block_dir)
+    root = block_dir.parent.parent
+    config = root / "signoff" / f"{block_dir.name}.toml"
+    limits_file = root / "signoff" / f"{block_dir.name}.limits.toml"
+    rows = read_limits((limits_file, config))
+    spread_rows = [row for row in read_toml(limits_file, "limits file", HeadroomError).get("spec", [])
+                   if row.get("name") == "current_spread"]
+    if len(spread_rows) != 1 or not isinstance(spread_rows[0].get("max"), (int, float)):
+        raise HeadroomError(f"{limits_file} has no current_spread row with a max")
+    return {"settling": rows["settle.t90_us"].high, "iref": rows["load.iref_headroom_v"].low,
+            "spread": float(spread_rows[0]["max"])}
+
+
+# ==============================================================================
+# Verification in ngspice
+# ==============================================================================
+
+MISMATCH_SAMPLES = 40
+
+
+def signoff_corners(block_dir):
+    """The sign-off corners of the specification, as crossing cases."""
+    block_dir = Path(block_dir)
+    path = block_dir.parent.parent / "signoff" / f"{block_dir.name}.limits.toml"
+    corners = read_toml(path, "limits file", HeadroomError).get("corner", [])
+    try:
+        return [Case(row["name"], row["process"], float(row["temp"]), float(row["vdd"]),
+                     row.get("res", "nom"), row.get("cap", "nom")) for row in corners]
+    except (KeyError, TypeError, ValueError) as error:
+        raise HeadroomError(f"{path}: a corner is garbled: {error}") from None
+
+
+def mismatch_rows(block_dir):
+    """The spread row's sigma limit and corners, and the output current row
+    held by every sample, with its corners."""
+    block_dir = Path(block_dir)
+    path = block_dir.parent.parent / "signoff" / f"{block_dir.name}.limits.toml"
+    rows = {row.get("name"): row for row in read_toml(path, "limits file", HeadroomError).get("spec", [])}
+    try:
+        spread_row, current_row = rows["current_spread"], rows["output_current_mismatch"]
+        return (float(spread_row["max"]), tuple(spread_row["corners"]),
+                (float(current_row["min"]), float(current_row["max"])), tuple(current_row["corners"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise HeadroomError(f"{path} lacks the mismatch rows or their bounds: {error}") from None
+
+
+def mismatch_sample(case, netlist, folder, seed, options, bench_dir):
+    header = corner_header(case.process, case.temp, case.vdd, netlist, case.res, case.cap, options, seed=seed)
+    text = simulate(header + (Path(bench_dir) / "mismatch.sp").read_text(), Path(folder), "mismatch")
+    return printed(text, "iout_ua", 1, f"{case.name} mismatch sample {seed}")[0]
+
+
+def verify(block_dir, sizes, folder, jobs=2, echo=print):
+    """The load and ripple benches at every sign-off corner and the mismatch
+    bench over its samples, on the sizes rendered into the run folder; the
+    rows they miss, and their figures."""
+
+    block_dir, folder = Path(block_dir), Path(folder)
+    root = block_dir.parent.parent
+    config = root / "signoff" / f"{block_dir.name}.toml"
+    limits = {figure: limit for figure, limit in
+              read_limits((root / "signoff" / f"{block_dir.name}.limits.toml", config)).items()
+              if figure.split(".")[0] in ("load", "ripple")}
+    options = spice_options(config)
+    bench_dir = block_dir / "benches"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{block_dir.name}.spice"
+    netlist.write_text(render(sizes, block_dir.name))
+
+    cases = {case.name: case for case in signoff_corners(block_dir)}
+    spread_limit, spread_corners, current_bounds, current_corners = mismatch_rows(block_dir)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        benches = {(name, bench): pool.submit(run_bench, folder, case, bench, netlist, options, bench_dir)
+                   for name, case in cases.items() for bench in ("load", "ripple")}
+        samples = {(name, seed): pool.submit(mismatch_sample, cases[name], netlist,
+                                             folder / name / f"mismatch_{seed}", seed, options, bench_dir)
+                   for name in sorted(set(spread_corners) | set(current_corners))
+                   for seed in range(1, MISMATCH_SAMPLES + 1)}
+        values = {name: {} for name in cases}
+        for (name, bench), future in benches.items():
+            values[name].update(future.result())
+        drawn = {key: future.result() for key, future in samples.items()}
+
+    misses, figures = [], {"runs": len(benches) + len(samples)}
+    for name, found in values.items():
+        for miss in judge(limits, found):
+            misses.append(f"{name}: {miss}")
+        figures[name] = {figure: (min(found[figure]), max(found[figure])) for figure in found}
+    for name in spread_corners:
+        currents = np.array([drawn[(name, seed)] for seed in range(1, MISMATCH_SAMPLES + 1)])
+        sigma = float(np.std(currents, ddof=1))
+        figures[name]["mismatch.sigma_ua"] = sigma
+        if sigma > spread_limit:
+            misses.append(f"{name}: current_spread ({sigma:.4g} uA)")
+    low, high = current_bounds
+    for name in current_corners:
+        currents = [drawn[(name, seed)] for seed in range(1, MISMATCH_SAMPLES + 1)]
+        outside = [value for value in currents if not low <= value <= high]
+        if outside:
+            misses.append(f"{name}: output_current_mismatch ({outside[0]:.4g} uA)")
+    echo("verify: " + ("; ".join(misses) or "every row holds"))
+    return misses, figures
+
+
+def search_ladder(sizes, tables, conditions, echo=None):
+    """The headroom step's ladder for a sizing, as the sizes file's table."""
+    found = Study(sizes, tables, conditions).search(echo)
+    return {"depth": found.depth, "protect_tap": found.protect_tap, "leaker_tap": found.leaker_tap,
+            "cap_w": found.cap_side, "cap_l": found.cap_side}
+
+
+def prediction(block_dir, tables, sizes, netlist, build):
+    """The prediction table of a sizing against ngspice at tt, and its file."""
+    from ..predict import report, run, write_report
+    comparison = run(block_dir, tables, build, sizes=sizes, netlist=netlist)
+    return report(comparison), write_report(comparison, build, Path(block_dir).name)

@@ -1,0 +1,268 @@
+# ------------------------------------------------------------------------------
+# size.py    Seeded study of a block's sizes on the gm/ID tables
+# ------------------------------------------------------------------------------
+
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import optuna
+
+from .designs import load
+from .kit import SizesError
+from .lookup import Tables
+
+# Area and violation of a trial whose equations have no solution
+UNSOLVED_AREA = 1e12
+UNSOLVED = 1e3
+
+
+class SizingError(SizesError):
+    pass
+
+
+@dataclass
+class Trial:
+    number: int
+    area: float
+    constraints: dict
+    figures: dict = field(default_factory=dict)
+    sizes: dict = None
+    error: str = ""
+
+    @property
+    def feasible(self):
+        return bool(self.constraints) and all(value <= 0 for value in self.constraints.values())
+
+    def worst(self):
+        return max(self.constraints.items(), key=lambda item: item[1]) if self.constraints else ("", 0.0)
+
+
+@dataclass
+class Sizing:
+    sizes: dict
+    trials: list
+    candidates: list
+    chosen: Trial
+    verified: list
+    text: str = ""
+
+
+# ==============================================================================
+# Study
+# ==============================================================================
+
+def study(design, trials, seed, evaluate, names, first=None, echo=print):
+    """A TPE study with a fixed seed and trial count over the design's
+    variables, whose first trial may be given; evaluate turns a choice into
+    (sizes, measure). Every trial in order."""
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    optimiser = optuna.create_study(direction="minimize", sampler=optuna.samplers.TPESampler(seed=seed))
+    if first:
+        optimiser.enqueue_trial(first)
+    found = []
+
+    def objective(trial):
+        choice = design.suggest(trial)
+        # The equations' solvers raise a bare ValueError where they find no
+        # root, and the design code a SizesError, which is one too.
+        try:
+            sizes, measure = evaluate(choice, trial.number)
+            result = Trial(trial.number, measure.area, measure.constraints, measure.figures, sizes)
+        except ValueError as error:
+            result = Trial(trial.number, UNSOLVED_AREA, dict.fromkeys(names, UNSOLVED), error=str(error))
+        for name in names:
+            trial.set_constraint(name, result.constraints[name])
+        found.append(result)
+        best = min((item.area for item in found if item.feasible), default=None)
+        name, value = result.worst()
+        state = "meets every constraint" if result.feasible else f"misses {name} by {value:.3g}"
+        echo(f"trial {trial.number + 1:>3}/{trials}: "
+             + (f"no solution ({result.error})" if result.error else f"area {result.area:7.0f} um2, {state}")
+             + (f"; best {best:.0f} um2" if best is not None else ""))
+        return result.area
+
+    optimiser.optimize(objective, n_trials=trials)
+    return found
+
+
+def candidates(trials, count):
+    """The smallest trials that meet every constraint, each sizing once."""
+    chosen, seen = [], set()
+    for trial in sorted((trial for trial in trials if trial.feasible), key=lambda item: (item.area, item.number)):
+        key = repr(trial.sizes)
+        if key not in seen:
+            seen.add(key)
+            chosen.append(trial)
+        if len(chosen) == count:
+            break
+    return chosen
+
+
+# ==============================================================================
+# Sizes file
+# ==============================================================================
+
+def value_text(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return f'"{value}"'
+    return repr(value)
+
+
+def table_text(name, values):
+    width = max(len(key) for key in values)
+    return [f"[{name}]"] + [f"{key:<{width}} = {value_text(value)}" for key, value in values.items()] + [""]
+
+
+def sizes_text(sizes, first_line, title):
+    lines = [f"# {first_line}", "# " + "-" * 78, f"# sizes.toml    {title}", "# " + "-" * 78, ""]
+    scalars = {key: value for key, value in sizes.items() if not isinstance(value, dict)}
+    width = max(len(key) for key in scalars)
+    lines += [f"{key:<{width}} = {value_text(value)}" for key, value in scalars.items()] + [""]
+    for name, table in sizes.items():
+        if not isinstance(table, dict):
+            continue
+        if all(isinstance(value, dict) for value in table.values()):
+            for member, values in table.items():
+                lines += table_text(f"{name}.{member}", values)
+        else:
+            lines += table_text(name, table)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+# ==============================================================================
+# Sizing
+# ==============================================================================
+
+def size(block_dir, tables, trials=None, seed=None, build="build/size", out=None, jobs=2, echo=print):
+    """The study, then the verify step on its best candidates in ngspice; the
+    smallest that holds every row is written to the block's sizes.toml."""
+    block_dir = Path(block_dir)
+    design = load(block_dir.name)
+    tables = Tables(tables) if isinstance(tables, (str, Path)) else tables
+    trials = design.TRIALS if trials is None else trials
+    seed = design.SEED if seed is None else seed
+    build = Path(build)
+
+    start = design.start_sizes(block_dir)
+    conditions = design.read_conditions(block_dir)
+    limits = design.study_limits(block_dir)
+    plan = design.floorplan(block_dir)
+    echo("headroom: searching the ladder for the start sizes")
+    start = {**start, "ladder": design.search_ladder(start, tables, conditions)}
+
+    began = time.monotonic()
+    def evaluate(choice, number):
+        sizes = design.sizes_for(start, tables, conditions, choice)
+        return sizes, design.measure(sizes, tables, conditions, limits, plan)
+
+    first = design.start_choice(start, tables, conditions)
+    found = study(design, trials, seed, evaluate, design.CONSTRAINTS, first, echo)
+    echo(f"study: {trials} trials in {time.monotonic() - began:.0f} s")
+    best = candidates(found, design.CANDIDATES)
+    if not best:
+        name, value = min((trial.worst() for trial in found), key=lambda item: item[1])
+        raise SizingError(f"no trial of {trials} meets every constraint; the nearest misses {name} by {value:.3g}")
+
+    verified = []
+    for rank, trial in enumerate(best, start=1):
+        sizes = trial.sizes
+        ladder = design.search_ladder(sizes, tables, conditions)
+        if ladder != sizes["ladder"]:
+            sizes = {**sizes, "ladder": ladder}
+            measure = design.measure(sizes, tables, conditions, limits, plan)
+            if any(value > 0 for value in measure.constraints.values()):
+                echo(f"candidate {rank} (trial {trial.number + 1}): its own ladder misses a constraint")
+                verified.append((trial, ["its own ladder misses a constraint"], {}))
+                continue
+        echo(f"candidate {rank} (trial {trial.number + 1}, {trial.area:.0f} um2): verifying in ngspice")
+        misses, figures = design.verify(block_dir, sizes, build / f"candidate_{rank}", jobs, echo)
+        verified.append((trial, misses, figures))
+        if not misses:
+            break
+    else:
+        raise SizingError(f"none of the {len(best)} best candidates holds every row in ngspice: "
+                          + "; ".join(f"trial {trial.number + 1}: {', '.join(misses)}"
+                                      for trial, misses, _ in verified))
+
+    source = f"{block_dir.parent.name}/{block_dir.name}/start.toml"
+    heading = f"generated by jalstimsizer size from {source} and the gm/ID tables (seed {seed}, {trials} trials); do not edit"
+    text = sizes_text({**sizes, "stage": "optimised"}, heading, f"Optimised sizes of {design.NAME}")
+    out = Path(out) if out else block_dir / "sizes.toml"
+    out.write_text(text)
+    echo(f"wrote {out}")
+
+    table, path = design.prediction(block_dir, tables, sizes, build / f"candidate_{rank}" / f"{block_dir.name}.spice",
+                                    build / "prediction")
+    echo(table)
+    echo(f"wrote {path}")
+    return Sizing(sizes, found, best, trial, verified, text)
+
+
+# ==============================================================================
+# Benchmark
+# ==============================================================================
+
+def first_holding(design, block_dir, trials, folder, jobs, echo):
+    """The smallest feasible trial that holds every row in ngspice, and the
+    ngspice runs spent finding it."""
+    runs = 0
+    for rank, trial in enumerate(candidates(trials, len(trials)), start=1):
+        misses, figures = design.verify(block_dir, trial.sizes, Path(folder) / f"candidate_{rank}", jobs, echo)
+        runs += figures["runs"]
+        if not misses:
+            return trial, runs
+    return None, runs
+
+
+def benchmark(block_dir, tables, trials=None, seed=None, build="build/size_benchmark", jobs=2, echo=print):
+    """The same study, seed and trial count twice: each trial judged by the
+    tables and the headroom equations, then by the verify step's ngspice
+    runs. The ngspice runs, the wall time and the best area that holds
+    every row, for each."""
+    block_dir, build = Path(block_dir), Path(build)
+    design = load(block_dir.name)
+    tables = Tables(tables) if isinstance(tables, (str, Path)) else tables
+    trials = design.TRIALS if trials is None else trials
+    seed = design.SEED if seed is None else seed
+    start = design.start_sizes(block_dir)
+    conditions = design.read_conditions(block_dir)
+    limits = design.study_limits(block_dir)
+    plan = design.floorplan(block_dir)
+    start = {**start, "ladder": design.search_ladder(start, tables, conditions)}
+    rows = []
+
+    def on_tables(choice, number):
+        sizes = design.sizes_for(start, tables, conditions, choice)
+        return sizes, design.measure(sizes, tables, conditions, limits, plan)
+
+    began = time.monotonic()
+    first = design.start_choice(start, tables, conditions)
+    found = study(design, trials, seed, on_tables, design.CONSTRAINTS, first, echo)
+    best, runs = first_holding(design, block_dir, found, build / "tables", jobs, echo)
+    rows.append(("tables", runs, time.monotonic() - began, best))
+
+    spent = []
+
+    def in_ngspice(choice, number):
+        sizes = design.sizes_for(start, tables, conditions, choice)
+        misses, figures = design.verify(block_dir, sizes, build / "ngspice" / f"trial_{number + 1}", jobs, echo)
+        spent.append(figures["runs"])
+        return sizes, design.Measure(design.drawn_area(sizes, plan), {"rows": float(len(misses))}, {})
+
+    began = time.monotonic()
+    found = study(design, trials, seed, in_ngspice, ("rows",), first, echo)
+    best = min((trial for trial in found if trial.feasible), key=lambda trial: trial.area, default=None)
+    rows.append(("ngspice in the loop", sum(spent), time.monotonic() - began, best))
+
+    lines = [f"Benchmark of {trials} trials, seed {seed}", "",
+             "| study | ngspice runs | wall time (s) | best area that holds every row (um2) |",
+             "| --- | ---: | ---: | ---: |"]
+    for name, runs, seconds, best in rows:
+        area = f"{best.area:.0f} (trial {best.number + 1})" if best else "none"
+        lines.append(f"| {name} | {runs} | {seconds:.0f} | {area} |")
+    text = "\n".join(lines) + "\n"
+    echo(text)
+    return rows, text

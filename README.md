@@ -48,7 +48,8 @@ SciPy is pinned at 1.17.1, the newest release that still installs on Python
 |---|---|---|
 | Tables | `jalstimsizer tables` | `build/gmid/DEVICE.pkl` and `build/gmid/index.json` |
 | Plots | `jalstimsizer plot` | `build/gmid/plots/*.png` |
-| Headroom | `jalstimsizer headroom blocks/stim_driver` | the `[ladder]` table of `blocks/stim_driver/sizes.toml` (committed) |
+| Headroom | `jalstimsizer headroom blocks/stim_driver` | nothing; prints the ladder, pairs and current window of the committed sizes |
+| Sizes | `jalstimsizer size blocks/stim_driver` (`make size`) | `blocks/stim_driver/sizes.toml` (committed), `build/size/` |
 | Netlist | `jalstimsizer netlist blocks/stim_driver` | `blocks/stim_driver/stim_driver.spice` (committed) |
 | Prediction | `jalstimsizer predict blocks/stim_driver` | `build/prediction/stim_driver.md` |
 | Layout | `jalstimsizer layout blocks/stim_driver` | `build/stim_driver/stim_driver.tcl`, `.mag` and `.gds` |
@@ -56,15 +57,18 @@ SciPy is pinned at 1.17.1, the newest release that still installs on Python
 | Cascode study | `jalstimsizer cascode blocks/stim_driver` (`make cascode`) | `doc/cascode_study.md` (committed) |
 | Crossings | `jalstimsizer crossings` (`make crossings`) | `doc/crossings.md` (committed) |
 | Pulse train | `jalstimsizer train` (`make train`) | `doc/pulse_train.md` and `doc/pulse_train.csv` (committed) |
+| Benchmark | `jalstimsizer benchmark blocks/stim_driver` (`make benchmark`) | `doc/size_benchmark.md` (committed) |
 
-The last three steps are characterisation runs outside CI. The crossings and
+The sizes step and the last four steps run outside CI; a test runs the sizes
+step into a scratch folder and compares its file with the committed one. The
+cascode study, crossings and pulse train are characterisation runs. The crossings and
 the pulse train run on the extracted netlist that
 `signoff extract signoff/stim_driver.toml stim_driver` writes to
 `build/extracted/`, and their make targets run that command first when the
 file is missing.
 
-The device sizes in `blocks/stim_driver/sizes.toml` are a first hand sizing,
-and its `[ladder]` table is written by the headroom step (Sect. 5). The
+The device sizes in `blocks/stim_driver/sizes.toml` are written by the sizes
+step (Sect. 12) from the hand sizing in `blocks/stim_driver/start.toml`. The
 netlist is generated from them and committed, and a test checks that the
 command reproduces it exactly. Each transistor carries the drain and source
 diffusion that the kit's device generator draws beside one gate (0.29 um
@@ -117,9 +121,9 @@ capacitances in the table are positive and include the overlap capacitances
 (cgg is the intrinsic cgg plus cgso, cgdo and cgbo).
 
 Each device is one pandas table, pickled, and `index.json` is written last with
-the grid's checksum. In the clean-clone CI run of commit 0ecb8ea held to two
-cores (`taskset -c 0,1`), the sweeps took 221 s and wrote 7,902,804 rows in
-552 MB, of which each 5 V device holds 3,157,308 rows in 220 MB. A build first deletes the old tables, so a failed ngspice
+the grid's checksum. In the clean-clone CI run of commit 281b37c held to two
+cores (`taskset -c 0,1`), the sweeps took 68 s and wrote 9,481,458 rows in
+692 MB, of which each 5 V device holds 3,946,635 rows in 288 MB. A build first deletes the old tables, so a failed ngspice
 run leaves none behind. The plan names parquet files, which need pyarrow, and
 pyarrow is not among the project's packages.
 
@@ -141,13 +145,17 @@ VDS of 2.5 V and VSB of 0 V.
 
 ## 5. Headroom equations
 
-`jalstimsizer headroom blocks/stim_driver` sets the ladder of the driver from
-the gm/ID tables, the block conditions in `blocks/stim_driver/conditions.toml`,
-the specification table and the ratings of the kit's device documentation
-(`RATINGS` in `jalstimsizer/kit.py`). It writes the ladder's depth, its taps as
-fractions of VCC and the capacitor sides into the `[ladder]` table of
-`sizes.toml`, and `--check` prints the result without writing it. A test
-checks that the committed table is the command's result.
+The headroom equations set the ladder of the driver from the gm/ID tables, the
+block conditions in `blocks/stim_driver/conditions.toml`, the specification
+table and the ratings of the kit's device documentation (`RATINGS` in
+`jalstimsizer/kit.py`): the ladder's depth, its taps as fractions of VCC and
+the capacitor sides. The sizes step runs the search and writes the result into
+the `[ladder]` table of `sizes.toml`, and `jalstimsizer headroom` prints it for
+the committed sizes. A test checks that the committed table is the search's
+result. The driver's design code, with these equations, its device groups, the
+template's context and the optimiser's variables and constraints, is the one
+module `jalstimsizer/designs/stim_driver.py`; a later block adds a module
+there and a folder under `blocks/`.
 
 The on-state branch is solved from the tables at each region's trough, value
 and crest with the region's top load, and at the highest VCC of 9.63 V, with
@@ -420,3 +428,97 @@ operating point of the same stand within 1 %, each pulse's charge against that
 current times 0.5 ms within 5 %, and the idle voltage at the region 4 top
 against the `idle` bench at the same point within 25 %.
 
+
+## 12. Sizes step
+
+`jalstimsizer size blocks/stim_driver` writes `blocks/stim_driver/sizes.toml`
+from the hand sizing in `blocks/stim_driver/start.toml`. It first searches the
+ladder for the hand sizing (Sect. 5), then runs an Optuna study with a TPE
+sampler of fixed seed and trial count (20261221 and 96, the design module's
+`SEED` and `TRIALS`), whose first trial is the hand sizing. Each trial is
+judged from the tables and the headroom equations alone, and its objective is
+the bounding box that the layout generator draws for its netlist, without
+Magic.
+
+The variables are a length from the tables' grid and a gm/ID in 0.5 /V steps
+for each of eight groups, and the mirror ratio. A group's width is the one at
+which it carries its unit current at that gm/ID at tt, on a 0.05 um grid and no
+narrower than 0.42 um. The table below gives the groups.
+
+| Group | Devices | Lengths (um) | gm/ID (1/V) |
+|---|---|---|---|
+| `pmos_mirror` | MP1, MPD1 | 2, 3, 4, 6 | 6 to 12 |
+| `pmos_cascode` | MP2, MPD2 | 0.5 to 2, six values | 10 to 18 |
+| `mirror_top` | MRT, MOT, MCT | 1 to 4, five values | 12 to 17.5 |
+| `mirror_bottom` | MRB, MOB, MCB | 4, 6, 10, 16 | 4 to 9 |
+| `bias_top` | MBA | 1 to 4, five values | 2 to 6 |
+| `bias_bottom` | MBB | 0.5 to 2, six values | 8 to 16 |
+| `sink` | MNS | 0.5, 0.6, 0.8, 1 | 6 to 14 |
+| `bias_sink` | MNB | 0.5, 0.6, 0.8, 1 | 6 to 14 |
+
+The mirror ratio is one of four pairs of reference copies and output units
+over the four diode units (3 and 22, 4 and 16, 4 and 17, 5 and 13), each
+within a few uA of the middle of the window. The switches, the shifter, the
+pull-up, the leakers, the clamps, the pull-down, the ladder diodes and the
+sense resistor keep their hand sizes.
+
+A trial meets every constraint in the table below, each at tt, slow_cold,
+fast_hot and slow_hot unless the table says otherwise.
+
+| Constraint | Held |
+|---|---|
+| `floor` | the delivered current at the region 1 top at least 30 uA plus three sigma of mismatch |
+| `window` | the delivered current below the current at which the ripple sag reaches 2 uA |
+| `middle` | the delivered current at tt within 1 uA of the middle of that window |
+| `spread` | one sigma of mismatch at most half the spread row's 1.3333 uA |
+| `ripple` | the resistance that the sag from crest to trough gives at least four times 0.42 V over 2 uA |
+| `settling` | t90 at slow_cold at most half the settling row's 10 us |
+| `iref` | the IREF pin at least 0.35 V below VDD at slow_cold and 1.60 V |
+| `pairs` | every terminal pair and capacitor within its rating at fast_hot, where the worst falls |
+| `cascode` | the output device and its cascode at least 0.1 V into saturation at the region 1 top |
+
+The spread is summed over the kit's threshold mismatch (`sw_mm_vth0` of each
+5 V device, over the root of its gate area), each device of the NMOS mirror's
+two legs weighted by the sensitivity of the output leg's current that the
+equations give for a shift of its threshold, and the PMOS diode and output
+devices by their gm/ID. t90 is the time that the diode current takes to slew
+the mirror gate from VCC, plus 2.3 times the electrode's time constant at
+250 kOhm and 5 pF.
+
+The three smallest trials that meet every constraint are then verified in that
+order. Each gets its own ladder search, and then the `load` and `ripple`
+benches at the three sign-off corners and 40 mismatch samples of the
+`mismatch` bench at each corner of the spread row, in ngspice, on its netlist
+rendered into `build/size/`. The first that holds every row of those benches
+is written, with the generator named in its first line, and the prediction
+table of `jalstimsizer predict` for it is printed and written to
+`build/size/prediction/`. When no trial meets every constraint, or no
+candidate holds every row, the command ends with an error and writes nothing.
+
+In the run of the committed sizes, the study took 173 s for 96 trials, and
+trial 34 was the smallest that met every constraint: a layout box of
+16,447 um2 from the generator against 18,282 um2 for the first trial, the hand
+sizing. It held every row of the verify step. The
+mirror ratio stayed at 4 and 16. The reference mirror's lower device went from
+10 x 10 um to 4.15 x 10 um, its upper device from 20 x 2 to 10.1 x 1.5 um, the
+PMOS mirror units from 10 x 4 to 6.85 x 4 um and the cascode units from
+10 x 1 to 7.65 x 1 um. The prediction table for it is given below (`jalstimsizer size`
+of this revision, at tt, 5.04 V and 133 kOhm).
+
+| Figure | Predicted | ngspice | Ratio |
+|---|---|---|---|
+| VCC less pc (V) | 1.56 | 1.52 | 1.03 |
+| VCC less pg (V) | 1.27 | 1.27 | 1.00 |
+| VCC less n1 (V) | 0.355 | 0.327 | 1.09 |
+| VCC less n2 (V) | 0.686 | 0.705 | 0.97 |
+| vro2 (V) | 4.28 | 4.26 | 1.01 |
+| Electrode current (uA) | 32.1 | 32.0 | 1.00 |
+| Output resistance (MOhm) | 14.8 | 19.7 | 0.75 |
+| MP1 gm/ID (1/V) | 7.56 | 7.57 | 1.00 |
+| MP2 gm/ID (1/V) | 14.5 | 14.8 | 0.98 |
+| MBA gm/ID (1/V) | 2.79 | 2.27 | 1.23 |
+
+`jalstimsizer benchmark` runs the same study twice, once on the tables and once
+with every trial judged by the verify step's ngspice runs, and writes the
+ngspice runs, the wall time and the best area that holds every row of each to
+`doc/size_benchmark.md`.
