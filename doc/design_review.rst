@@ -378,8 +378,10 @@ extraction as well.
 
 The three attempts at the ``short_cascode`` fault are these.
 
-1. The schematic ripple bench at the three sign-off corners with the cascode
-   at 0.5 um, in ``doc/cascode_study.md``.
+1. The schematic ripple bench with the cascode from 0.5 to 1.0 um at tt,
+   slow_hot and fast_cold, in ``doc/cascode_study.md``, now run on the
+   optimised sizes. At 0.5 um the
+   worst ripple there is 0.140 uA, at slow_hot and 100 kHz.
 2. The extraction at the three sign-off corners through ``signoff run``: the
    worst ripple was 0.243 uA at 0.5 um against 0.238 uA at 1.0 um.
 3. The extraction of the previous revision (18 um ladder capacitors, commit

@@ -258,11 +258,13 @@ The current spread row is measured by `blocks/stim_driver/benches/mismatch.sp`,
 an operating point with VST high that prints `iout_ua` once a sample. Its
 default point is the region 2 top (6.48 V, 168 kOhm). The project row
 `current_spread_region4` sets the deck's `vcc_v` and `rl` parameters for the
-region 4 top (9.36 V, 250 kOhm) and holds the same sigma there. At tt the 40
-samples of the rows give 0.28 uA after extraction. With 200 samples
-(`signoff sim ... mismatch --samples 200`, 2026-12-21) the sigma at tt is
-0.35 uA, both after extraction and on the schematic, so the 40-sample figure
-reads about a fifth low by chance.
+region 4 top (9.36 V, 250 kOhm) and holds the same sigma there. On the
+optimised sizes, the 40 samples of the sign-off give 0.43 uA at tt after
+extraction (clean-clone CI run of commit 1749a3a). With 200 samples of the
+project's own seeds at tt, run by the verify step's sample function on the
+same sizes, the sigma is 0.390 uA after extraction and 0.366 uA on the
+schematic, against 0.371 uA from the equations (Sect. 12), so the 40-sample
+figure reads about a tenth high by chance.
 
 The test of the bench compares the 100 kHz and 25 MHz figures at the region 1
 top with the supply-to-electrode transfer of an `.ac` run times 0.42 V, within
@@ -309,8 +311,8 @@ shorter than 2 us. The settle reduction fails on a trace with no rising edge,
 on a current that moves by less than half its larger end, and on a run shorter
 than five times the figure, because its last point is then no final value.
 
-The worst figures after extraction, from `signoff run` of 2026-12-21, are
-given in the table below. The idle voltage is largest in region 1 with
+The worst figures after extraction, from the `signoff run` of the clean-clone CI
+run of commit 1749a3a (the optimised sizes), are given in the table below. The idle voltage is largest in region 1 with
 250 kOhm, where the tail of the pull-down's discharge is still in the window,
 and t90 is longest in region 4 with 250 kOhm, where RL and the electrode
 capacitance set a time constant of 1.25 us before the extracted wiring is
@@ -318,9 +320,9 @@ counted.
 
 | Corner | Idle electrode (mV) | t90 (us) |
 |---|---|---|
-| tt | 0.017 | 3.40 |
-| slow_cold | 0.019 | 3.40 |
-| fast_hot | 0.023 | 3.36 |
+| tt | 0.016 | 3.19 |
+| slow_cold | 0.017 | 3.19 |
+| fast_hot | 0.022 | 3.18 |
 
 The tests hold each reduction against synthetic traces (a first-order step
 gives 2.303 time constants, upward and downward) and run each deck on a
@@ -356,18 +358,17 @@ length.
 The `short_cascode` fault (`tests/faults/short_cascode.patch`) draws the
 cascode at 0.5 um and must fail the ripple row. It does not, and it stays open
 in `signoff/pending`. The worst ripple of each waveform after extraction is
-given in the table below, from `signoff run` of 2026-12-21 and its
-`short_cascode` fault run. Each worst lies at region 4 (9.36 V, 213 kOhm) for
-100 kHz and at the region 1 top for 25 MHz.
+given in the table below, from the `signoff run` of the clean-clone CI run of
+commit 1749a3a and its `short_cascode` fault run, on the optimised sizes.
 
 | Corner | 100 kHz, 1.0 um | 100 kHz, 0.5 um | 25 MHz, 1.0 um | 25 MHz, 0.5 um |
 |---|---|---|---|---|
-| tt | 0.218 | 0.222 | 0.178 | 0.187 |
-| slow_cold | 0.206 | 0.209 | 0.180 | 0.189 |
-| fast_hot | 0.238 | 0.243 | 0.176 | 0.187 |
+| tt | 0.159 | 0.163 | 0.148 | 0.155 |
+| slow_cold | 0.149 | 0.153 | 0.149 | 0.156 |
+| fast_hot | 0.172 | 0.178 | 0.149 | 0.159 |
 
 After extraction the ripple is about twice the schematic's, from the junction
-capacitance of the drawn devices, and it stays below 0.25 uA against the row's
+capacitance of the drawn devices, and it stays below 0.18 uA against the row's
 2 uA at every corner, temperature and mismatch sample that the sign-off runs.
 
 ## 10. Crossings

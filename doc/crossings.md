@@ -48,16 +48,16 @@ the row with its worst value.
 
 | Case | Iout min (uA) | Iout max (uA) | RO (kOhm) | IREF headroom (V) | Ripple 100 kHz (uA) | Ripple 25 MHz (uA) | t90 (us) | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_vdd_low | 32.01 | 32.33 | 1.912 | 0.520 | 0.206 | 0.180 | 3.40 | pass |
-| ff_hot_vdd_low | 32.03 | 32.49 | 2.141 | 0.681 | 0.236 | 0.177 | 3.36 | pass |
-| sf_cold | 32.01 | 32.44 | 1.968 | 0.592 | 0.229 | 0.182 | 3.40 | pass |
-| sf_hot | 32.02 | 32.52 | 2.077 | 0.706 | 0.243 | 0.186 | 3.36 | pass |
-| fs_cold | 32.01 | 32.31 | 1.968 | 0.494 | 0.204 | 0.174 | 3.39 | pass |
-| fs_hot | 32.02 | 32.36 | 2.077 | 0.605 | 0.210 | 0.175 | 3.38 | pass |
-| ff_rc_high_cold | 32.01 | 32.41 | 2.300 | 0.919 | 0.225 | 0.176 | 3.38 | pass |
-| ff_rc_high_hot | 32.03 | 32.49 | 2.428 | 1.034 | 0.238 | 0.177 | 3.36 | sense_resistance (2.428 kOhm) |
-| ss_rc_low_cold | 32.01 | 32.33 | 1.645 | 0.520 | 0.207 | 0.180 | 3.40 | sense_resistance (1.645 kOhm) |
-| ss_rc_low_hot | 32.02 | 32.39 | 1.735 | 0.631 | 0.214 | 0.183 | 3.39 | pass |
+| ss_cold_vdd_low | 32.00 | 32.27 | 1.912 | 0.407 | 0.149 | 0.148 | 3.19 | pass |
+| ff_hot_vdd_low | 32.01 | 32.37 | 2.141 | 0.523 | 0.171 | 0.150 | 3.18 | pass |
+| sf_cold | 32.00 | 32.36 | 1.968 | 0.484 | 0.174 | 0.150 | 3.19 | pass |
+| sf_hot | 32.01 | 32.40 | 2.077 | 0.548 | 0.178 | 0.157 | 3.18 | pass |
+| fs_cold | 31.99 | 32.25 | 1.968 | 0.380 | 0.145 | 0.144 | 3.19 | pass |
+| fs_hot | 32.01 | 32.27 | 2.077 | 0.440 | 0.147 | 0.149 | 3.20 | pass |
+| ff_rc_high_cold | 32.00 | 32.35 | 2.300 | 0.811 | 0.168 | 0.146 | 3.18 | pass |
+| ff_rc_high_hot | 32.01 | 32.38 | 2.428 | 0.876 | 0.173 | 0.151 | 3.18 | sense_resistance (2.428 kOhm) |
+| ss_rc_low_cold | 32.00 | 32.27 | 1.645 | 0.407 | 0.149 | 0.148 | 3.19 | sense_resistance (1.645 kOhm) |
+| ss_rc_low_hot | 32.01 | 32.29 | 1.735 | 0.466 | 0.150 | 0.156 | 3.20 | pass |
 
 2 of the 10 cases miss at least one row. The met row
 nearest its bound is sense_resistance at ff_rc_high_cold, with 2.29996 kOhm

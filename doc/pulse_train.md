@@ -26,12 +26,12 @@ middle pulse is pulse 201 of 400.
 
 | VCC (V) | RL (kOhm) | First pulse (uA) | Middle pulse (uA) | Last pulse (uA) | Least charge (nC) | Greatest charge (nC) | Idle voltage (mV) | ngspice time (s) |
 |---|---|---|---|---|---|---|---|---|
-| 5.04 | 133 | 32.016 | 32.016 | 32.016 | 15.9732 | 15.9733 | 0.0194 | 223 |
-| 9.36 | 250 | 32.377 | 32.377 | 32.377 | 16.1355 | 16.1356 | 0.0073 | 243 |
+| 5.04 | 133 | 32.004 | 32.004 | 32.004 | 15.9734 | 15.9734 | 0.0187 | 107 |
+| 9.36 | 250 | 32.294 | 32.294 | 32.294 | 16.1003 | 16.1004 | 0.0064 | 107 |
 
 The current and charge of every pulse are listed in `doc/pulse_train.csv`.
 
-Each charge lies within 0.33 % of the first pulse's current times the
+Each charge lies within 0.29 % of the first pulse's current times the
 0.5 ms pulse. The charge falls short of that product because the electrode
 capacitor takes part of it on each rising edge and returns it through the
 pull-down after the falling edge, not through RL. The time step is capped at
