@@ -153,12 +153,12 @@ def size(block_dir, tables, trials=None, seed=None, build="build/size", out=None
     echo("headroom: searching the ladder for the start sizes")
     start = {**start, "ladder": design.search_ladder(start, tables, conditions)}
 
-    began = time.monotonic()
     def evaluate(choice, number):
         sizes = design.sizes_for(start, tables, conditions, choice)
         return sizes, design.measure(sizes, tables, conditions, limits, plan)
 
     first = design.start_choice(start, tables, conditions)
+    began = time.monotonic()
     found = study(design, trials, seed, evaluate, design.CONSTRAINTS, first, echo)
     echo(f"study: {trials} trials in {time.monotonic() - began:.0f} s")
     best = candidates(found, design.CANDIDATES)

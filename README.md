@@ -486,8 +486,8 @@ devices by their gm/ID. t90 is the time that the diode current takes to slew
 the mirror gate from VCC, plus 2.3 times the electrode's time constant at
 250 kOhm and 5 pF.
 
-The three smallest trials that meet every constraint are then verified in that
-order. Each gets its own ladder search, and then the `load` and `ripple`
+The three smallest trials that meet every constraint then go through the verify
+step in that order. Each gets its own ladder search, and then the `load` and `ripple`
 benches at the three sign-off corners and 40 mismatch samples of the
 `mismatch` bench at each corner of the spread row, in ngspice, on its netlist
 rendered into `build/size/`. The first that holds every row of those benches
@@ -522,4 +522,10 @@ of this revision, at tt, 5.04 V and 133 kOhm).
 `jalstimsizer benchmark` runs the same study twice, once on the tables and once
 with every trial judged by the verify step's ngspice runs, and writes the
 ngspice runs, the wall time and the best area that holds every row of each to
-`doc/size_benchmark.md`.
+`doc/size_benchmark.md`. In its run on this revision, with 96 trials, the
+study on the tables took 200 s and 126 ngspice runs, and the study with ngspice
+in the loop 2,367 s and 12,096 runs, 12 times the wall time. The second found
+a box of 13,552 um2 against 16,447 um2. It judges only the rows of the verify
+step, and not the ratings, the settling, the cascode margin or the margins on
+the spread and the IREF pin that the equations add, so its smallest box is not
+one that the sizes step would write.
