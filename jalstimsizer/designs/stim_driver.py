@@ -1102,12 +1102,8 @@ def study_limits(block_dir):
     config = root / "signoff" / f"{block_dir.name}.toml"
     limits_file = root / "signoff" / f"{block_dir.name}.limits.toml"
     rows = read_limits((limits_file, config))
-    spread_rows = [row for row in read_toml(limits_file, "limits file", HeadroomError).get("spec", [])
-                   if row.get("name") == "current_spread"]
-    if len(spread_rows) != 1 or not isinstance(spread_rows[0].get("max"), (int, float)):
-        raise HeadroomError(f"{limits_file} has no current_spread row with a max")
     return {"settling": rows["settle.t90_us"].high, "iref": rows["load.iref_headroom_v"].low,
-            "spread": float(spread_rows[0]["max"])}
+            "spread": mismatch_rows(block_dir)[0]}
 
 
 # ==============================================================================
