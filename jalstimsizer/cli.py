@@ -59,7 +59,7 @@ def main(argv=None):
     cascode.add_argument("--out", default="doc/cascode_study.md")
     cascode.add_argument("--jobs", type=int, default=2)
 
-    crossings = commands.add_parser("crossings", help="load, ripple and settle benches at corner crossings")
+    crossings = commands.add_parser("crossings", help="load, ripple and settle benches at corner crossings, and the latch edges")
     crossings.add_argument("--netlist", default="build/extracted/stim_driver.spice")
     crossings.add_argument("--build", default="build/crossings")
     crossings.add_argument("--out", default="doc/crossings.md")
@@ -108,8 +108,11 @@ def main(argv=None):
             print(write_report(rows, sized, args.out, "jalstimsizer cascode"))
         elif args.command == "crossings":
             from .crossings import run, write_report
-            results, limits = run(args.netlist, args.build, echo=lambda text: print(text, flush=True))
-            print(write_report(results, limits, args.out, "jalstimsizer crossings", args.netlist))
+            from .latch import run as run_latch
+            echo = lambda text: print(text, flush=True)  # noqa: E731
+            results, limits = run(args.netlist, args.build, echo=echo)
+            latch = run_latch(args.netlist, f"{args.build}/latch", echo=echo)
+            print(write_report(results, limits, args.out, "jalstimsizer crossings", args.netlist, latch))
         elif args.command == "train":
             from .train import run, write_report
             results = run(args.netlist, args.build, echo=lambda text: print(text, flush=True))

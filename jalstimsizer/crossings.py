@@ -18,6 +18,7 @@ from .kit import SizesError, corner_header, read_toml
 from .netlist import template
 from .ripple import ripple_ua
 from .settle import t90_us
+from .supply import supply_figures
 
 CONFIG = "signoff/stim_driver.toml"
 LIMIT_FILES = ("signoff/stim_driver.limits.toml", CONFIG)
@@ -264,7 +265,11 @@ def run_bench(build, case, bench, netlist, options, bench_dir=BENCH_DIR):
                 for figure in FIGURES if figure.startswith("load.")}
     if bench == "ripple":
         return {"ripple.iout_pp_ua": ripple_ua(folder, FIGURES["ripple.iout_pp_ua"])}
-    return {"settle.t90_us": t90_us(folder, FIGURES["settle.t90_us"])}
+    if bench == "supply":
+        return {f"supply.{figure}": values for figure, values in supply_figures(folder).items()}
+    if bench == "settle":
+        return {"settle.t90_us": t90_us(folder, FIGURES["settle.t90_us"])}
+    raise CrossingError(f"no reader for the {bench} bench")
 
 
 def extracted(netlist, error=CrossingError):
@@ -298,10 +303,14 @@ def run(netlist=NETLIST, build="build/crossings", cases=CASES, echo=print):
     return list(results.values()), limits
 
 
-def write_report(results, limits, out, command, netlist):
+def write_report(results, limits, out, command, netlist, latch=None):
+    """The crossings report; latch holds the cases and flips of the level
+    shifter's latch-edge runs, which the report gives when they were run."""
+    cases, flips = latch if latch else ((), ())
+    settling = limits["settle.t90_us"].high if "settle.t90_us" in limits else None
     text = template("crossings.md.j2").render(
         results=results, limits=limits, closest=closest(results, limits), command=command, netlist=netlist,
-        date=datetime.date.today().isoformat())
+        date=datetime.date.today().isoformat(), latch_cases=cases, flips=flips, settling=settling)
     Path(out).write_text(text)
     return Path(out)
 

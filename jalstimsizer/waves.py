@@ -37,14 +37,15 @@ def numbered(folder, prefix, count, error=WaveError):
 def read_vectors(path, names, error=WaveError, what="bench"):
     """Time and the named vectors of one raw file, checked for shape and order.
 
-    ngspice writes a vector made from a node voltage as v(NAME), and one made
-    from a ratio as NAME, so both spellings are taken.
+    ngspice writes a vector made from a node voltage as v(NAME), one made from
+    a branch current as i(NAME), and one made from a ratio as NAME, so every
+    spelling is taken.
     """
     raw = open_raw(path, error, what)
     found = {}
     for name in raw.get_trace_names():
         bare = name.lower()
-        if bare.startswith("v(") and bare.endswith(")"):
+        if bare.startswith(("v(", "i(")) and bare.endswith(")"):
             bare = bare[2:-1]
         found[bare] = name
 

@@ -1,16 +1,28 @@
-* supply: current through RO with VST low at each region's VCC and RL ends, DC
+* supply: VCC current in both VST states, each read after a VST edge
 * ------------------------------------------------------------------------------
-* supply.sp    Current through RO with VST low
+* supply.sp    Current that the driver draws from VCC
 * ------------------------------------------------------------------------------
+* A DC operating point can land a latch in either state, so each point starts
+* with VST low, raises it at 1 us and drops it at 21 us. The post step
+* (jalstimsizer.supply) reads each state over the 4 us that end 0.1 us before
+* the state does, 15 us or more after its edge against the settling row's
+* 10 us. Each point writes supply_<point>.raw with the number of points, so
+* that the post step knows how many traces to read.
 
-.param vcc_v  = 5.04
-.param rl     = 100k
-.param vst_on = 1
+.param vcc_v = 9.36
+.param rl    = 250k
+* sweep = 1 runs every region's VCC with both ends of its RL range, then
+* 9.63 V, the region 4 crest; sweep = 0 runs vcc_v and rl alone, as a
+* project row's mismatch samples do.
+.param sweep = 1
+.csparam sweep_on = {sweep}
+.csparam vcc_at   = {vcc_v}
+.csparam rl_at    = {rl}
 
 * ---- Supplies and stimulus ---------------------------------------------------
 Vcc  vcc  0 {vcc_v}
 Vdd  vdd  0 {vdd}
-Vst  vst  0 {vst_on * vdd}
+Vst  vst  0 pulse(0 {vdd} 1u 1n 1n 20u 100u)
 Iref vdd  iref 2u
 
 * ---- Driver and electrode ----------------------------------------------------
@@ -20,33 +32,38 @@ Cl   vro2 0 5p
 
 .control
 set noaskquit
+save v(vst) v(vro1) v(vro2) i(vcc)
 
-* ---- Region sweep ------------------------------------------------------------
-* Each column is a region's VCC with one end of its RL range. ro_ohm is made
-* before the first op so that it stays in the constant plot, where the VST low
-* op can still read it.
-compose supply values 5.04 5.04 6.48 6.48 7.92 7.92 9.36 9.36
-compose load   values 100e3 133e3 133e3 168e3 168e3 213e3 213e3 250e3
-let ro_ohm = 0
-let point  = 0
-while point < 8
+* ---- Points ------------------------------------------------------------------
+* ngspice cannot index a vector of one value, so the single point is written
+* twice and run once.
+if sweep_on > 0.5
+  compose supply values 5.04 5.04 6.48 6.48 7.92 7.92 9.36 9.36 9.63
+  compose load   values 100e3 133e3 133e3 168e3 168e3 213e3 213e3 250e3 250e3
+  let count = length(supply)
+else
+  compose supply values $&vcc_at $&vcc_at
+  compose load   values $&rl_at $&rl_at
+  let count = 1
+end
+
+let point = 0
+while point < count
   let vcc_now = supply[point]
   let rl_now  = load[point]
   alterparam vcc_v = $&vcc_now
   alterparam rl = $&rl_now
-
-* RO from the VST high point
-  alterparam vst_on = 1
   reset
-  op
-  let ro_ohm = (v(vro1) - v(vro2)) / (v(vro2) / rl_now)
-
-* Off current over that RO
-  alterparam vst_on = 0
-  reset
-  op
-  let off_current_ua = (v(vro1) - v(vro2)) / ro_ohm * 1e6
-  print off_current_ua
+  tran 10n 40u 0 50n
+* VCC current drawn by the driver, electrode current and the drop across RO
+  let vst_v  = v(vst)
+  let ivcc   = -i(vcc)
+  let iout   = v(vro2) / rl_now
+  let ro_v   = v(vro1) - v(vro2)
+* The number of points, so that the post step knows how many traces to read
+  let points = 0 * vst_v + count
+  set file = supply_{$&point}.raw
+  write $file vst_v ivcc iout ro_v points
   let point = point + 1
 end
 .endc
