@@ -433,3 +433,105 @@ The third attempt gives the figures below, in uA.
      - 0.2023
      - 0.1294
      - 0.1834
+
+6. Cases of the fourth review
+=============================
+
+The fourth review asked for a level shifter that draws no static current and
+for project rows that hold the driver's draw from VCC (architecture Sect. 2.5).
+The table below holds its findings R23 to R26, and R27, a case that the first
+sign-off run of the new shifter found. The figures before come from the
+``supply`` bench (Sect. 13 of the README) run once on the schematic of the
+diode-loaded shifter (commit 8c315ec) at tt, 27 C and at ff, -25 C, the worst
+of four corners tried; the figures after come from the sign-off run named in
+each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R23
+     - With the diode loads taken out and the protect devices as they were,
+       the latch nodes fall to ground, which puts 9.63 V on the gates of the
+       pull-up and the latch PMOS.
+     - high
+     - PMOS protect devices with their gates on the VCC/2 tap sit under the
+       cross-coupled PMOS latch, so that a node that its switch pulls down
+       stops above the tap. Their n-wells are on VCC, so the junction leakage
+       of a low latch node draws it up, never down; with the n-well on the
+       node itself an operating point at ff, 125 C put it 0.29 V below the
+       tap. The equations' ``latch`` constraint holds VCC less the lowest
+       latch level (the tap at every table corner) within 5.5 V at 9.63 V;
+       the latch switches at fs, -25 C leave the node at 5.80 V, 3.83 V below
+       VCC, on the schematic.
+     - Row ``rated_voltage`` of ``signoff run``; ``test_lowest_level_bounds_the_driver``
+       and ``test_pullup_gate_drive`` in ``tests/test_latch.py``.
+   * - R24
+     - At VDD 1.60 V the switch could not overcome the PMOS that holds the
+       node: a 40 us VST pulse left the latch unchanged.
+     - high
+     - The switches and the NMOS protect devices are 1 um by 0.5 um and the
+       latch PMOS 1 um by 8 um. The ``flip`` constraint holds the switch
+       side's current at twice the holding PMOS's or more, at 9.63 V and the
+       five table corners at -25 C: 5.46 at fs, the least, against 0.29 for
+       the first shifter's 0.5 by 4 um switch and NMOS protect device
+       (``test_first_shifter_never_flips``). The ``supply`` bench starts each
+       state from a VST edge. The ``load`` and ``mismatch`` benches still take
+       an operating point with VST driven: with the switch side at more than
+       twice the holding current, the node that VST pulls down has no
+       operating point left high. That is reasoned, not shown by a bench.
+     - ``test_pull_down_current``, ``test_holding_current``,
+       ``test_flip_ratio`` and ``test_fs_is_the_worst_cold_corner`` in
+       ``tests/test_latch.py``; the latch edges in ``doc/crossings.md``
+       Sect. 1.5; the ``supply`` bench.
+   * - R25
+     - The overhead row had 0.010 of margin inside the spread of row 6.
+     - medium
+     - The row ``vcc_overhead_mismatch`` holds the overhead over 40 samples
+       at each sign-off corner at 9.63 V and 250 kOhm, where it is highest.
+       The study's ``overhead`` constraint holds the row at three sigmas of
+       the spread that the study allows, and chose a mirror ratio of 3 to 22
+       (5.5 in the PMOS mirror) with the bias leg at half of IREF.
+     - Rows ``vcc_overhead`` and ``vcc_overhead_mismatch`` of ``signoff run``;
+       ``test_overhead_is_the_branch_sum``.
+   * - R26
+     - The idle floor was named wrongly, and the sink leg's leaker took up to
+       1.9 uA.
+     - low
+     - The leaker MNK is cut: the sink protect device and its clamp hold
+       ``nm``. The leakers under the shifter's protect devices are cut as
+       well, since the NMOS protect devices hold those nodes as followers.
+       The floor is the bias leg (1 uA at half of IREF) and the ladder, and
+       the ladder search now skips a depth whose ladder draws more at 9.63 V
+       than the idle row leaves beside the bias: a two-step ladder would draw
+       5.1 uA. With the leaker gone, the ``removed_pullup`` fault no longer
+       fails ``off_current``: without the pull-up the mirror gate rises only
+       through its diode's subthreshold current, which leaves 12 to 21 nA
+       through RO 15 us after VST falls on the schematic, against the row's
+       100 nA. The design is not weakened to catch it, and the fault stays
+       open in ``signoff/pending``.
+     - Row ``vcc_idle_current`` of ``signoff run``; the
+       ``diode_loaded_shifter`` fault, whose entry must fail that row;
+       ``test_idle_is_the_branch_sum`` and ``test_extra_leak_reads_back``.
+   * - R27
+     - The first sign-off run of the new shifter read ``rated_voltage`` at
+       1.0092 at fast_hot, -25 C: the gate of the shifter's PMOS protect
+       device 5.55 V above its drain ``mb``, 4 ns after VST rose. The middle
+       nodes ``ma`` and ``mb`` swing the whole of VCC in opposite senses, the
+       extraction couples them by 9.85 fF, and the side whose switch had just
+       let go floated while the other fell, so the fall pulled it below
+       ground.
+     - high
+     - The A side's switch takes VST itself as well as VSTI (device MLA6),
+       and the input buffer's NMOS are 0.42 um by 8 um, so that VSTB and
+       VSTI fall over some 10 ns: each side's switch lets go only after the
+       other side's has pulled its middle node down. On the schematic with
+       10 fF between the middle nodes, under the stress bench's raised-IREF
+       edge, the worst gate-drain voltage went from 5.64 to 5.26 V over six
+       corners; slowing the buffer alone left 5.63 V at ff, -25 C.
+     - Row ``rated_voltage`` of ``signoff run``.

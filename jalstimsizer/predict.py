@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .gmid import read_grid, run_ngspice
-from .designs.stim_driver import clip_vsb, groups, mirror_gate, on_state, read_conditions, tap_node
+from .designs.stim_driver import clip_vsb, groups, ladder_current, mirror_gate, on_state, read_conditions, tap_node
 from .kit import SizesError, model_library, read_sizes
 from .lookup import Tables
 
@@ -32,7 +32,9 @@ LEGS = {
 }
 LEG_NODES = ("iref", "nr", "nrs", "no", "nos", "nbo", "nbs")
 
-CURRENTS = ("electrode", "diode", "bias")
+CURRENTS = ("electrode", "diode", "bias", "vcc_on", "vcc_off")
+LABELS = {"electrode": "electrode current", "diode": "diode current", "bias": "bias current",
+          "vcc_on": "VCC current, VST high", "vcc_off": "VCC current, VST low"}
 
 # Output branch and mirrors
 GROUPS = ("mp1", "mp2", "mp3", "mpd1", "mpd2", "mba", "mbb", "mrt", "mrb", "mot", "mob", "mct", "mcb")
@@ -55,9 +57,15 @@ Iprobe 0    vro2 dc 0 ac 1
 .control
 op
 {measures}
+let vcc_on = abs(i(vcc))
+print vcc_on
 ac lin 1 {frequency} {frequency}
 let rout = mag(1 / (1 / v(vro2) - 1 / {load}))
 print rout
+alter vst dc = 0
+op
+let vcc_off = abs(i(vcc))
+print vcc_off
 .endc
 .end
 """
@@ -77,6 +85,7 @@ class Setup:
     load: float
     tap: float
     tap_name: str
+    depth: int
 
 
 @dataclass
@@ -119,7 +128,7 @@ def setup(block_dir, tables, vcc=None, load=None, sizes=None, netlist=None):
     netlist = block_dir / f"{block_dir.name}.spice" if netlist is None else Path(netlist)
     return Setup(g=groups(sizes, tables), conditions=conditions, netlist=netlist,
                  vcc=vcc, load=region_load if load is None else load, tap=ladder["protect_tap"] * vcc,
-                 tap_name=tap_node(ladder["depth"], ladder["protect_tap"]))
+                 tap_name=tap_node(ladder["depth"], ladder["protect_tap"]), depth=ladder["depth"])
 
 
 # ==============================================================================
@@ -212,8 +221,12 @@ def predict(case):
         _, middle, low = LEGS[leg]
         nodes[middle], nodes[low] = leg_nodes(g, leg, gate, current)
     rout, gm_id = small_signal(g, nodes, case.conditions.sense)
-    return Point(nodes=nodes, currents={"electrode": branch.current, "diode": branch.diode, "bias": branch.bias},
-                 rout=rout, gm_id=gm_id)
+    # The draw from VCC: the electrode, the diode branch, the cascode bias
+    # and the ladder with VST high; the bias and the ladder with VST low.
+    ladder = ladder_current(g, CORNER, vcc, case.depth)
+    currents = {"electrode": branch.current, "diode": branch.diode, "bias": branch.bias,
+                "vcc_on": branch.current + branch.diode + branch.bias + ladder, "vcc_off": branch.bias + ladder}
+    return Point(nodes=nodes, currents=currents, rout=rout, gm_id=gm_id)
 
 
 def tabled(case, simulated):
@@ -280,7 +293,7 @@ def simulate(case, folder):
                        process=corner.process, netlist=netlist.resolve(), temp=corner.temp, vdd=VDD, iref=IREF,
                        measures=lines, frequency=FREQUENCY)
     text, log = run_deck(deck, folder)
-    values = figures(text, [*names, "rout"], log)
+    values = figures(text, [*names, "rout", "vcc_on", "vcc_off"], log)
 
     nodes = {"vcc": case.vcc, "vss": 0.0}
     nodes.update({name.removeprefix("node_"): value for name, value in values.items() if name.startswith("node_")})
@@ -288,7 +301,8 @@ def simulate(case, folder):
         nodes=nodes,
         currents={"electrode": nodes["vro2"] / case.load,
                   "diode": values["id_mpd1"] * case.g["mpd1"].m,
-                  "bias": values["id_mba"] * case.g["mba"].m},
+                  "bias": values["id_mba"] * case.g["mba"].m,
+                  "vcc_on": values["vcc_on"], "vcc_off": values["vcc_off"]},
         rout=values["rout"],
         gm_id={name: values[f"gm_{name}"] / values[f"id_{name}"] for name in GROUPS},
     )
@@ -313,7 +327,7 @@ def rows(comparison):
     table = [("tap", "V", predicted.nodes["tap"], None, simulated.nodes["tap"])]
     table += [(f"vcc - {node}" if node in FROM_VCC else node, "V", drops[node], None, simulated_drops[node])
               for node in NODES]
-    table += [(f"{name} current", "uA", predicted.currents[name] * 1e6, None, simulated.currents[name] * 1e6)
+    table += [(LABELS[name], "uA", predicted.currents[name] * 1e6, None, simulated.currents[name] * 1e6)
               for name in CURRENTS]
     table += [("output resistance", "MOhm", predicted.rout / 1e6, tabled.rout / 1e6, simulated.rout / 1e6)]
     table += [(f"{name} gm/ID", "1/V", predicted.gm_id[name], tabled.gm_id[name], simulated.gm_id[name])
@@ -329,7 +343,8 @@ def report(comparison):
     case = comparison.setup
     lines = [
         f"Headroom equations against ngspice at {CORNER}, VCC {case.vcc:g} V, RL {case.load / 1e3:g} kOhm, "
-        f"VDD {VDD:g} V, IREF {IREF * 1e6:g} uA, VST high. Nodes under VCC are given as their drop from it.",
+        f"VDD {VDD:g} V, IREF {IREF * 1e6:g} uA, VST high but for the VCC current with VST low, an "
+        f"operating point with VST driven low. Nodes under VCC are given as their drop from it.",
         "",
         "| figure | unit | predicted | tables at ngspice's nodes | simulated | ratio | ratio at ngspice's nodes |",
         "| --- | --- | ---: | ---: | ---: | ---: | ---: |",

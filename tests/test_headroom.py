@@ -96,7 +96,6 @@ def test_committed_ladder_is_the_result(root, result):
     ladder = read_sizes(root / BLOCK / "sizes.toml")["ladder"]
     assert ladder["depth"] == result.depth
     assert ladder["protect_tap"] == pytest.approx(result.protect_tap)
-    assert ladder["leaker_tap"] == pytest.approx(result.leaker_tap)
     assert ladder["cap_w"] == ladder["cap_l"] == result.cap_side
 
 
@@ -113,7 +112,7 @@ def test_small_capacitors_need_clamps(root, tables, result):
     rating while VST is low, so the full evaluation must name it."""
     study = Study(read_sizes(root / BLOCK / "sizes.toml"), tables, read_conditions(root / BLOCK),
                   corners=("fast_hot",))
-    small = study.evaluate(result.depth, result.protect_tap, result.leaker_tap, 8.0)
+    small = study.evaluate(result.depth, result.protect_tap, 8.0)
     assert small.kick > 1.0
     assert small.worst[0] > 1.0
     assert "XMP3_1" in small.clamp, small.clamp
@@ -148,9 +147,9 @@ def test_on_state_nodes(study, simulated):
         assert vcc - branch.nodes[node] == pytest.approx(vcc - simulated[node], rel=0.1), node
 
 
-CASCODE_MISS = ("the cascode bias pair reads 43 mV too far below VCC, because its upper device MBA, 0.85 um "
-                "wide and in triode, is read from the 10 um tables, so the predicted margin is +7 mV against "
-                "ngspice's +54 mV at tt")
+CASCODE_MISS = ("the cascode bias pair puts pc 71 mV further below VCC than ngspice at 5.04 V (1.379 against "
+                "1.308 V), with its upper device MBA, 0.45 um wide and in triode, read from the 10 um tables, so "
+                "the predicted margin is -11 mV against ngspice's +75 mV at tt")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=CASCODE_MISS)
@@ -189,9 +188,9 @@ def test_off_state_nodes(study, simulated):
 
 
 # ---- Current window ----------------------------------------------------------
-SAG_MISS = ("at the predicted window top (34.9 uA at tt) ngspice gives a sag of 1.08 uA against the "
+SAG_MISS = ("at the predicted window top (35.5 uA at tt) ngspice gives a sag of 0.98 uA against the "
             "2 uA that the equations put there, because the cascode's margin at the trough is predicted "
-            "47 mV short")
+            "86 mV short")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=SAG_MISS)
@@ -324,7 +323,7 @@ def test_tap_swing_bounds_transient(tap_swing):
 
 
 TAP_MISS = ("the charge bound reads the open-electrode fall at 1.39 times the simulated swing (0.406 "
-            "against 0.292 V), because the ladder diodes give back charge during the 240 ns fall, which a "
+            "against 0.293 V), because the ladder diodes give back charge during the 240 ns fall, which a "
             "charge bound leaves out")
 
 

@@ -185,9 +185,6 @@ def test_ripple_matches_supply_transfer(ripple_runs, point, name):
     assert values[point] == pytest.approx(expected, rel=0.05)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the 100 kHz ripple is about 3 times the estimate from the output "
-                   "impedance, because the mirror gate lags VCC and the output devices' gm turns the lag "
-                   "into current")
 def test_ripple_matches_output_impedance(ripple_runs):
     values, small_signal = ripple_runs
     electrode = 1 / abs(1 + 2j * math.pi * 100e3 * LOAD * ELECTRODE_C)

@@ -9,6 +9,7 @@ import pytest
 
 from jalstimsizer.crossings import Case, run_bench, spice_options
 from jalstimsizer.designs import stim_driver as design
+from jalstimsizer.designs.stim_driver import HeadroomError
 from jalstimsizer.lookup import TableError, Tables
 from jalstimsizer.size import SizingError, Trial, candidates, size, sizes_text, study
 
@@ -75,7 +76,8 @@ def test_seed_gives_the_same_sizes_twice(root, tables):
 
 
 def test_no_feasible_point_fails_and_writes_nothing(root, tables, tmp_path):
-    """A current floor of 40 uA lies above the headroom window."""
+    """A current floor of 40 uA lies above what any ladder's protect tap
+    lets the output branch deliver."""
     block = tmp_path / "blocks" / "stim_driver"
     block.mkdir(parents=True)
     for name in ("start.toml", "conditions.toml", "floorplan.toml"):
@@ -87,7 +89,8 @@ def test_no_feasible_point_fails_and_writes_nothing(root, tables, tmp_path):
                             'name   = "output_current"\nfigure = "load.iout_ua"\nmin    = 40')
     assert raised != limits
     (tmp_path / "signoff/stim_driver.limits.toml").write_text(raised)
-    with pytest.raises(SizingError, match="no trial of 3 meets every constraint"):
+    # The ladder search holds the floor as well, so it fails before the study.
+    with pytest.raises(HeadroomError, match="no ladder of up to 8 steps"):
         size(block, tables, trials=3, build=tmp_path / "build", echo=lambda text: None)
     assert not (block / "sizes.toml").exists()
 

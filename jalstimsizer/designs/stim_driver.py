@@ -12,9 +12,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from ..kit import (MIM_DENSITY, MIM_GROWTH, SizesError, corner_header, read_sizes, read_toml,
+from ..kit import (MIM_DENSITY, MIM_GROWTH, RATINGS, SizesError, corner_header, read_sizes, read_toml,
                    threshold_mismatch)
-from ..crossings import Case, judge, printed, read_limits, run_bench, simulate, spice_options
+from ..crossings import Case, Limit, Row, bound, judge, printed, read_limits, run_bench, simulate, spice_options
 from ..layout import box_area, read_floorplan
 from ..netlist import render
 from ..stress import checks, parse_cell
@@ -24,6 +24,11 @@ PMOS = "pfet_g5v0d10v5"
 
 # Corners of the tables that bound the thresholds: -25 and 125 C at each process
 CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold", "tt_cold", "tt_hot")
+
+# Corners at -25 C, where the level shifter's switch at the lowest VDD is
+# weakest against the PMOS that holds its latch node; fs is the worst of them
+# (architecture Sect. 2.5).
+COLD_CORNERS = ("slow_cold", "tt_cold", "fast_cold", "fs_cold", "sf_cold")
 
 # Iterations of the coupled branch solves, which settle in a few
 COUNT = 12
@@ -67,7 +72,6 @@ def context(sizes):
     ladder = dict(sizes["ladder"])
     ladder["steps"] = ladder_steps(ladder["depth"])
     ladder["gate_tap"] = tap_node(ladder["depth"], ladder["protect_tap"])
-    ladder["leak_tap"] = tap_node(ladder["depth"], ladder["leaker_tap"])
     return {"stage": sizes.get("stage", "hand"), "d": sizes["device"], "mirror": sizes["mirror"],
             "output": sizes["output"], "ladder": ladder, "sense": sizes["sense"]}
 
@@ -80,12 +84,12 @@ DEVICE_GROUPS = (
     "buffer_n", "buffer_p", "mirror_top", "mirror_bottom", "mirror_switch",
     "sink", "bias_sink", "pmos_mirror", "pmos_cascode", "output_protect",
     "bias_top", "bias_bottom", "pullup", "shifter_switch", "shifter_protect",
-    "shifter_load", "pulldown", "leaker", "clamp", "ladder",
+    "shifter_protect_p", "shifter_latch", "pulldown", "clamp", "ladder",
 )
 TABLES = {
     "mirror": ("ratio", "bias_ratio"),
     "output": ("diode_m", "output_m"),
-    "ladder": ("depth", "protect_tap", "leaker_tap", "cap_w", "cap_l"),
+    "ladder": ("depth", "protect_tap", "cap_w", "cap_l"),
     "sense":  ("model", "l"),
 }
 
@@ -106,6 +110,11 @@ def check(sizes, path):
     depth = sizes["ladder"]["depth"]
     if not isinstance(depth, int) or isinstance(depth, bool) or depth < 2:
         raise SizesError(f"sizes file {path}: ladder depth must be a whole number of 2 or more")
+    for key in ("ratio", "bias_ratio"):
+        value = sizes["mirror"][key]
+        if isinstance(value, bool) or value not in (0.5, *range(1, 65)):
+            raise SizesError(f"sizes file {path}: [mirror] {key} = {value!r} is neither a half nor a "
+                             f"whole number of copies from 1 to 64")
 
 
 # ==============================================================================
@@ -125,6 +134,7 @@ class Conditions:
     tap_wiring: float
     floor: float = 30e-6
     ripple_limit: float = 2e-6
+    idle_limit: float = 5e-6
 
     @property
     def vcc_high(self):
@@ -159,6 +169,8 @@ def read_conditions(block_dir, limits=None):
         conditions.ripple_limit = float(rows["vcc_ripple"]["max"]) * 1e-6
     except (KeyError, TypeError, ValueError) as error:
         raise HeadroomError(f"specification table {limits} lacks the current or ripple row: {error}") from None
+    config = limits.parent / f"{block_dir.name}.toml"
+    conditions.idle_limit = supply_limits(config)["supply.idle_ua"].high * 1e-6
     return conditions
 
 
@@ -243,7 +255,10 @@ def groups(sizes, tables):
     d, output, mirror = sizes["device"], sizes["output"], sizes["mirror"]
 
     def device(table, name, m=1):
-        return Device(table, d[name]["w"], min(d[name]["l"], table.axes["l"][-1]), m)
+        # A device longer than the tables is read at their longest length
+        # with its width scaled down in proportion, as a long channel is.
+        length, top = d[name]["l"], table.axes["l"][-1]
+        return Device(table, d[name]["w"] * min(1.0, top / length), min(length, top), m)
 
     return {
         "mp1":   device(pmos, "pmos_mirror", output["output_m"]),
@@ -268,7 +283,10 @@ def groups(sizes, tables):
         "mnd2":  device(nmos, "pulldown"),
         "mshp":  device(nmos, "shifter_protect"),
         "mshs":  device(nmos, "shifter_switch"),
-        "mshl":  device(pmos, "shifter_load"),
+        "mshq":  device(pmos, "shifter_protect_p"),
+        "mshl":  device(pmos, "shifter_latch"),
+        "mpu":   device(pmos, "pullup"),
+        "mld":   device(pmos, "ladder"),
         "ratio": mirror["ratio"],
         "bias":  mirror["bias_ratio"],
     }
@@ -477,11 +495,12 @@ def state_nodes(g, conditions, corner, state, vcc, protect, branch, vdd=1.8):
 
     # Floating-node bounds: protect devices with their body on vss hold the
     # node below the tap less a threshold; the sink legs' clamps hold theirs
-    # within one diode of the tap.
+    # within one diode of the tap. The latch's PMOS protect devices hold each
+    # latch node above the tap.
     shifter_off = off_node(g["mshp"], corner, protect, vcc)
     pull_off = off_node(g["mnd2"], corner, protect, vcc)
     clamp = protect + g["mnc"].diode_vgs(corner, 1e-10)
-    shifter_load = vcc - g["mshl"].diode_vgs(corner, 2e-6)
+    latch = latch_lowest(g, corner, vcc, protect)
 
     powered = state != "unpowered"
     logic = vdd if powered else 0.0
@@ -492,7 +511,8 @@ def state_nodes(g, conditions, corner, state, vcc, protect, branch, vdd=1.8):
         "vstb": (0.0 if high else logic,) * 2, "vsti": (logic if high else 0.0,) * 2,
         "iref": (0.0, logic), "nr": (0.0, logic), "nrs": (0.0, logic),
         "la1": span(0.0, shifter_off), "lb1": span(0.0, shifter_off),
-        "lsa": span(shifter_load, vcc), "lsb": span(shifter_load, vcc),
+        "ma": span(0.0, vcc), "mb": span(0.0, vcc),
+        "lsa": span(latch, vcc), "lsb": span(latch, vcc),
     })
 
     if high:
@@ -511,8 +531,8 @@ def state_nodes(g, conditions, corner, state, vcc, protect, branch, vdd=1.8):
         return nodes
 
     # VST low: the pull-up holds the mirror gate at VCC and the pull-down
-    # holds the electrode. Without VDD every sink leg is off and clamped, and
-    # the shifter's leakers keep the pull-up on, so RL holds the electrode.
+    # holds the electrode. Without VDD every sink leg is off and clamped, the
+    # latch keeps either state, and RL holds the electrode.
     sink = protect if powered else clamp
     pc = (values["pc"], values["pc"]) if powered else span(protect, vcc)
     nodes.update({
@@ -525,6 +545,143 @@ def state_nodes(g, conditions, corner, state, vcc, protect, branch, vdd=1.8):
         "nbo": span(0.0, values["nb"] if powered else clamp), "nbs": span(0.0, values["nb"] if powered else clamp),
     })
     return nodes
+
+
+# ==============================================================================
+# Level shifter
+# ==============================================================================
+
+# A latch node that its switch has pulled down keeps falling while its PMOS
+# protect device conducts. It is read at the level where that device still
+# passes LATCH_SETTLING: a node of a few tens of fF falls the next tenth of a
+# volt within a microsecond at that current.
+LATCH_SETTLING = 10e-9
+
+# The switch's side carries at least this many times the current of the PMOS
+# that holds the node, at the lowest VDD (architecture Sect. 2.5).
+FLIP_RATIO = 2.0
+
+# Source-drain voltage at which the pull-up's current is read
+PULLUP_VSD = 0.1
+
+
+def latch_low(g, corner, vcc, tap, current):
+    """Level of a latch node pulled down through its PMOS protect device,
+    whose body is on VCC, where that device passes a current."""
+    device = g["mshq"]
+    top = device.table.axes["vds"][-1]
+    return fixed_point(lambda node: tap + device.vgs_for(corner, current, min(node, top), vsb=vcc - node),
+                       tap + 1.0)
+
+
+def latch_lowest(g, corner, vcc, tap):
+    """The lowest level of a latch node that its switch holds down: where its
+    PMOS protect device, body on VCC, passes the leakage of the latch PMOS
+    that is off above it. The tables start at VGS = 0, so a node that would
+    settle below the tap is read at the tap; the node's junctions, all in the
+    n-well on VCC, draw it up."""
+    latch = g["mshl"]
+    top = latch.table.axes["vds"][-1]
+    leak = latch.table.lookup("id_w", corner=corner, l=latch.l, vgs=0.0, vds=min(vcc - tap, top),
+                              vsb=0.0) * latch.w * latch.m
+    return latch_low(g, corner, vcc, tap, leak)
+
+
+def protect_source(device, corner, current, gate, drain, top):
+    """Source of a PMOS with its body on its source, at which it carries a
+    current with its gate and drain given; None if a source at top can't."""
+    def error(source):
+        return device.current(corner, source - gate, source - drain) - current
+    low = max(gate, drain) + 1e-6
+    if low >= top or error(top) < 0:
+        return None
+    return brentq(error, low, top, xtol=1e-6)
+
+
+def chain_top(g, corner, vcc, tap, vdd, current):
+    """Latch node voltage at which the switch, the NMOS protect device and the
+    PMOS protect device in series carry a current; None above VCC."""
+    la1 = g["mshs"].vds_for(corner, vdd, current)
+    if la1 is None:
+        return None
+    middle = g["mshp"].vds_for(corner, tap - la1, current, vsb=la1)
+    if middle is None:
+        return None
+    return protect_source(g["mshq"], corner, current, tap, la1 + middle, vcc)
+
+
+def pull_down(g, corner, vcc, tap, vdd, node):
+    """Current that the switch side draws from a latch node at a voltage."""
+    def error(current):
+        top = chain_top(g, corner, vcc, tap, vdd, current)
+        return -vcc if top is None else node - top
+    switch = g["mshs"]
+    most = switch.current(corner, vdd, switch.table.axes["vds"][-1])
+    if error(1e-12) <= 0:
+        return 0.0
+    return brentq(error, 1e-12, most, xtol=1e-12)
+
+
+@dataclass
+class Flip:
+    """The fight of a latch node's switch against the PMOS that holds it."""
+    ratio: float
+    down: float
+    hold: float
+    node: float
+    lowest: float
+
+
+def flip(g, corner, vcc, tap, vdd):
+    """Current that the switch side draws from the held latch node over the
+    current of the latch PMOS that holds it, where the node has fallen one
+    threshold of the other latch PMOS below VCC, which then starts to turn
+    on. The holding PMOS has its gate at the lowest latch level."""
+    latch = g["mshl"]
+    lowest = latch_lowest(g, corner, vcc, tap)
+    threshold = latch.threshold(corner, 0.1)
+    node = vcc - threshold
+    hold = latch.current(corner, vcc - lowest, threshold)
+    down = pull_down(g, corner, vcc, tap, vdd, node)
+    return Flip(down / hold, down, hold, node, lowest)
+
+
+def pullup_current(g, corner, vcc, tap):
+    """Current of the gate pull-up at PULLUP_VSD, with its gate at the latch
+    level read after the latch has flipped, and that level."""
+    level = latch_low(g, corner, vcc, tap, LATCH_SETTLING)
+    return g["mpu"].current(corner, vcc - level, PULLUP_VSD), level
+
+
+def gate_capacitance(g, corner, nodes):
+    """Gate capacitance of the output device and its diode at their operating point."""
+    vsg = nodes["vcc"] - nodes["pg"]
+    return sum(group.table.lookup("cgg", corner=corner, l=group.l, vgs=vsg, vds=max(vsd, 0.0), vsb=0.0)
+               * group.w * group.m / group.table.w
+               for group, vsd in ((g["mp1"], nodes["vcc"] - nodes["n1"]),
+                                  (g["mpd1"], nodes["vcc"] - nodes["m1"])))
+
+
+# ==============================================================================
+# Supply current
+# ==============================================================================
+
+def ladder_current(g, corner, vcc, depth):
+    """Current of the ladder: each diode drops VCC over the depth, its well on its source."""
+    step = vcc / depth
+    return g["mld"].current(corner, step, step)
+
+
+def supply_currents(g, conditions, corner, vcc, load, tap, depth):
+    """The branch currents that the driver draws from VCC in both VST states,
+    at the nominal IREF. The latch draws none once it has flipped."""
+    point = bias_point(g, corner, vcc, tap, conditions.iref, vdd=conditions.vdd[0])
+    branch = output_point(g, conditions, corner, vcc, load, tap, point)
+    ladder = ladder_current(g, corner, vcc, depth)
+    electrode = branch.current
+    return {"electrode": electrode, "diode": branch.diode, "bias": point.bias, "ladder": ladder,
+            "vst_high": electrode + branch.diode + point.bias + ladder, "vst_low": point.bias + ladder,
+            "overhead": (branch.diode + point.bias + ladder) / electrode}
 
 
 # ==============================================================================
@@ -599,7 +756,6 @@ def tap_kick(charge, depth, steps_down, side, missing=()):
 class Result:
     depth: int
     protect_tap: float
-    leaker_tap: float
     cap_side: float
     worst: tuple
     kick: float
@@ -609,9 +765,9 @@ class Result:
     saturation: dict = field(default_factory=dict)
 
 
-def trial_sizes(sizes, depth, protect, leaker, side):
+def trial_sizes(sizes, depth, protect, side):
     return {**sizes, "ladder": {**sizes["ladder"], "depth": depth, "protect_tap": protect,
-                                "leaker_tap": leaker, "cap_w": side, "cap_l": side}}
+                                "cap_w": side, "cap_l": side}}
 
 
 def netlist_elements(sizes):
@@ -656,12 +812,12 @@ class Study:
             self.points[key] = (branch, charge, states)
         return self.points[key]
 
-    def evaluate(self, depth, protect, leaker, side, stop=None, missing=()):
+    def evaluate(self, depth, protect, side, stop=None, missing=()):
         """Worst pair over every state, supply and corner for one ladder, with
         the tap held still where no capacitor side is given. With stop, the
         first pair over that fraction ends the evaluation; missing names the
         ladder steps drawn without a capacitor."""
-        elements = netlist_elements(trial_sizes(self.sizes, depth, protect, leaker, side or CAP_SIDES[0]))
+        elements = netlist_elements(trial_sizes(self.sizes, depth, protect, side or CAP_SIDES[0]))
         ladder = {name: 1 - index / depth for index, name in enumerate(ladder_nodes(depth))
                   if name not in ("vcc", "vss")}
         protect_node = tap_node(depth, protect)
@@ -684,44 +840,71 @@ class Study:
                         if fraction > worst[0]:
                             worst = (fraction, key, f"{state} at {vcc:.2f} V, {corner}")
                             if stop is not None and fraction > stop:
-                                return Result(depth, protect, leaker, side, worst, kick, [], margins=margins)
+                                return Result(depth, protect, side, worst, kick, [], margins=margins)
                         if fraction > 1 and state in ("off", "unpowered") and pair in ("gs", "gd", "gb"):
                             clamp.add(name)
-        return Result(depth, protect, leaker, side, worst, kick_worst, sorted(clamp), margins=margins)
+        return Result(depth, protect, side, worst, kick_worst, sorted(clamp), margins=margins)
 
     def candidates(self, depth):
         floor = self.conditions.pmos_tap_floor
         for step in range(1, depth):
             protect = step / depth
-            if protect < floor - 1e-9:
-                continue
-            for low in range(1, step):
-                yield protect, low / depth
+            if protect >= floor - 1e-9 and self.delivers(protect):
+                yield protect
+
+    def delivers(self, protect):
+        """Whether the output branch still delivers the floor current at the
+        region 1 top with its protect device's gate on this tap."""
+        vcc, _, load = self.conditions.regions[0]
+        for corner in self.corners:
+            try:
+                branch = on_state(self.g, self.conditions, corner, vcc, load, protect * vcc,
+                                  vdd=self.conditions.vdd[0])
+            except ValueError:
+                return False
+            if branch.current < self.conditions.floor:
+                return False
+        return True
+
+    def budget(self):
+        """What the idle row leaves the ladder at the highest VCC: its limit
+        less the cascode bias at IREF raised to its tail."""
+        bias = self.conditions.iref * self.conditions.iref_tail * self.g["bias"]
+        return self.conditions.idle_limit - bias
+
+    def draw(self, depth):
+        """Most current of a ladder of this depth at the highest VCC, over the corners."""
+        return max(ladder_current(self.g, corner, self.conditions.vcc_high, depth) for corner in self.corners)
 
     def search(self, echo=None):
         """Smallest depth, then smallest capacitor, whose worst pair holds;
         among its taps the one with the most margin."""
         for depth in DEPTHS:
+            if self.draw(depth) > self.budget():
+                if echo:
+                    echo(f"depth {depth}: the ladder draws {self.draw(depth) * 1e6:.2f} uA at "
+                         f"{self.conditions.vcc_high:g} V, over the {self.budget() * 1e6:.2f} uA "
+                         f"that the idle row leaves it")
+                continue
             # A ladder that fails with a still tap fails with every capacitor.
             candidates = []
-            for protect, leaker in self.candidates(depth):
-                still = self.evaluate(depth, protect, leaker, None, stop=1.0)
+            for protect in self.candidates(depth):
+                still = self.evaluate(depth, protect, None, stop=1.0)
                 if echo and still:
-                    echo(f"depth {depth}, protect tap {protect:.3f}, leaker tap {leaker:.3f}, "
-                         f"still tap: {verdict(still)}")
+                    echo(f"depth {depth}, protect tap {protect:.3f}, still tap: {verdict(still)}")
                 if still and still.worst[0] <= 1.0:
-                    candidates.append((protect, leaker))
+                    candidates.append(protect)
             for side in CAP_SIDES if candidates else ():
                 results = []
-                for protect, leaker in candidates:
-                    result = self.evaluate(depth, protect, leaker, side, stop=1.0)
+                for protect in candidates:
+                    result = self.evaluate(depth, protect, side, stop=1.0)
                     if echo and result:
-                        echo(f"depth {depth}, protect tap {protect:.3f}, leaker tap {leaker:.3f}, "
+                        echo(f"depth {depth}, protect tap {protect:.3f}, "
                              f"capacitors {side:g} um: {verdict(result)}")
                     if result and result.worst[0] <= 1.0:
                         results.append(result)
                 if results:
-                    return min(results, key=lambda result: (result.worst[0], -result.leaker_tap))
+                    return min(results, key=lambda result: result.worst[0])
         raise HeadroomError(f"no ladder of up to {DEPTHS[-1]} steps holds every pair within its rating")
 
 
@@ -783,12 +966,11 @@ def ripple_saturation(g, conditions, corner, protect):
 def assess(sizes, tables, conditions, ladder, missing=()):
     """One ladder evaluated in full at every table corner, with no early stop,
     so that its worst pair, its margins and its clamp list are whole."""
-    depth, protect, leaker, side = ladder
-    result = Study(sizes, tables, conditions, corners=CORNERS).evaluate(depth, protect, leaker, side,
-                                                                         missing=missing)
+    depth, protect, side = ladder
+    result = Study(sizes, tables, conditions, corners=CORNERS).evaluate(depth, protect, side, missing=missing)
     if result is None:
         raise HeadroomError(f"the equations have no solution for the ladder of {depth} steps, "
-                            f"protect tap {protect:g}, leaker tap {leaker:g}")
+                            f"protect tap {protect:g}")
     return result
 
 
@@ -803,7 +985,7 @@ def run(block_dir, tables, echo=None):
     study = Study(sizes, tables, conditions)
     found = study.search(echo)
     result = assess(sizes, tables, conditions,
-                    (found.depth, found.protect_tap, found.leaker_tap, found.cap_side))
+                    (found.depth, found.protect_tap, found.cap_side))
     result.window = {corner: current_window(study.g, conditions, corner, result.protect_tap)
                      for corner in CORNERS}
     result.saturation = {corner: ripple_saturation(study.g, conditions, corner, result.protect_tap)
@@ -814,7 +996,7 @@ def run(block_dir, tables, echo=None):
 def report(result):
     lines = [
         f"ladder: {result.depth} steps, protect tap {result.protect_tap:g} VCC, "
-        f"leaker tap {result.leaker_tap:g} VCC, capacitors {result.cap_side:g} x {result.cap_side:g} um",
+        f"capacitors {result.cap_side:g} x {result.cap_side:g} um",
         f"worst pair: {result.worst[1]} at {result.worst[0]:.3f} of its rating ({result.worst[2]})",
         f"protect tap swing on an electrode edge: {result.kick:.3f} V",
         "gates that need a clamp while VST is low: " + (", ".join(result.clamp) or "none"),
@@ -867,8 +1049,14 @@ WIDTH_STEP = 0.05
 WIDTH_MOST = 40.0
 
 # Mirror ratios as reference copies and output units over the four diode
-# units, each within a few uA of the middle of the current window
-RATIOS = {"3x22": (3, 22), "4x16": (4, 16), "4x17": (4, 17), "5x13": (5, 13)}
+# units, each within a few uA of the middle of the current window. The diode
+# branch is one PMOS ratio-th of the electrode current and counts in full in
+# the supply overhead, which 3x21 and 3x22 hold to about 0.19.
+RATIOS = {"3x21": (3, 21), "3x22": (3, 22), "4x16": (4, 16), "4x17": (4, 17), "5x13": (5, 13)}
+
+# Copies of IREF in the cascode bias leg: a half is one device of half the
+# width of the reference leg's.
+BIAS_RATIOS = (0.5, 1)
 
 # Corners of the study: the window's ends and the table corner of each
 # sign-off corner; the pairs are taken at fast_hot, where the worst falls.
@@ -889,13 +1077,20 @@ SPREAD_SHARE = 0.5
 SETTLING_SHARE = 0.5
 IREF_MARGIN = 0.05
 
+# Sigmas of mismatch under which the overhead row must still hold: mismatch
+# lowers the electrode current but not the branches beside it. The sigma is
+# the share of the spread row that the study allows, not the sizing's own,
+# because extraction and the kit's full mismatch model widen it.
+OVERHEAD_SIGMAS = 3.0
+
 # Electrode capacitance of the settle bench
 ELECTRODE_CAP = 5e-12
 
 TRIALS = 96
 SEED = 20261221
 CANDIDATES = 3
-CONSTRAINTS = ("floor", "window", "middle", "spread", "ripple", "settling", "iref", "pairs", "cascode")
+CONSTRAINTS = ("floor", "window", "middle", "spread", "ripple", "settling", "iref", "pairs", "cascode",
+               "overhead", "idle", "latch", "flip", "pullup")
 NAME = "the stimulus current driver"
 
 
@@ -933,7 +1128,8 @@ def width_for(tables, group, length, gm_id, current):
 def suggest(trial):
     """The study's variables for one trial: a length and a gm/ID for each
     sized group, and the mirror ratio."""
-    choice = {"ratio": trial.suggest_categorical("ratio", list(RATIOS))}
+    choice = {"ratio": trial.suggest_categorical("ratio", list(RATIOS)),
+              "bias": trial.suggest_categorical("bias", list(BIAS_RATIOS))}
     for group, (_, lengths, (low, high), _, _) in SIZED.items():
         choice[group] = (trial.suggest_categorical(f"{group}_l", list(lengths)),
                          trial.suggest_float(f"{group}_gm_id", low, high, step=GM_ID_STEP))
@@ -949,7 +1145,10 @@ def start_choice(start, tables, conditions):
     names = [name for name, value in RATIOS.items() if value == ratio]
     if not names:
         raise HeadroomError(f"the start sizes' mirror ratio {ratio} is none of {', '.join(RATIOS)}")
-    choice = {"ratio": names[0]}
+    bias = start["mirror"]["bias_ratio"]
+    if bias not in BIAS_RATIOS:
+        raise HeadroomError(f"the start sizes' bias ratio {bias} is none of {', '.join(map(str, BIAS_RATIOS))}")
+    choice = {"ratio": names[0], "bias": bias}
     for group, (device, lengths, (low, high), vds, vsb) in SIZED.items():
         width, length = start["device"][group]["w"], start["device"][group]["l"]
         if length not in lengths:
@@ -968,7 +1167,8 @@ def sizes_for(start, tables, conditions, choice, ladder=None):
     """A sizes dict from the start sizes with the chosen groups and ratio."""
     ratio, output_m = RATIOS[choice["ratio"]]
     sizes = {**start, "stage": "optimised", "device": {name: dict(value) for name, value in start["device"].items()},
-             "mirror": {**start["mirror"], "ratio": ratio}, "output": {**start["output"], "output_m": output_m},
+             "mirror": {**start["mirror"], "ratio": ratio, "bias_ratio": choice.get("bias", start["mirror"]["bias_ratio"])},
+             "output": {**start["output"], "output_m": output_m},
              "ladder": dict(ladder or start["ladder"])}
     currents = unit_currents(sizes, conditions.iref)
     for group in SIZED:
@@ -1028,9 +1228,7 @@ def settling_time(g, corner, branch, conditions):
     capacitance, at the region 4 top."""
     nodes = branch.nodes
     vsg = nodes["vcc"] - nodes["pg"]
-    gate = sum(group.table.lookup("cgg", corner=corner, l=group.l, vgs=vsg, vds=max(vsd, 0.0), vsb=0.0)
-               * group.w * group.m / group.table.w
-               for group, vsd in ((g["mp1"], nodes["vcc"] - nodes["n1"]), (g["mpd1"], nodes["vcc"] - nodes["m1"])))
+    gate = gate_capacitance(g, corner, nodes)
     load = conditions.regions[-1][2]
     return gate * vsg / branch.diode + math.log(10) * (load + conditions.sense) * ELECTRODE_CAP
 
@@ -1052,11 +1250,12 @@ def measure(sizes, tables, conditions, limits, plan, corners=STUDY_CORNERS):
 
     # The spread at the corner where it is widest
     vcc, _, load = conditions.regions[0]
-    sigmas = {}
+    spreads, sigmas = {}, {}
     for corner in corners:
         point = bias_point(g, corner, vcc, protect * vcc, conditions.iref, vdd=conditions.vdd[0])
         top = output_point(g, conditions, corner, vcc, load, protect * vcc, point)
-        sigmas[corner] = spread(g, corner, top.nodes, conditions) * top.current
+        spreads[corner] = spread(g, corner, top.nodes, conditions)
+        sigmas[corner] = spreads[corner] * top.current
     sigma = max(sigmas.values())
 
     # The sag from crest to trough at the region 1 top, the least headroom,
@@ -1070,9 +1269,33 @@ def measure(sizes, tables, conditions, limits, plan, corners=STUDY_CORNERS):
     pin = conditions.vdd[0] - mirror_gate(g, "slow_cold", conditions.iref, conditions.vdd[0])
 
     paired = Study(sizes, tables, conditions, corners=PAIR_CORNERS).evaluate(
-        ladder["depth"], protect, ladder["leaker_tap"], ladder["cap_w"], stop=1.0)
+        ladder["depth"], protect, ladder["cap_w"], stop=1.0)
     worst = paired.worst[0] if paired else math.inf
 
+    # Supply current at each region's VCC with its top load, and at the
+    # highest VCC
+    supplies = [(vcc, load) for vcc, _, load in conditions.regions] + [(conditions.vcc_high, high_load)]
+    drawn = {corner: [supply_currents(g, conditions, corner, supply, rl, protect * supply, ladder["depth"])
+                      for supply, rl in supplies] for corner in corners}
+    overhead = max(point["overhead"] for points in drawn.values() for point in points)
+    idle = max(point["vst_low"] for points in drawn.values() for point in points)
+
+    # The latch: its lowest level against the gate rating at the highest VCC,
+    # its flip at -25 C and the lowest VDD, and the pull-up at the region 1
+    # trough at slow_cold
+    rating = RATINGS[PMOS]["gate"]
+    lowest = min(latch_lowest(g, corner, conditions.vcc_high, protect * conditions.vcc_high)
+                 for corner in CORNERS)
+    flips = {corner: flip(g, corner, conditions.vcc_high, protect * conditions.vcc_high, conditions.vdd[0])
+             for corner in COLD_CORNERS}
+    trough = conditions.regions[0][0] - conditions.ripple_pp / 2
+    pullup, level = pullup_current(g, "slow_cold", trough, protect * trough)
+    on = on_state(g, conditions, "slow_cold", vcc, load, protect * vcc, vdd=conditions.vdd[0])
+    swing = on.nodes["vcc"] - on.nodes["pg"]
+    needed_pullup = gate_capacitance(g, "slow_cold", on.nodes) * swing / (SETTLING_SHARE * limits["settling"] * 1e-6)
+
+    # The overhead holds at three sigmas of the spread that the study allows
+    allowed = SPREAD_SHARE * limits["spread"] * 1e-6 / min(window["delivered"] for window in windows.values())
     floor = conditions.floor + 3 * sigma
     upper = min(window["upper"] for window in windows.values())
     middle = (floor + upper) / 2
@@ -1087,23 +1310,57 @@ def measure(sizes, tables, conditions, limits, plan, corners=STUDY_CORNERS):
         "iref":     limits["iref"] + IREF_MARGIN - pin,
         "pairs":    worst - 1.0,
         "cascode":  CASCODE_MARGIN - min(min(window["top_saturation"].values()) for window in windows.values()),
+        "overhead": overhead / (1 - OVERHEAD_SIGMAS * allowed) / limits["overhead"] - 1.0,
+        "idle":     idle * 1e6 / limits["idle"] - 1.0,
+        "latch":    (conditions.vcc_high - lowest) / rating - 1.0,
+        "flip":     1.0 - min(result.ratio for result in flips.values()) / FLIP_RATIO,
+        "pullup":   needed_pullup / pullup - 1.0,
     }
     figures = {"delivered_ua": {corner: window["delivered"] * 1e6 for corner, window in windows.items()},
                "upper_ua": {corner: window["upper"] * 1e6 for corner, window in windows.items()},
                "sigma_ua": {corner: value * 1e6 for corner, value in sigmas.items()}, "middle_ua": middle * 1e6, "rout_mohm": resistance / 1e6,
-               "t90_us": settling * 1e6, "iref_headroom_v": pin, "worst_pair": worst}
+               "t90_us": settling * 1e6, "iref_headroom_v": pin, "worst_pair": worst,
+               "overhead": overhead, "idle_ua": idle * 1e6, "latch_gate_v": conditions.vcc_high - lowest,
+               "flip_ratio": {corner: result.ratio for corner, result in flips.items()},
+               "pullup_ua": pullup * 1e6, "pullup_gate_v": trough - level}
     return Measure(drawn_area(sizes, plan), constraints, figures)
 
 
+SUPPLY_FIGURES = ("supply.idle_ua", "supply.overhead", "supply.off_current_ua")
+
+
+def supply_limits(config):
+    """Each figure of the supply bench with the project rows that bound it,
+    other than the rows held over mismatch samples."""
+    specs = read_toml(config, "sign-off configuration", HeadroomError).get("spec", [])
+    limits = {}
+    for row in specs:
+        figure = row.get("figure")
+        if figure not in SUPPLY_FIGURES or "samples" in row:
+            continue
+        low, high = bound(row, "min", config), bound(row, "max", config)
+        if low is None and high is None:
+            raise HeadroomError(f"{config}: row {row.get('name')} has neither min nor max")
+        limit = limits.setdefault(figure, Limit(figure, []))
+        limit.rows.append(Row(str(row.get("name")), figure, low, high, str(row.get("unit", ""))))
+    missing = [figure for figure in SUPPLY_FIGURES if figure not in limits]
+    if missing:
+        raise HeadroomError(f"{config} has no row for {', '.join(missing)}")
+    return limits
+
+
 def study_limits(block_dir):
-    """The rows that the study holds: settling, IREF pin and current spread."""
+    """The rows that the study holds: settling, IREF pin, current spread, and
+    the draw from VCC in both VST states."""
     block_dir = Path(block_dir)
     root = block_dir.parent.parent
     config = root / "signoff" / f"{block_dir.name}.toml"
     limits_file = root / "signoff" / f"{block_dir.name}.limits.toml"
     rows = read_limits((limits_file, config))
+    supply = supply_limits(config)
     return {"settling": rows["settle.t90_us"].high, "iref": rows["load.iref_headroom_v"].low,
-            "spread": mismatch_rows(block_dir)[0]}
+            "spread": mismatch_rows(block_dir)[0], "idle": supply["supply.idle_ua"].high,
+            "overhead": supply["supply.overhead"].high}
 
 
 # ==============================================================================
@@ -1145,10 +1402,14 @@ def mismatch_sample(case, netlist, folder, seed, options, bench_dir):
     return printed(text, "iout_ua", 1, f"{case.name} mismatch sample {seed}")[0]
 
 
+VERIFY_BENCHES = ("load", "ripple", "supply")
+
+
 def verify(block_dir, sizes, folder, jobs=2, echo=print):
-    """The load and ripple benches at every sign-off corner and the mismatch
-    bench over its samples, on the sizes rendered into the run folder; the
-    rows they miss, and their figures."""
+    """The load, ripple and supply benches at every sign-off corner and the
+    mismatch bench over its samples, on the sizes rendered into the run
+    folder; the rows they miss, and their figures. The supply rows' own
+    mismatch samples are left to sign-off."""
 
     block_dir, folder = Path(block_dir), Path(folder)
     root = block_dir.parent.parent
@@ -1156,6 +1417,7 @@ def verify(block_dir, sizes, folder, jobs=2, echo=print):
     limits = {figure: limit for figure, limit in
               read_limits((root / "signoff" / f"{block_dir.name}.limits.toml", config)).items()
               if figure.split(".")[0] in ("load", "ripple")}
+    limits.update(supply_limits(config))
     options = spice_options(config)
     bench_dir = block_dir / "benches"
     folder.mkdir(parents=True, exist_ok=True)
@@ -1166,7 +1428,7 @@ def verify(block_dir, sizes, folder, jobs=2, echo=print):
     spread_limit, spread_corners, current_bounds, current_corners = mismatch_rows(block_dir)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         benches = {(name, bench): pool.submit(run_bench, folder, case, bench, netlist, options, bench_dir)
-                   for name, case in cases.items() for bench in ("load", "ripple")}
+                   for name, case in cases.items() for bench in VERIFY_BENCHES}
         samples = {(name, seed): pool.submit(mismatch_sample, cases[name], netlist,
                                              folder / name / f"mismatch_{seed}", seed, options, bench_dir)
                    for name in sorted(set(spread_corners) | set(current_corners))
@@ -1200,8 +1462,8 @@ def verify(block_dir, sizes, folder, jobs=2, echo=print):
 def search_ladder(sizes, tables, conditions, echo=None):
     """The headroom step's ladder for a sizing, as the sizes file's table."""
     found = Study(sizes, tables, conditions).search(echo)
-    return {"depth": found.depth, "protect_tap": found.protect_tap, "leaker_tap": found.leaker_tap,
-            "cap_w": found.cap_side, "cap_l": found.cap_side}
+    return {"depth": found.depth, "protect_tap": found.protect_tap, "cap_w": found.cap_side,
+            "cap_l": found.cap_side}
 
 
 def prediction(block_dir, tables, sizes, netlist, build):

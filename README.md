@@ -179,7 +179,11 @@ is taken at the tap plus and minus that swing.
 Each terminal pair that the stress checker rates (Sect. 6) is taken at its
 widest, over the four corners at -25 and 125 C. The search keeps the smallest
 depth, then the smallest capacitor, for which every pair holds, with the lowest
-PMOS tap at 0.4 VCC or more, and among its taps the one with the most margin.
+PMOS tap at 0.4 VCC or more, an output branch that still delivers 30 uA at the
+region 1 top with its protect device's gate on the tap, and a ladder that
+draws no more at 9.63 V than the `vcc_idle_current` row leaves beside the
+cascode bias at IREF plus 13 % (Sect. 13); among its taps it keeps the one
+with the most margin.
 The search stops a candidate at its first pair over the rating, so the chosen
 ladder is evaluated once more in full at all seven table corners. That
 evaluation gives the worst pair, the worst of each kind of pair and the gates
@@ -375,7 +379,8 @@ capacitance of the drawn devices, and it stays below 0.18 uA against the row's
 
 `jalstimsizer crossings` runs the `load`, `ripple` and `settle` benches on the
 extracted netlist at ten crossings of the ranges that the three sign-off
-corners do not cover. They are given in the table below.
+corners do not cover, and the level shifter's latch edges at two of them
+(Sect. 13). They are given in the table below.
 
 | Case | Process | Temperature (C) | VDD (V) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -457,11 +462,12 @@ narrower than 0.42 um. The table below gives the groups.
 | `sink` | MNS | 0.5, 0.6, 0.8, 1 | 6 to 14 |
 | `bias_sink` | MNB | 0.5, 0.6, 0.8, 1 | 6 to 14 |
 
-The mirror ratio is one of four pairs of reference copies and output units
-over the four diode units (3 and 22, 4 and 16, 4 and 17, 5 and 13), each
-within a few uA of the middle of the window. The switches, the shifter, the
-pull-up, the leakers, the clamps, the pull-down, the ladder diodes and the
-sense resistor keep their hand sizes.
+The mirror ratio is one of five pairs of reference copies and output units
+over the four diode units (3 and 21, 3 and 22, 4 and 16, 4 and 17, 5 and 13),
+each within a few uA of the middle of the window, and the cascode bias leg
+copies IREF once or half of it, in one device of half the reference leg's
+width on the 10 nm grid. The switches, the shifter, the pull-up, the clamps,
+the pull-down, the ladder diodes and the sense resistor keep their hand sizes.
 
 A trial meets every constraint in the table below, each at tt, slow_cold,
 fast_hot and slow_hot unless the table says otherwise.
@@ -477,6 +483,11 @@ fast_hot and slow_hot unless the table says otherwise.
 | `iref` | the IREF pin at least 0.35 V below VDD at slow_cold and 1.60 V |
 | `pairs` | every terminal pair and capacitor within its rating at fast_hot, where the worst falls |
 | `cascode` | the output device and its cascode at least 0.1 V into saturation at the region 1 top |
+| `overhead` | the VCC current beyond the electrode current, over it, within the `vcc_overhead` row's 0.35 at three sigmas of the spread that the `spread` constraint allows, at each region's VCC and at 9.63 V |
+| `idle` | the cascode bias and the ladder within the `vcc_idle_current` row's 5 uA at the same points |
+| `latch` | VCC less the latch's lowest level within the 5.5 V gate rating at 9.63 V, at all seven table corners |
+| `flip` | the level shifter's switch side at VDD 1.60 V carrying at least twice the current of the latch PMOS that holds its node, at 9.63 V and the five table corners at -25 C, fs among them |
+| `pullup` | the pull-up, its gate at the latch level read after a flip, carrying at 0.1 V the current that slews the mirror gate to VCC within half the settling row, at the region 1 trough at slow_cold |
 
 The spread is summed over the kit's threshold mismatch (`sw_mm_vth0` of each
 5 V device, over the root of its gate area), each device of the NMOS mirror's
@@ -496,36 +507,117 @@ table of `jalstimsizer predict` for it is printed and written to
 `build/size/prediction/`. When no trial meets every constraint, or no
 candidate holds every row, the command ends with an error and writes nothing.
 
-In the run of the committed sizes, the study took 173 s for 96 trials, and
-trial 34 was the smallest that met every constraint: a layout box of
-16,447 um2 from the generator against 18,282 um2 for the first trial, the hand
-sizing. It held every row of the verify step. The
-mirror ratio stayed at 4 and 16. The reference mirror's lower device went from
-10 x 10 um to 4.15 x 10 um, its upper device from 20 x 2 to 10.1 x 1.5 um, the
-PMOS mirror units from 10 x 4 to 6.85 x 4 um and the cascode units from
-10 x 1 to 7.65 x 1 um. The prediction table for it is given below (`jalstimsizer size`
-of this revision, at tt, 5.04 V and 133 kOhm).
+In the run of the committed sizes, the study took 361 s for 96 trials on a
+machine shared with other ngspice runs (186 s for the same study without
+them), and trial 31 was the smallest that met every constraint: a layout box of
+19,004 um2 from the generator against 19,258 um2 for the first trial, the hand
+sizing, which misses the `overhead` constraint. It held every row of the verify
+step, the `supply` bench's with them. The `overhead` constraint moved the
+mirror ratio from 4 and 16 to 3 and 22, and the bias leg to half of IREF. The
+reference mirror's lower device is 8.85 x 16 um and its upper device
+4.1 x 1 um, the PMOS mirror units 10.4 x 3 um and the cascode units
+9.4 x 0.8 um. The box is 2,557 um2 larger than the 16,447 um2 of the sizes
+before the level shifter of Sect. 13, most of it in the six more output units.
+The sizes before, with the new shifter and the bias leg at half of IREF, meet
+every constraint in a box of 17,255 um2 (a scratch evaluation, not a trial of
+the study), so the study's 96 trials miss a smaller sizing. The prediction
+table for the committed sizes is given below (`jalstimsizer size` of this
+revision, at tt, 5.04 V and 133 kOhm).
 
 | Figure | Predicted | ngspice | Ratio |
 |---|---|---|---|
-| VCC less pc (V) | 1.56 | 1.52 | 1.03 |
-| VCC less pg (V) | 1.27 | 1.27 | 1.00 |
-| VCC less n1 (V) | 0.355 | 0.327 | 1.09 |
-| VCC less n2 (V) | 0.686 | 0.705 | 0.97 |
-| vro2 (V) | 4.28 | 4.26 | 1.01 |
-| Electrode current (uA) | 32.1 | 32.0 | 1.00 |
-| Output resistance (MOhm) | 14.8 | 19.7 | 0.75 |
-| MP1 gm/ID (1/V) | 7.56 | 7.57 | 1.00 |
-| MP2 gm/ID (1/V) | 14.5 | 14.8 | 0.98 |
-| MBA gm/ID (1/V) | 2.79 | 2.27 | 1.23 |
+| VCC less pc (V) | 1.379 | 1.308 | 1.05 |
+| VCC less pg (V) | 1.156 | 1.157 | 1.00 |
+| VCC less n1 (V) | 0.265 | 0.211 | 1.25 |
+| VCC less n2 (V) | 0.534 | 0.573 | 0.93 |
+| vro2 (V) | 4.427 | 4.389 | 1.01 |
+| Electrode current (uA) | 33.29 | 33.00 | 1.01 |
+| VCC current, VST high (uA) | 40.33 | 40.03 | 1.01 |
+| VCC current, VST low (uA) | 1.030 | 1.015 | 1.01 |
+| Output resistance (MOhm) | 6.37 | 5.46 | 1.17 |
+| MP1 gm/ID (1/V) | 11.37 | 11.35 | 1.00 |
+| MP2 gm/ID (1/V) | 16.95 | 17.12 | 0.99 |
+| MBA gm/ID (1/V) | 3.60 | 3.06 | 1.18 |
 
 `jalstimsizer benchmark` runs the same study twice, once on the tables and once
 with every trial judged by the verify step's ngspice runs, and writes the
 ngspice runs, the wall time and the best area that holds every row of each to
-`doc/size_benchmark.md`. In its run on this revision, with 96 trials, the
+`doc/size_benchmark.md`. In its run on commit 274fad2, before the level
+shifter of Sect. 13, with 96 trials, the
 study on the tables took 200 s and 126 ngspice runs, and the study with ngspice
 in the loop 2,367 s and 12,096 runs, 12 times the wall time. The second found
-a box of 13,552 um2 against 16,447 um2. It judges only the rows of the verify
+a box of 13,552 um2 against 16,447 um2. It was not run again on this
+revision. It judges only the rows of the verify
 step, and not the ratings, the settling, the cascode margin or the margins on
 the spread and the IREF pin that the equations add, so its smallest box is not
 one that the sizes step would write.
+
+## 13. Supply current and the level shifter
+
+The driver's draw from VCC is paid by the implant's charge pump, so three
+project rows in `signoff/stim_driver.toml` hold it after extraction at every
+sign-off corner, each at -25, 27 and 125 C (architecture Sect. 2.5):
+
+| Row | Figure | Limit |
+|---|---|---|
+| `vcc_idle_current` | VCC current with VST low, at each region's VCC with both ends of its load and at 9.63 V | 5 uA |
+| `vcc_overhead` | VCC current with VST high less the electrode current, over the electrode current, at the same points | 0.35 |
+| `vcc_overhead_mismatch` | the overhead over 40 fixed-seed samples at each corner, at 9.63 V and 250 kOhm | 0.35 |
+| `off_current` | current through RO with VST low, at the same points | 0.1 uA |
+
+`blocks/stim_driver/benches/supply.sp` starts each point with VST low, raises
+it at 1 us and drops it at 21 us, because a DC operating point can land a latch
+in either state. It writes VST, the VCC current, the electrode current and the
+drop across RO into one raw file a point, with the number of points. Its `post`
+command, `python -m jalstimsizer.supply`, reads each state as the mean over the
+4 us that end 0.1 us before the state does, at least 10 us (the settling row)
+after its edge, and prints `idle_ua`, `overhead` and `off_current_ua` once a
+point. The off current is the drop across RO with VST low over RO itself, taken
+with VST high. A row's `at` can set `sweep = 0` with `vcc_v` and `rl` to run
+one point, as the mismatch row does. The reduction ends with an error on a
+missing or garbled raw file, a missing trace, a VST that does not rise once and
+then fall once, a state shorter than the window, and a zero electrode current.
+
+The tests hold the reduction against traces with known branch currents, a
+transient after each edge and both window ends just past their limits, and run
+the deck on a stand-in cell of ideal elements (`tests/cases/stand_in_supply.spice`),
+which it reads back within 0.1 %. On the committed schematic at tt the bench's
+overhead and idle current at 9.36 V and 250 kOhm lie within 2 % of the sum of
+every VCC branch current of an operating point, and 1 uA more from VCC to
+ground reads back as 1 uA more idle current within 2 %. The off current from
+the drop across RO matches a 0 V ammeter in RO in the same bench within 25 %;
+against the ammeter of an operating point it reads 0.49 against 0.081 nA,
+because the bench reads the state 15 us after the edge, and that case stays a
+strict expected failure.
+
+The level shifter is a cross-coupled PMOS latch from VCC with PMOS protect
+devices on the VCC/2 tap under it, NMOS protect devices on the tap under those,
+and the switches on VSTI and VSTB at the bottom (architecture Sect. 1.1). No
+branch carries current once it has flipped. The A side's switch takes VST
+itself as well, and the input buffer's NMOS are 0.42 x 8 um, so that each
+side's switch lets go only after the other side's has pulled its middle node
+down (`doc/design_review.rst`, R27). The equations hold the latch by three
+constraints of the sizes step (Sect. 12): `latch`, `flip` and `pullup`. The
+tests in `tests/test_latch.py` hold the switch side's and the holding PMOS's
+currents against an ngspice operating point of the same devices at fs, -25 C,
+9.63 V and VDD 1.60 V within 25 %, the pull-up's gate drive at the region 1
+trough at ss, -25 C within 25 % and its current as a lower bound, and the
+lowest latch level as a bound under an operating point of the driver at
+fast_hot and 9.63 V. `jalstimsizer crossings` runs the latch edges at sf and
+fs, -25 C (`doc/crossings.md`, Sect. 1.5).
+
+The sink leg's leaker and the leakers under the shifter's protect devices are
+cut: the sink protect device and its clamp hold `nm`, and the NMOS protect
+devices hold the switches' drains as followers. The idle floor is the cascode
+bias leg, at half of IREF, and the ladder. The table below gives the figures of
+the `supply` bench before and after, from single runs on the schematic of
+commit 8c315ec and from the `signoff run` of this revision on the extraction.
+The worst corner before was ff at -25 C of the four tried.
+
+| Figure | Before, tt | Before, ff -25 C | After, worst (signoff) |
+|---|---|---|---|
+| Idle current at 9.63 V (uA) | 20.3 | 30.8 | 1.98 (fast_hot, -25 C) |
+| Overhead at 9.63 V | 0.82 | 1.10 | 0.240 (fast_hot, -25 C) |
+| Overhead over 40 samples | | | 0.245 (slow_cold, sample 31) |
+| Off current (uA) | 0.00062 | 0.00054 | 0.0018 (slow_cold, 125 C) |
+

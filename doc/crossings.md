@@ -48,16 +48,16 @@ the row with its worst value.
 
 | Case | Iout min (uA) | Iout max (uA) | RO (kOhm) | IREF headroom (V) | Ripple 100 kHz (uA) | Ripple 25 MHz (uA) | t90 (us) | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_vdd_low | 32.00 | 32.27 | 1.912 | 0.407 | 0.149 | 0.148 | 3.19 | pass |
-| ff_hot_vdd_low | 32.01 | 32.37 | 2.141 | 0.523 | 0.171 | 0.150 | 3.18 | pass |
-| sf_cold | 32.00 | 32.36 | 1.968 | 0.484 | 0.174 | 0.150 | 3.19 | pass |
-| sf_hot | 32.01 | 32.40 | 2.077 | 0.548 | 0.178 | 0.157 | 3.18 | pass |
-| fs_cold | 31.99 | 32.25 | 1.968 | 0.380 | 0.145 | 0.144 | 3.19 | pass |
-| fs_hot | 32.01 | 32.27 | 2.077 | 0.440 | 0.147 | 0.149 | 3.20 | pass |
-| ff_rc_high_cold | 32.00 | 32.35 | 2.300 | 0.811 | 0.168 | 0.146 | 3.18 | pass |
-| ff_rc_high_hot | 32.01 | 32.38 | 2.428 | 0.876 | 0.173 | 0.151 | 3.18 | sense_resistance (2.428 kOhm) |
-| ss_rc_low_cold | 32.00 | 32.27 | 1.645 | 0.407 | 0.149 | 0.148 | 3.19 | sense_resistance (1.645 kOhm) |
-| ss_rc_low_hot | 32.01 | 32.29 | 1.735 | 0.466 | 0.150 | 0.156 | 3.20 | pass |
+| ss_cold_vdd_low | 32.96 | 33.63 | 1.912 | 0.442 | 0.204 | 0.233 | 3.55 | pass |
+| ff_hot_vdd_low | 33.04 | 33.79 | 2.141 | 0.574 | 0.246 | 0.225 | 3.43 | pass |
+| sf_cold | 32.97 | 33.73 | 1.968 | 0.523 | 0.256 | 0.236 | 3.50 | pass |
+| sf_hot | 33.04 | 33.77 | 2.077 | 0.603 | 0.246 | 0.235 | 3.47 | pass |
+| fs_cold | 32.93 | 33.68 | 1.968 | 0.412 | 0.211 | 0.226 | 3.50 | pass |
+| fs_hot | 33.02 | 33.66 | 2.077 | 0.487 | 0.193 | 0.221 | 3.51 | pass |
+| ff_rc_high_cold | 32.95 | 33.78 | 2.300 | 0.848 | 0.262 | 0.229 | 3.39 | pass |
+| ff_rc_high_hot | 33.04 | 33.80 | 2.428 | 0.928 | 0.248 | 0.224 | 3.39 | sense_resistance (2.428 kOhm) |
+| ss_rc_low_cold | 32.96 | 33.64 | 1.645 | 0.442 | 0.204 | 0.233 | 3.55 | sense_resistance (1.645 kOhm) |
+| ss_rc_low_hot | 33.04 | 33.63 | 1.735 | 0.517 | 0.192 | 0.232 | 3.55 | pass |
 
 2 of the 10 cases miss at least one row. The met row
 nearest its bound is sense_resistance at ff_rc_high_cold, with 2.29996 kOhm
@@ -70,3 +70,23 @@ command bench `crossing`. Its rows `crossing_output_current`,
 `crossing_iref_headroom` and `crossing_sense_resistance` hold the output
 current row and the project rows `iref_headroom` and `sense_resistance` at
 each crossing. A row that any case misses stays open in `signoff/pending`.
+
+## 1.5 Latch edges
+
+The level shifter's latch was run with `blocks/stim_driver/benches/latch.sp`
+at the cross corners at -25 C, where its NMOS switch at VDD 1.60 V is weakest
+against the latch PMOS that holds its node (architecture Sect. 2.5), at the
+region 1 trough and at 9.63 V. VST rises at 5 us and falls at 25 us, and each
+flip time runs from the VST edge until both latch nodes have crossed the
+middle of their swing. The same netlist and the same run of the command gave
+the table below.
+
+| Case | Process | VDD (V) | VCC (V) | Flip after the rise (ns) | Flip after the fall (ns) |
+|---|---|---|---|---|---|
+| sf_cold | sf | 1.60 | 4.83 | 3802.9 | 1475.6 |
+| sf_cold | sf | 1.60 | 9.63 | 85.0 | 72.9 |
+| fs_cold | fs | 1.60 | 4.83 | 454.8 | 323.3 |
+| fs_cold | fs | 1.60 | 9.63 | 85.8 | 66.4 |
+
+The latch flipped on every edge, at most 3802.9 ns after it, against
+the settling row's 10 us.
