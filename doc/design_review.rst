@@ -439,8 +439,8 @@ The third attempt gives the figures below, in uA.
 
 The fourth review asked for a level shifter that draws no static current and
 for project rows that hold the driver's draw from VCC (architecture Sect. 2.5).
-The table below holds its findings R23 to R26, and R27, a case that the first
-sign-off run of the new shifter found. The figures before come from the
+The table below holds its findings R23 to R26, and R27 and R28, cases that the
+first sign-off run of the new shifter and the schematic stress bench found. The figures before come from the
 ``supply`` bench (Sect. 13 of the README) run once on the schematic of the
 diode-loaded shifter (commit 8c315ec) at tt, 27 C and at ff, -25 C, the worst
 of four corners tried; the figures after come from the sign-off run named in
@@ -467,7 +467,7 @@ each row.
        node itself an operating point at ff, 125 C put it 0.29 V below the
        tap. The equations' ``latch`` constraint holds VCC less the lowest
        latch level (the tap at every table corner) within 5.5 V at 9.63 V;
-       the latch switches at fs, -25 C leave the node at 5.80 V, 3.83 V below
+       the latch switches at fs, -25 C leave the node at 5.78 V, 3.85 V below
        VCC, on the schematic.
      - Row ``rated_voltage`` of ``signoff run``; ``test_lowest_level_bounds_the_driver``
        and ``test_pullup_gate_drive`` in ``tests/test_latch.py``.
@@ -476,9 +476,9 @@ each row.
        node: a 40 us VST pulse left the latch unchanged.
      - high
      - The switches and the NMOS protect devices are 1 um by 0.5 um and the
-       latch PMOS 1 um by 8 um. The ``flip`` constraint holds the switch
+       latch PMOS 0.42 um by 2 um (R28). The ``flip`` constraint holds the switch
        side's current at twice the holding PMOS's or more, at 9.63 V and the
-       five table corners at -25 C: 5.46 at fs, the least, against 0.29 for
+       five table corners at -25 C: 3.36 at fs, the least, against 0.18 for
        the first shifter's 0.5 by 4 um switch and NMOS protect device
        (``test_first_shifter_never_flips``). The ``supply`` bench starts each
        state from a VST edge. The ``load`` and ``mismatch`` benches still take
@@ -496,7 +496,7 @@ each row.
        at each sign-off corner at 9.63 V and 250 kOhm, where it is highest.
        The study's ``overhead`` constraint holds the row at three sigmas of
        the spread that the study allows, and chose a mirror ratio of 3 to 22
-       (5.5 in the PMOS mirror) with the bias leg at half of IREF.
+       (5.5 in the PMOS mirror); the study may also halve the bias leg.
      - Rows ``vcc_overhead`` and ``vcc_overhead_mismatch`` of ``signoff run``;
        ``test_overhead_is_the_branch_sum``.
    * - R26
@@ -506,17 +506,18 @@ each row.
      - The leaker MNK is cut: the sink protect device and its clamp hold
        ``nm``. The leakers under the shifter's protect devices are cut as
        well, since the NMOS protect devices hold those nodes as followers.
-       The floor is the bias leg (1 uA at half of IREF) and the ladder, and
+       The floor is the bias leg (2 uA at IREF) and the ladder, and
        the ladder search now skips a depth whose ladder draws more at 9.63 V
        than the idle row leaves beside the bias: a two-step ladder would draw
        5.1 uA. With the leaker gone, the ``removed_pullup`` fault no longer
        fails ``off_current``: without the pull-up the mirror gate rises only
-       through its diode's subthreshold current, which leaves 12 to 21 nA
-       through RO 15 us after VST falls on the schematic, against the row's
-       100 nA. The design is not weakened to catch it, and the fault stays
+       through its diode's subthreshold current, which leaves at most 36 nA
+       through RO 15 us after VST falls after extraction (fast_hot, 125 C, in
+       the fault's sign-off run), against the row's 100 nA. The design is not weakened to catch it, and the fault stays
        open in ``signoff/pending``.
      - Row ``vcc_idle_current`` of ``signoff run``; the
-       ``diode_loaded_shifter`` fault, whose entry must fail that row;
+       ``diode_loaded_shifter`` fault, whose entry must fail that row (it
+       reads 56.4 uA at fast_hot, -25 C);
        ``test_idle_is_the_branch_sum`` and ``test_extra_leak_reads_back``.
    * - R27
      - The first sign-off run of the new shifter read ``rated_voltage`` at
@@ -533,5 +534,43 @@ each row.
        other side's has pulled its middle node down. On the schematic with
        10 fF between the middle nodes, under the stress bench's raised-IREF
        edge, the worst gate-drain voltage went from 5.64 to 5.26 V over six
-       corners; slowing the buffer alone left 5.63 V at ff, -25 C.
+       corners; slowing the buffer alone left 5.63 V at ff, -25 C. The next
+       extraction read 1.0195 at fast_hot, 125 C: the latch node ``lsa``
+       5.61 V below VCC 6 ns after VST fell, drawn down through its 5 to 7 fF
+       to ``lsb`` and ``mb`` as they fell. The buffer's PMOS are 0.42 um by
+       8 um as well, so that VSTB rises slowly enough for the latch PMOS to
+       hold its node; on that extraction with the two PMOS made so, the worst
+       read 0.9775 over six corners. A weaker MLA6 as well gave 0.9317 at
+       ff, 125 C but 0.9831 at ss, -25 C, and was not kept.
      - Row ``rated_voltage`` of ``signoff run``.
+   * - R28
+     - On the schematic the stress bench read 1.169 at tt, 1.017 at
+       slow_cold and 1.17 at fast_hot for the sizes that the study chose
+       first (output leg's lower device three units of 8.85 by 16 um). When
+       the mirror switch closes after VST rises, the channel of that device
+       forms and draws its charge from the node ``no`` above it, which is
+       left floating between two off devices while VST is low: ``no`` jumped
+       from 0.7 to 7.3 V at tt, and MOT's gate-drain reached 6.4 to 6.7 V.
+       Sign-off on the extraction read 0.9487, where the wiring loads the
+       node, and a second candidate then failed on the latch: its 1 um by
+       8 um PMOS coupled the fall of one latch node into the other, 5.57 V
+       below VCC at fast_hot.
+     - high
+     - The study offers the output leg's lower device no more than 10 um,
+       the latch PMOS is 0.42 um by 2 um (flip ratio 3.36 at fs, -25 C), and
+       the verify step of ``jalstimsizer size`` runs the stress bench at the
+       three sign-off corners on the schematic, with five candidates in
+       place of three. A slower VSTI rise, which gives the channel time to
+       fill from the source, moved the fraction by 0.04 at most, and a diode
+       clamp from ``no`` to ``nm`` not at all.
+     - The verify step's stress rows; ``test_stress_bench_on_schematic``.
+
+The study's sizes put the output cascode at 0.5 um, the kit's least length,
+so the ``short_cascode`` patch of R20, which drew the cascode at 0.5 um, would
+change nothing. Its patch now takes MP2 and MPD2 out: MP1 drives the protect
+device MP3 directly and the diode MPD1 has its drain on its gate. On the
+schematic the ripple bench then reads 0.401 uA at tt, 0.454 uA at ss, 125 C
+with resistors high and 0.402 uA at ff, -25 C with resistors low (single runs
+of the ``ripple`` bench), against the row's 2 uA: MP3, its gate on the tap,
+cascodes MP1 by itself. The fault stays open in ``signoff/pending``.
+

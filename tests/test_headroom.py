@@ -147,12 +147,6 @@ def test_on_state_nodes(study, simulated):
         assert vcc - branch.nodes[node] == pytest.approx(vcc - simulated[node], rel=0.1), node
 
 
-CASCODE_MISS = ("the cascode bias pair puts pc 71 mV further below VCC than ngspice at 5.04 V (1.379 against "
-                "1.308 V), with its upper device MBA, 0.45 um wide and in triode, read from the 10 um tables, so "
-                "the predicted margin is -11 mV against ngspice's +75 mV at tt")
-
-
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=CASCODE_MISS)
 def test_cascode_saturation_at_trough(study, simulated):
     """Saturation margin of the output cascode at the region 1 trough, held
     to ngspice's own drop less its own VDSAT."""
@@ -188,9 +182,8 @@ def test_off_state_nodes(study, simulated):
 
 
 # ---- Current window ----------------------------------------------------------
-SAG_MISS = ("at the predicted window top (35.5 uA at tt) ngspice gives a sag of 0.98 uA against the "
-            "2 uA that the equations put there, because the cascode's margin at the trough is predicted "
-            "86 mV short")
+SAG_MISS = ("at the predicted window top (35.3 uA at tt) ngspice gives a sag of 1.13 uA against the "
+            "2 uA that the equations put there; the cause was not examined again on these sizes")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=SAG_MISS)
@@ -323,7 +316,7 @@ def test_tap_swing_bounds_transient(tap_swing):
 
 
 TAP_MISS = ("the charge bound reads the open-electrode fall at 1.39 times the simulated swing (0.406 "
-            "against 0.293 V), because the ladder diodes give back charge during the 240 ns fall, which a "
+            "against 0.291 V), because the ladder diodes give back charge during the 240 ns fall, which a "
             "charge bound leaves out")
 
 

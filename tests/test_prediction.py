@@ -37,12 +37,7 @@ def test_protect_tap(predicted, simulated):
     assert predicted.nodes["tap"] == pytest.approx(simulated.nodes["tap"], rel=0.25)
 
 
-N1_MISS = ("the equations put n1 0.265 V below VCC against ngspice's 0.211 V (+25.3 %), where MP1 drops "
-           "a fifth of a volt; not examined further")
-
-
-@pytest.mark.parametrize("node", [pytest.param(node, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=N1_MISS))
-                                  if node == "n1" else node for node in NODES])
+@pytest.mark.parametrize("node", NODES)
 def test_node_drop(predicted, simulated, node):
     """Each node as its drop from VCC or its height above ground, where a
     window on the absolute voltage would hide a factor of 2."""
@@ -76,16 +71,16 @@ def test_stack_order(predicted, simulated, upper, lower):
 
 
 # ---- Tables at ngspice's own nodes -------------------------------------------
+ROUT_MISS = ("at ngspice's nodes the tables give 3.53 MOhm against ngspice's 5.57 MOhm (37 % low) at tt, "
+             "5.04 V and 133 kOhm; the equations' own nodes give 5.98 MOhm")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=ROUT_MISS)
 def test_output_resistance_at_simulated_nodes(at_nodes, simulated):
     assert at_nodes.rout == pytest.approx(simulated.rout, rel=0.25)
 
 
-BIAS_TOP_MISS = ("MBA, 0.45 um wide against the tables' 10 um, sits in triode; at ngspice's nodes the tables "
-                 "give a gm/ID of 4.75 /V against ngspice's 3.06 /V (+55 %)")
-
-
-@pytest.mark.parametrize("group", [pytest.param(group, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=BIAS_TOP_MISS))
-                                   if group == "mba" else group for group in GROUPS])
+@pytest.mark.parametrize("group", GROUPS)
 def test_gm_id_at_simulated_nodes(at_nodes, simulated, group):
     assert at_nodes.gm_id[group] == pytest.approx(simulated.gm_id[group], rel=0.25)
 

@@ -10,13 +10,19 @@ import sys
 import numpy as np
 import pytest
 
+from conftest import ROOT
+from jalstimsizer.crossings import spice_options
 from jalstimsizer.designs.stim_driver import assess, read_conditions
 from jalstimsizer.kit import model_library, read_sizes
 from jalstimsizer.stress import (Device, StressError, main, prepare, read_cell,
                                  read_condition, stress, worst)
 
+# The simulator options are sign-off's: at ngspice's default reltol the
+# level shifter's nanosecond edges leave a switch's drain 7 V high on one
+# step of the stress bench, which a tighter run does not show.
 HEADER = """* kit at tt
 .lib {library} tt
+.option {options}
 .temp 27
 .param vdd=1.8
 """
@@ -31,7 +37,8 @@ TERMINALS = {
 @pytest.fixture(scope="module")
 def header(tmp_path_factory):
     path = tmp_path_factory.mktemp("header") / "header.spice"
-    path.write_text(HEADER.format(library=model_library()))
+    options = spice_options(ROOT / "signoff/stim_driver.toml")
+    path.write_text(HEADER.format(library=model_library(), options=options))
     return path
 
 
@@ -239,13 +246,6 @@ def rated_fraction(said):
     return float(figures[0].split(" = ")[1])
 
 
-INJECTION = ("on the schematic at tt the stress bench reads 1.2269: when the mirror switch closes 17 ns "
-             "after VST rises, the node 'no' between the output leg's two NMOS, each of three units of "
-             "8.85 by 16 um, jumps from 0.7 to 7.3 V, and MOT's gate-drain reaches 6.75 V; sign-off on "
-             "the extraction reads 0.9487, where the wiring loads the node")
-
-
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=INJECTION)
 def test_stress_bench_on_schematic(root, header, headroom, tmp_path):
     said = []
     block = root / "blocks/stim_driver"
@@ -263,8 +263,6 @@ def test_stress_bench_on_schematic(root, header, headroom, tmp_path):
     assert headroom.worst[0] >= simulated - 0.05, (headroom.worst, simulated)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=INJECTION + "; the equations leave that "
-                   "transient out and read 1.106 against the bench's 1.2242")
 def test_stress_without_second_ladder_capacitor(root, header, tables, tmp_path):
     """A copy without XCL2, the capacitor from tap1 to the protect tap, so
     that the tap swings through the lower chain alone."""

@@ -240,7 +240,7 @@ TAIL = ("the bench reads the off state 15 us after VST falls, where ngspice give
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason=TAIL.format(bench="0.49 nA", dc="0.081 nA"))
+                   reason=TAIL.format(bench="0.57 nA", dc="0.100 nA"))
 def test_design_matches_ammeter(off):
     currents, _, through_ammeter = off
     assert through_ammeter > 0
@@ -254,7 +254,7 @@ def test_fault_drop_matches_ammeter(fault):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason=TAIL.format(bench="13 nA", dc="0.15 nA") + "; without the pull-up the mirror "
+                   reason=TAIL.format(bench="18 nA", dc="0.16 nA") + "; without the pull-up the mirror "
                    "gate is left to rise through its diode's own subthreshold current")
 def test_fault_matches_ammeter(fault):
     currents, _, through_ammeter = fault
@@ -264,7 +264,7 @@ def test_fault_matches_ammeter(fault):
 
 PULLUP_MISS = ("with the sink leg's leaker cut, nothing draws the mirror gate down while VST is low, so "
                "without the pull-up the output carries only the decaying subthreshold tail of its diode: "
-               "13 nA at tt, under the off_current row's 100 nA")
+               "18 nA at tt on the schematic, under the off_current row's 100 nA")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=PULLUP_MISS)

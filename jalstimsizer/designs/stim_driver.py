@@ -4,6 +4,7 @@
 
 import math
 import re
+import shutil
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
@@ -17,7 +18,7 @@ from ..kit import (MIM_DENSITY, MIM_GROWTH, RATINGS, SizesError, corner_header, 
 from ..crossings import Case, Limit, Row, bound, judge, printed, read_limits, run_bench, simulate, spice_options
 from ..layout import box_area, read_floorplan
 from ..netlist import render
-from ..stress import checks, parse_cell
+from ..stress import checks, parse_cell, stress
 
 NMOS = "nfet_g5v0d10v5"
 PMOS = "pfet_g5v0d10v5"
@@ -1033,12 +1034,15 @@ def report(result):
 # ==============================================================================
 
 # Groups sized from gm/ID: table device, lengths offered (um), gm/ID range
-# (1/V), and the VDS and VSB (V) at which gm/ID sets the width
+# (1/V), and the VDS and VSB (V) at which gm/ID sets the width. The output
+# leg's lower device stops at 10 um: at 16 um its channel charge, drawn from
+# the node above it when its switch closes, lifted that node 6.4 V above the
+# gate on the stress bench.
 SIZED = {
     "pmos_mirror":   (PMOS, (2.0, 3.0, 4.0, 6.0),           (6.0, 12.0),  0.3, 0.0),
     "pmos_cascode":  (PMOS, (0.5, 0.6, 0.8, 1.0, 1.5, 2.0), (10.0, 18.0), 0.3, 0.3),
     "mirror_top":    (NMOS, (1.0, 1.5, 2.0, 3.0, 4.0),      (12.0, 17.5), 1.0, 0.3),
-    "mirror_bottom": (NMOS, (4.0, 6.0, 10.0, 16.0),         (4.0, 9.0),   0.3, 0.0),
+    "mirror_bottom": (NMOS, (4.0, 6.0, 10.0),               (4.0, 9.0),   0.3, 0.0),
     "bias_top":      (PMOS, (1.0, 1.5, 2.0, 3.0, 4.0),      (2.0, 6.0),   0.3, 0.0),
     "bias_bottom":   (PMOS, (0.5, 0.6, 0.8, 1.0, 1.5, 2.0), (8.0, 16.0),  1.2, 0.3),
     "sink":          (NMOS, (0.5, 0.6, 0.8, 1.0),           (6.0, 14.0),  2.0, 1.0),
@@ -1088,7 +1092,7 @@ ELECTRODE_CAP = 5e-12
 
 TRIALS = 96
 SEED = 20261221
-CANDIDATES = 3
+CANDIDATES = 5
 CONSTRAINTS = ("floor", "window", "middle", "spread", "ripple", "settling", "iref", "pairs", "cascode",
                "overhead", "idle", "latch", "flip", "pullup")
 NAME = "the stimulus current driver"
@@ -1396,6 +1400,36 @@ def mismatch_rows(block_dir):
         raise HeadroomError(f"{path} lacks the mismatch rows or their bounds: {error}") from None
 
 
+def rated_row(block_dir):
+    """The specification's bound on the stress bench's rated fraction."""
+    block_dir = Path(block_dir)
+    path = block_dir.parent.parent / "signoff" / f"{block_dir.name}.limits.toml"
+    rows = [row for row in read_toml(path, "limits file", HeadroomError).get("spec", [])
+            if row.get("figure") == "stress.rated_fraction"]
+    if len(rows) != 1 or bound(rows[0], "max", path) is None:
+        raise HeadroomError(f"{path} has no one row with a max on stress.rated_fraction")
+    return rows[0]["name"], float(rows[0]["max"])
+
+
+def rated_fraction(case, netlist, folder, options, bench_dir):
+    """The stress bench's worst terminal pair over its rating at one case, on
+    the schematic. The charge that a closing switch draws from a node between
+    two off devices is a transient that the equations leave out."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    netlist = Path(netlist).resolve()
+    header = corner_header(case.process, case.temp, case.vdd, netlist, case.res, case.cap, options)
+    own = folder / "header.spice"
+    own.write_text("".join(line for line in header.splitlines(keepends=True)
+                           if line.strip() != f".include {netlist}"))
+    findings = stress(Path(bench_dir) / "stress.sp", netlist, own, folder, case.temp, echo=lambda text: None)
+    if not findings:
+        raise HeadroomError(f"{case.name}: the stress bench found no pair to rate")
+    return findings[0].fraction
+
+
 def mismatch_sample(case, netlist, folder, seed, options, bench_dir):
     header = corner_header(case.process, case.temp, case.vdd, netlist, case.res, case.cap, options, seed=seed)
     text = simulate(header + (Path(bench_dir) / "mismatch.sp").read_text(), Path(folder), "mismatch")
@@ -1406,10 +1440,11 @@ VERIFY_BENCHES = ("load", "ripple", "supply")
 
 
 def verify(block_dir, sizes, folder, jobs=2, echo=print):
-    """The load, ripple and supply benches at every sign-off corner and the
-    mismatch bench over its samples, on the sizes rendered into the run
-    folder; the rows they miss, and their figures. The supply rows' own
-    mismatch samples are left to sign-off."""
+    """The load, ripple, supply and stress benches at every sign-off corner,
+    each at its own temperature, and the mismatch bench over its samples, on
+    the sizes rendered into the run folder; the rows they miss, and their
+    figures. The supply rows' own mismatch samples and the stress bench's
+    other temperatures are left to sign-off."""
 
     block_dir, folder = Path(block_dir), Path(folder)
     root = block_dir.parent.parent
@@ -1429,6 +1464,8 @@ def verify(block_dir, sizes, folder, jobs=2, echo=print):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         benches = {(name, bench): pool.submit(run_bench, folder, case, bench, netlist, options, bench_dir)
                    for name, case in cases.items() for bench in VERIFY_BENCHES}
+        stresses = {name: pool.submit(rated_fraction, case, netlist, folder / name / "stress", options, bench_dir)
+                    for name, case in cases.items()}
         samples = {(name, seed): pool.submit(mismatch_sample, cases[name], netlist,
                                              folder / name / f"mismatch_{seed}", seed, options, bench_dir)
                    for name in sorted(set(spread_corners) | set(current_corners))
@@ -1437,12 +1474,18 @@ def verify(block_dir, sizes, folder, jobs=2, echo=print):
         for (name, bench), future in benches.items():
             values[name].update(future.result())
         drawn = {key: future.result() for key, future in samples.items()}
+        rated = {name: future.result() for name, future in stresses.items()}
 
-    misses, figures = [], {"runs": len(benches) + len(samples)}
+    misses, figures = [], {"runs": len(benches) + len(samples) + len(rated)}
+    row, most = rated_row(block_dir)
+    for name, fraction in rated.items():
+        if fraction > most:
+            misses.append(f"{name}: {row} ({fraction:.4g})")
     for name, found in values.items():
         for miss in judge(limits, found):
             misses.append(f"{name}: {miss}")
         figures[name] = {figure: (min(found[figure]), max(found[figure])) for figure in found}
+        figures[name]["stress.rated_fraction"] = rated[name]
     for name in spread_corners:
         currents = np.array([drawn[(name, seed)] for seed in range(1, MISMATCH_SAMPLES + 1)])
         sigma = float(np.std(currents, ddof=1))

@@ -456,7 +456,7 @@ narrower than 0.42 um. The table below gives the groups.
 | `pmos_mirror` | MP1, MPD1 | 2, 3, 4, 6 | 6 to 12 |
 | `pmos_cascode` | MP2, MPD2 | 0.5 to 2, six values | 10 to 18 |
 | `mirror_top` | MRT, MOT, MCT | 1 to 4, five values | 12 to 17.5 |
-| `mirror_bottom` | MRB, MOB, MCB | 4, 6, 10, 16 | 4 to 9 |
+| `mirror_bottom` | MRB, MOB, MCB | 4, 6, 10 | 4 to 9 |
 | `bias_top` | MBA | 1 to 4, five values | 2 to 6 |
 | `bias_bottom` | MBB | 0.5 to 2, six values | 8 to 16 |
 | `sink` | MNS | 0.5, 0.6, 0.8, 1 | 6 to 14 |
@@ -497,47 +497,46 @@ devices by their gm/ID. t90 is the time that the diode current takes to slew
 the mirror gate from VCC, plus 2.3 times the electrode's time constant at
 250 kOhm and 5 pF.
 
-The three smallest trials that meet every constraint then go through the verify
-step in that order. Each gets its own ladder search, and then the `load` and `ripple`
-benches at the three sign-off corners and 40 mismatch samples of the
-`mismatch` bench at each corner of the spread row, in ngspice, on its netlist
-rendered into `build/size/`. The first that holds every row of those benches
+The five smallest trials that meet every constraint then go through the verify
+step in that order. Each gets its own ladder search, and then the `load`,
+`ripple`, `supply` and `stress` benches at the three sign-off corners, each at
+its own temperature, and 40 mismatch samples of the `mismatch` bench at each
+corner of the spread row, in ngspice, on its netlist rendered into
+`build/size/`. The stress bench is there for what the equations leave out: the
+charge that a closing switch draws from a node between two off devices, and
+the coupling between the level shifter's nodes (`doc/design_review.rst`, R27
+and R28). The first that holds every row of those benches
 is written, with the generator named in its first line, and the prediction
 table of `jalstimsizer predict` for it is printed and written to
 `build/size/prediction/`. When no trial meets every constraint, or no
 candidate holds every row, the command ends with an error and writes nothing.
 
-In the run of the committed sizes, the study took 361 s for 96 trials on a
-machine shared with other ngspice runs (186 s for the same study without
-them), and trial 31 was the smallest that met every constraint: a layout box of
-19,004 um2 from the generator against 19,258 um2 for the first trial, the hand
-sizing, which misses the `overhead` constraint. It held every row of the verify
-step, the `supply` bench's with them. The `overhead` constraint moved the
-mirror ratio from 4 and 16 to 3 and 22, and the bias leg to half of IREF. The
-reference mirror's lower device is 8.85 x 16 um and its upper device
-4.1 x 1 um, the PMOS mirror units 10.4 x 3 um and the cascode units
-9.4 x 0.8 um. The box is 2,557 um2 larger than the 16,447 um2 of the sizes
-before the level shifter of Sect. 13, most of it in the six more output units.
-The sizes before, with the new shifter and the bias leg at half of IREF, meet
-every constraint in a box of 17,255 um2 (a scratch evaluation, not a trial of
-the study), so the study's 96 trials miss a smaller sizing. The prediction
-table for the committed sizes is given below (`jalstimsizer size` of this
-revision, at tt, 5.04 V and 133 kOhm).
+In the run of the committed sizes, the study took 279 s for 96 trials on a
+machine shared with other ngspice runs, and trial 60 was the smallest that met
+every constraint: a layout box of 17,069 um2 from the generator against
+20,238 um2 for the first trial, the hand sizing, which misses the `overhead`
+constraint. It held every row of the verify step, the `supply` and `stress`
+benches' with them. The `overhead` constraint moved the mirror ratio from 4
+and 16 to 3 and 22 (5.5 in the PMOS mirror); the bias leg stayed at IREF. The
+reference mirror's lower device is 2.85 x 6 um and its upper device
+5.5 x 2 um, the PMOS mirror units 7.35 x 4 um and the cascode units
+5.95 x 0.5 um. The prediction table for it is given below (`jalstimsizer size`
+of this revision, at tt, 5.04 V and 133 kOhm).
 
 | Figure | Predicted | ngspice | Ratio |
 |---|---|---|---|
-| VCC less pc (V) | 1.379 | 1.308 | 1.05 |
-| VCC less pg (V) | 1.156 | 1.157 | 1.00 |
-| VCC less n1 (V) | 0.265 | 0.211 | 1.25 |
-| VCC less n2 (V) | 0.534 | 0.573 | 0.93 |
-| vro2 (V) | 4.427 | 4.389 | 1.01 |
-| Electrode current (uA) | 33.29 | 33.00 | 1.01 |
-| VCC current, VST high (uA) | 40.33 | 40.03 | 1.01 |
-| VCC current, VST low (uA) | 1.030 | 1.015 | 1.01 |
-| Output resistance (MOhm) | 6.37 | 5.46 | 1.17 |
-| MP1 gm/ID (1/V) | 11.37 | 11.35 | 1.00 |
-| MP2 gm/ID (1/V) | 16.95 | 17.12 | 0.99 |
-| MBA gm/ID (1/V) | 3.60 | 3.06 | 1.18 |
+| VCC less pc (V) | 1.364 | 1.326 | 1.03 |
+| VCC less pg (V) | 1.222 | 1.221 | 1.00 |
+| VCC less n1 (V) | 0.304 | 0.283 | 1.07 |
+| VCC less n2 (V) | 0.563 | 0.581 | 0.97 |
+| vro2 (V) | 4.398 | 4.381 | 1.00 |
+| Electrode current (uA) | 33.07 | 32.94 | 1.00 |
+| VCC current, VST high (uA) | 41.10 | 40.99 | 1.00 |
+| VCC current, VST low (uA) | 2.028 | 2.048 | 0.99 |
+| Output resistance (MOhm) | 5.98 | 5.57 | 1.07 |
+| MP1 gm/ID (1/V) | 8.99 | 8.98 | 1.00 |
+| MP2 gm/ID (1/V) | 16.40 | 16.53 | 0.99 |
+| MBA gm/ID (1/V) | 4.88 | 4.56 | 1.07 |
 
 `jalstimsizer benchmark` runs the same study twice, once on the tables and once
 with every trial judged by the verify step's ngspice runs, and writes the
@@ -586,7 +585,7 @@ overhead and idle current at 9.36 V and 250 kOhm lie within 2 % of the sum of
 every VCC branch current of an operating point, and 1 uA more from VCC to
 ground reads back as 1 uA more idle current within 2 %. The off current from
 the drop across RO matches a 0 V ammeter in RO in the same bench within 25 %;
-against the ammeter of an operating point it reads 0.49 against 0.081 nA,
+against the ammeter of an operating point it reads 0.57 against 0.100 nA,
 because the bench reads the state 15 us after the edge, and that case stays a
 strict expected failure.
 
@@ -594,9 +593,10 @@ The level shifter is a cross-coupled PMOS latch from VCC with PMOS protect
 devices on the VCC/2 tap under it, NMOS protect devices on the tap under those,
 and the switches on VSTI and VSTB at the bottom (architecture Sect. 1.1). No
 branch carries current once it has flipped. The A side's switch takes VST
-itself as well, and the input buffer's NMOS are 0.42 x 8 um, so that each
+itself as well, and the input buffer's devices are 0.42 x 8 um, so that each
 side's switch lets go only after the other side's has pulled its middle node
-down (`doc/design_review.rst`, R27). The equations hold the latch by three
+down, and VSTB rises slowly enough for the latch PMOS to hold its node up
+against the falling nodes beside it (`doc/design_review.rst`, R27). The equations hold the latch by three
 constraints of the sizes step (Sect. 12): `latch`, `flip` and `pullup`. The
 tests in `tests/test_latch.py` hold the switch side's and the holding PMOS's
 currents against an ngspice operating point of the same devices at fs, -25 C,
@@ -609,15 +609,19 @@ fs, -25 C (`doc/crossings.md`, Sect. 1.5).
 The sink leg's leaker and the leakers under the shifter's protect devices are
 cut: the sink protect device and its clamp hold `nm`, and the NMOS protect
 devices hold the switches' drains as followers. The idle floor is the cascode
-bias leg, at half of IREF, and the ladder. The table below gives the figures of
+bias leg, at IREF in the committed sizes, and the ladder. The table below gives the figures of
 the `supply` bench before and after, from single runs on the schematic of
 commit 8c315ec and from the `signoff run` of this revision on the extraction.
 The worst corner before was ff at -25 C of the four tried.
 
 | Figure | Before, tt | Before, ff -25 C | After, worst (signoff) |
 |---|---|---|---|
-| Idle current at 9.63 V (uA) | 20.3 | 30.8 | 1.98 (fast_hot, -25 C) |
-| Overhead at 9.63 V | 0.82 | 1.10 | 0.240 (fast_hot, -25 C) |
-| Overhead over 40 samples | | | 0.245 (slow_cold, sample 31) |
-| Off current (uA) | 0.00062 | 0.00054 | 0.0018 (slow_cold, 125 C) |
+| Idle current at 9.63 V (uA) | 20.3 | 30.8 | 3.01 (fast_hot, -25 C) |
+| Overhead at 9.63 V | 0.82 | 1.10 | 0.272 (fast_hot, -25 C) |
+| Overhead over 40 samples | | | 0.276 (slow_cold, sample 24) |
+| Off current (uA) | 0.00062 | 0.00054 | 0.0015 (slow_cold, 125 C) |
+
+In that run `rated_voltage` reads 0.9363 (0.9562 before, commit 8c315ec),
+`settling` 3.53 us (3.19 us before) and the box 17,171 um2 (16,551 um2
+before, against the stretch row's 16,000 um2).
 

@@ -48,16 +48,16 @@ the row with its worst value.
 
 | Case | Iout min (uA) | Iout max (uA) | RO (kOhm) | IREF headroom (V) | Ripple 100 kHz (uA) | Ripple 25 MHz (uA) | t90 (us) | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_vdd_low | 32.96 | 33.63 | 1.912 | 0.442 | 0.204 | 0.233 | 3.55 | pass |
-| ff_hot_vdd_low | 33.04 | 33.79 | 2.141 | 0.574 | 0.246 | 0.225 | 3.43 | pass |
-| sf_cold | 32.97 | 33.73 | 1.968 | 0.523 | 0.256 | 0.236 | 3.50 | pass |
-| sf_hot | 33.04 | 33.77 | 2.077 | 0.603 | 0.246 | 0.235 | 3.47 | pass |
-| fs_cold | 32.93 | 33.68 | 1.968 | 0.412 | 0.211 | 0.226 | 3.50 | pass |
-| fs_hot | 33.02 | 33.66 | 2.077 | 0.487 | 0.193 | 0.221 | 3.51 | pass |
-| ff_rc_high_cold | 32.95 | 33.78 | 2.300 | 0.848 | 0.262 | 0.229 | 3.39 | pass |
-| ff_rc_high_hot | 33.04 | 33.80 | 2.428 | 0.928 | 0.248 | 0.224 | 3.39 | sense_resistance (2.428 kOhm) |
-| ss_rc_low_cold | 32.96 | 33.64 | 1.645 | 0.442 | 0.204 | 0.233 | 3.55 | sense_resistance (1.645 kOhm) |
-| ss_rc_low_hot | 33.04 | 33.63 | 1.735 | 0.517 | 0.192 | 0.232 | 3.55 | pass |
+| ss_cold_vdd_low | 32.92 | 33.30 | 1.912 | 0.405 | 0.141 | 0.180 | 3.53 | pass |
+| ff_hot_vdd_low | 32.96 | 33.38 | 2.141 | 0.522 | 0.196 | 0.180 | 3.37 | pass |
+| sf_cold | 32.91 | 33.36 | 1.968 | 0.487 | 0.159 | 0.183 | 3.48 | pass |
+| sf_hot | 32.94 | 33.39 | 2.077 | 0.549 | 0.195 | 0.189 | 3.42 | pass |
+| fs_cold | 32.94 | 33.28 | 1.968 | 0.378 | 0.135 | 0.171 | 3.44 | pass |
+| fs_hot | 32.96 | 33.31 | 2.077 | 0.434 | 0.194 | 0.177 | 3.43 | pass |
+| ff_rc_high_cold | 32.94 | 33.34 | 2.300 | 0.813 | 0.149 | 0.175 | 3.30 | pass |
+| ff_rc_high_hot | 32.96 | 33.38 | 2.428 | 0.876 | 0.209 | 0.181 | 3.30 | sense_resistance (2.428 kOhm) |
+| ss_rc_low_cold | 32.92 | 33.30 | 1.645 | 0.405 | 0.141 | 0.180 | 3.53 | sense_resistance (1.645 kOhm) |
+| ss_rc_low_hot | 32.95 | 33.32 | 1.735 | 0.461 | 0.182 | 0.185 | 3.49 | pass |
 
 2 of the 10 cases miss at least one row. The met row
 nearest its bound is sense_resistance at ff_rc_high_cold, with 2.29996 kOhm
@@ -83,10 +83,10 @@ the table below.
 
 | Case | Process | VDD (V) | VCC (V) | Flip after the rise (ns) | Flip after the fall (ns) |
 |---|---|---|---|---|---|
-| sf_cold | sf | 1.60 | 4.83 | 3802.9 | 1475.6 |
-| sf_cold | sf | 1.60 | 9.63 | 85.0 | 72.9 |
-| fs_cold | fs | 1.60 | 4.83 | 454.8 | 323.3 |
-| fs_cold | fs | 1.60 | 9.63 | 85.8 | 66.4 |
+| sf_cold | sf | 1.60 | 4.83 | 2116.9 | 1310.0 |
+| sf_cold | sf | 1.60 | 9.63 | 54.7 | 419.2 |
+| fs_cold | fs | 1.60 | 4.83 | 225.0 | 413.9 |
+| fs_cold | fs | 1.60 | 9.63 | 54.1 | 291.7 |
 
-The latch flipped on every edge, at most 3802.9 ns after it, against
+The latch flipped on every edge, at most 2116.9 ns after it, against
 the settling row's 10 us.
