@@ -588,11 +588,11 @@ def latch_lowest(g, corner, vcc, tap):
     return latch_low(g, corner, vcc, tap, leak)
 
 
-def protect_source(device, corner, current, gate, drain, top):
-    """Source of a PMOS with its body on its source, at which it carries a
-    current with its gate and drain given; None if a source at top can't."""
+def protect_source(device, corner, current, gate, drain, top, body):
+    """Source of a PMOS at which it carries a current with its gate, drain and
+    body given; None if a source at top can't."""
     def error(source):
-        return device.current(corner, source - gate, source - drain) - current
+        return device.current(corner, source - gate, source - drain, vsb=body - source) - current
     low = max(gate, drain) + 1e-6
     if low >= top or error(top) < 0:
         return None
@@ -608,7 +608,7 @@ def chain_top(g, corner, vcc, tap, vdd, current):
     middle = g["mshp"].vds_for(corner, tap - la1, current, vsb=la1)
     if middle is None:
         return None
-    return protect_source(g["mshq"], corner, current, tap, la1 + middle, vcc)
+    return protect_source(g["mshq"], corner, current, tap, la1 + middle, vcc, vcc)
 
 
 def pull_down(g, corner, vcc, tap, vdd, node):
