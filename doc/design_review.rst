@@ -446,6 +446,56 @@ diode-loaded shifter (commit 8c315ec) at tt, 27 C and at ff, -25 C, the worst
 of four corners tried; the figures after come from the sign-off run named in
 each row.
 
+The draw from VCC by branch, from operating points of the schematic at
+9.36 V and 250 kOhm (the sum of the drain currents of every device on VCC,
+by group; single scratch runs, not kept), before (commit 8c315ec) and after
+(this revision), in uA with VST
+high and low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Before, tt
+     - After, tt
+     - Before, ff, -25 C
+     - After, ff, -25 C
+   * - electrode
+     - 32.29 / 0
+     - 33.23 / 0
+     - 32.32 / 0
+     - 33.25 / 0
+   * - PMOS diode branch
+     - 8.07 / 0
+     - 6.05 / 0
+     - 8.08 / 0
+     - 6.05 / 0
+   * - cascode bias
+     - 2.02 / 2.02
+     - 2.02 / 2.02
+     - 2.02 / 2.02
+     - 2.02 / 2.02
+   * - level shifter
+     - 14.73 / 14.73
+     - 0.00 / 0.00
+     - 23.10 / 23.10
+     - 0.00 / 0.00
+   * - pull-up through the sink leg and its leaker
+     - 0 / 1.73
+     - 0 / 0
+     - 0 / 3.18
+     - 0 / 0
+   * - ladder
+     - 0.70 / 0.70
+     - 0.70 / 0.70
+     - 0.90 / 0.90
+     - 0.90 / 0.90
+   * - VCC current
+     - 57.82 / 19.18
+     - 42.00 / 2.72
+     - 66.42 / 29.20
+     - 42.21 / 2.91
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 28 28
