@@ -183,3 +183,27 @@ def test_lowest_level_bounds_the_driver(root, g, conditions, sizes, tmp_path_fac
     assert simulated["v(xdut.lsa)"] == pytest.approx(vcc, abs=0.01)
     assert lowest <= simulated["v(xdut.lsb)"]
     assert vcc - lowest == pytest.approx(vcc - simulated["v(xdut.lsb)"], rel=0.25)
+
+
+# ---- The sizes step's supply and pull-up constraints at their limits ----------
+@pytest.fixture(scope="module")
+def measured(root, sizes, tables, conditions):
+    from jalstimsizer.designs import stim_driver as design
+    block = root / BLOCK
+    limits = design.study_limits(block)
+    plan = design.floorplan(block)
+    return design, limits, plan, design.measure(sizes, tables, conditions, limits, plan)
+
+
+# Each constraint is met at zero or below, and each is the ratio of a figure
+# to its limit less one (the settling row's limit sets the current that the
+# pull-up must carry, inversely). A limit 2 % either side of the one that puts
+# the constraint at zero must flip its sign.
+@pytest.mark.parametrize("name, limit", [("overhead", "overhead"), ("idle", "idle"), ("pullup", "settling")])
+@pytest.mark.parametrize("share, holds", [(1.02, True), (0.98, False)])
+def test_constraint_at_its_limit(measured, sizes, tables, conditions, name, limit, share, holds):
+    design, limits, plan, base = measured
+    at_zero = limits[limit] * (base.constraints[name] + 1.0)
+    moved = {**limits, limit: at_zero * share}
+    result = design.measure(sizes, tables, conditions, moved, plan)
+    assert (result.constraints[name] <= 0) == holds, result.constraints[name]

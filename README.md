@@ -603,7 +603,9 @@ currents against an ngspice operating point of the same devices at fs, -25 C,
 9.63 V and VDD 1.60 V within 25 %, the pull-up's gate drive at the region 1
 trough at ss, -25 C within 25 % and its current as a lower bound, and the
 lowest latch level as a bound under an operating point of the driver at
-fast_hot and 9.63 V. `jalstimsizer crossings` runs the latch edges at sf and
+fast_hot and 9.63 V. The `flip`, `overhead`, `idle` and `pullup` constraints
+are each tested with their limit 2 % either side of the one that puts them at
+zero. `jalstimsizer crossings` runs the latch edges at sf and
 fs, -25 C (`doc/crossings.md`, Sect. 1.5).
 
 The sink leg's leaker and the leakers under the shifter's protect devices are
