@@ -26,8 +26,8 @@ middle pulse is pulse 201 of 400.
 
 | VCC (V) | RL (kOhm) | First pulse (uA) | Middle pulse (uA) | Last pulse (uA) | Least charge (nC) | Greatest charge (nC) | Idle voltage (mV) | ngspice time (s) |
 |---|---|---|---|---|---|---|---|---|
-| 5.04 | 133 | 32.004 | 32.004 | 32.004 | 15.9734 | 15.9734 | 0.0187 | 107 |
-| 9.36 | 250 | 32.294 | 32.294 | 32.294 | 16.1003 | 16.1004 | 0.0064 | 107 |
+| 5.04 | 133 | 32.941 | 32.941 | 32.941 | 16.4414 | 16.4414 | 0.0249 | 181 |
+| 9.36 | 250 | 33.229 | 33.229 | 33.229 | 16.5670 | 16.5670 | 0.0035 | 195 |
 
 The current and charge of every pulse are listed in `doc/pulse_train.csv`.
 
