@@ -359,11 +359,18 @@ small part of the whole. The kit's PMOS model is binned in length at 0.6, 0.8
 and 1.0 um, so the output resistance steps rather than rises smoothly with the
 length.
 
-The `short_cascode` fault (`tests/faults/short_cascode.patch`) draws the
-cascode at 0.5 um and must fail the ripple row. It does not, and it stays open
-in `signoff/pending`. The worst ripple of each waveform after extraction is
-given in the table below, from the `signoff run` of the clean-clone CI run of
-commit 1749a3a and its `short_cascode` fault run, on the optimised sizes.
+`doc/cascode_study.md` comes from the run on the sizes of commit 8c315ec,
+with the cascode sized at 1.0 um. The sizes step of issue 17 put the cascode at
+the kit's least length of 0.5 um, and on those sizes the command ends with an
+error, because there is no shorter length to try.
+
+The `short_cascode` fault (`tests/faults/short_cascode.patch`) drew the
+cascode at 0.5 um and had to fail the ripple row. It did not, and it stays open
+in `signoff/pending`. With the cascode sized at 0.5 um that patch would change
+nothing, so it now takes MP2 and MPD2 out (`doc/design_review.rst`, after
+R28). The worst ripple of each waveform after extraction on the sizes of
+commit 1749a3a is given in the table below, from the `signoff run` of the
+clean-clone CI run of that commit and its `short_cascode` fault run.
 
 | Corner | 100 kHz, 1.0 um | 100 kHz, 0.5 um | 25 MHz, 1.0 um | 25 MHz, 0.5 um |
 |---|---|---|---|---|
