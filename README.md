@@ -360,7 +360,7 @@ and 1.0 um, so the output resistance steps rather than rises smoothly with the
 length.
 
 `doc/cascode_study.md` comes from the run on the sizes of commit 8c315ec,
-with the cascode sized at 1.0 um. The sizes step of issue 17 put the cascode at
+with the cascode sized at 1.0 um. The present sizes put the cascode at
 the kit's least length of 0.5 um, and on those sizes the command ends with an
 error, because there is no shorter length to try.
 
