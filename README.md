@@ -55,7 +55,7 @@ SciPy is pinned at 1.17.1, the newest release that still installs on Python
 | Layout | `jalstimsizer layout blocks/stim_driver` | `build/stim_driver/stim_driver.tcl`, `.mag` and `.gds` |
 | Sign-off | `signoff run signoff/stim_driver.toml` | `build/signoff/stim_driver/report.json` |
 | Cascode study | `jalstimsizer cascode blocks/stim_driver` (`make cascode`) | `doc/cascode_study.md` (committed) |
-| Crossings | `jalstimsizer crossings` (`make crossings`) | `doc/crossings.md` (committed) |
+| Crossings and latch edges | `jalstimsizer crossings` (`make crossings`) | `doc/crossings.md` (committed) |
 | Pulse train | `jalstimsizer train` (`make train`) | `doc/pulse_train.md` and `doc/pulse_train.csv` (committed) |
 | Benchmark | `jalstimsizer benchmark blocks/stim_driver` (`make benchmark`) | `doc/size_benchmark.md` (committed) |
 
@@ -77,9 +77,10 @@ extraction too.
 
 `jalstimsizer predict` sets the headroom equations beside one ngspice run of
 the committed netlist at tt, 5.04 V and 133 kOhm: the node voltages, the
-electrode, diode-branch and cascode-bias currents, the output resistance from
-an `.ac` run at 10 Hz, and gm/ID of each group of the output branch and the
-mirrors. It also reads the tables at ngspice's own nodes, which tells a miss of
+electrode, diode-branch and cascode-bias currents, the VCC current with VST
+high and, from a second operating point, with VST low, the output resistance
+from an `.ac` run at 10 Hz, and gm/ID of each group of the output branch and
+the mirrors. It also reads the tables at ngspice's own nodes, which tells a miss of
 the equations from a miss of the tables. `tests/test_prediction.py` holds each
 figure within 25 % of ngspice.
 
