@@ -9,7 +9,7 @@ BLOCK  := blocks/stim_driver
 BUILD  := build
 GMID   := $(BUILD)/gmid
 
-.PHONY: all setup tools tables headroom size benchmark predict netlist layout cascode crossings train signoff test clean
+.PHONY: all setup tools tables headroom size benchmark predict netlist layout cascode crossings train signoff check-deep-nwell test clean
 
 all: netlist layout
 
@@ -80,6 +80,13 @@ train: setup
 # ---- Checks ------------------------------------------------------------------
 signoff: all
 	signoff run signoff/stim_driver.toml
+
+# ---- Layout checks -----------------------------------------------------------
+# Every NMOS inside deep n-well and every deep n-well in its n-well ring, on the
+# drawn GDS, with the klayout module of $(PYTHON_EXE).
+check-deep-nwell:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: the deep n-well check needs a Python with the klayout module" >&2; exit 2; }
+	$(PYTHON_EXE) jalstimsizer/checks/deep_nwell.py $(BUILD)/stim_driver/stim_driver.gds
 
 test: setup tables
 	$(PY) -m pytest -q -rxX

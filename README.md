@@ -54,6 +54,7 @@ SciPy is pinned at 1.17.1, the newest release that still installs on Python
 | Prediction | `jalstimsizer predict blocks/stim_driver` | `build/prediction/stim_driver.md` |
 | Layout | `jalstimsizer layout blocks/stim_driver` | `build/stim_driver/stim_driver.tcl`, `.mag` and `.gds` |
 | Sign-off | `signoff run signoff/stim_driver.toml` | `build/signoff/stim_driver/report.json` |
+| Deep n-well check | `make check-deep-nwell` | nothing; prints its counts and fails on one |
 | Cascode study | `jalstimsizer cascode blocks/stim_driver` (`make cascode`) | `doc/cascode_study.md` (committed) |
 | Crossings and latch edges | `jalstimsizer crossings` (`make crossings`) | `doc/crossings.md` (committed) |
 | Pulse train | `jalstimsizer train` (`make train`) | `doc/pulse_train.md` and `doc/pulse_train.csv` (committed) |
@@ -634,4 +635,28 @@ The worst corner before was ff at -25 C of the four tried.
 In that run `rated_voltage` reads 0.9363 (0.9562 before, commit 8c315ec),
 `settling` 3.53 us (3.19 us before) and the box 17,171 um2 (16,551 um2
 before, against the stretch row's 16,000 um2).
+
+## 14. Deep n-well check
+
+Every NMOS sits in an isolated p-well inside the deep n-well (architecture
+Sect. 1.2), and signoff does not check that. `jalstimsizer/checks/deep_nwell.py`
+is a KLayout Python script, run with the `klayout` module of `$PYTHON_EXE`
+(`make check-deep-nwell` on `build/stim_driver/stim_driver.gds`). It takes an
+NMOS gate as poly over diffusion outside n-well, and a deep n-well's ring as
+n-well over the whole of its edge, 0.4 um either side of it. It prints each
+NMOS gate outside deep n-well and each deep n-well without its ring with its
+box, then the counts, and exits 1 when either count is not zero or the file
+has no deep n-well layer (every NMOS gate then counts as outside), and 2 when
+it cannot read the file, finds no one top cell or lacks the n-well, diffusion
+or poly layer.
+
+`tests/test_deep_nwell.py` draws its cases with the same module: a device in a
+ringed deep n-well passes, one device outside it fails with a count of 1 and
+its box, a deep n-well without its ring fails, a ring of 0.35 um fails and one
+of 0.45 um passes, a file without a deep n-well layer fails with or without an
+NMOS, and a file without poly, a missing and a garbled file fail. The drawn
+driver passes with all 28 of its NMOS counted. The `removed_deep_nwell` fault
+(`tests/faults/removed_deep_nwell.patch`) makes the layout generator leave the
+deep n-well out; its entry runs the check, which must print
+`NMOS gates outside deep n-well: 28`.
 
