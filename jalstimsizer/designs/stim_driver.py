@@ -1131,7 +1131,7 @@ def width_for(tables, group, length, gm_id, current):
 
 def suggest(trial):
     """The study's variables for one trial: a length and a gm/ID for each
-    sized group, and the mirror ratio."""
+    sized group, the mirror ratio and the bias leg's copies of IREF."""
     choice = {"ratio": trial.suggest_categorical("ratio", list(RATIOS)),
               "bias": trial.suggest_categorical("bias", list(BIAS_RATIOS))}
     for group, (_, lengths, (low, high), _, _) in SIZED.items():
@@ -1254,12 +1254,11 @@ def measure(sizes, tables, conditions, limits, plan, corners=STUDY_CORNERS):
 
     # The spread at the corner where it is widest
     vcc, _, load = conditions.regions[0]
-    spreads, sigmas = {}, {}
+    sigmas = {}
     for corner in corners:
         point = bias_point(g, corner, vcc, protect * vcc, conditions.iref, vdd=conditions.vdd[0])
         top = output_point(g, conditions, corner, vcc, load, protect * vcc, point)
-        spreads[corner] = spread(g, corner, top.nodes, conditions)
-        sigmas[corner] = spreads[corner] * top.current
+        sigmas[corner] = spread(g, corner, top.nodes, conditions) * top.current
     sigma = max(sigmas.values())
 
     # The sag from crest to trough at the region 1 top, the least headroom,
