@@ -336,3 +336,22 @@ def test_tap_kick_without_a_capacitor():
     assert tap_kick(1e-13, 4, 1, 18.0, missing=(2,)) == pytest.approx(1e-13 / cap_value(18.0))
     with pytest.raises(HeadroomError, match="neither side"):
         tap_kick(1e-13, 4, 2, 18.0, missing=(0, 3))
+
+
+# ---- The verify step's stress row ---------------------------------------------
+def test_rated_row_of_the_specification(root):
+    from jalstimsizer.designs.stim_driver import rated_row
+    assert rated_row(root / BLOCK) == ("rated_voltage", 1.0)
+
+
+def test_rated_row_missing_fails(root, tmp_path):
+    from jalstimsizer.designs.stim_driver import rated_row
+    block = tmp_path / "blocks" / "stim_driver"
+    block.mkdir(parents=True)
+    (tmp_path / "signoff").mkdir()
+    limits = (root / "signoff/stim_driver.limits.toml").read_text()
+    cut = limits.replace('figure = "stress.rated_fraction"', 'figure = "stress.other"')
+    assert cut != limits
+    (tmp_path / "signoff/stim_driver.limits.toml").write_text(cut)
+    with pytest.raises(HeadroomError, match="no one row"):
+        rated_row(block)
