@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waves import WaveError, edges, numbered, read_vectors
+from .waves import WaveError, edges, read_vectors, reduce_traces
 
 # Each state is read as the mean over WINDOW seconds that end GUARD before
 # the state does, so that no part of the next edge enters, and that start
@@ -80,16 +80,8 @@ def point_count(folder):
 
 def supply_figures(folder):
     """Each figure of every point, in the deck's order."""
-    values = {figure: [] for figure in FIGURES}
-    for path in numbered(folder, "supply", point_count(folder), SupplyError):
-        vectors = read_vectors(path, VECTORS, SupplyError, "supply bench")
-        try:
-            found = figures(*vectors)
-        except SupplyError as problem:
-            raise SupplyError(f"{path}: {problem}") from None
-        for figure in FIGURES:
-            values[figure].append(found[figure])
-    return values
+    points = reduce_traces(folder, "supply", point_count(folder), VECTORS, figures, SupplyError)
+    return {figure: [found[figure] for found in points] for figure in FIGURES}
 
 
 def main(argv=None):
