@@ -54,8 +54,9 @@ def regions(path, cell=None):
 
 
 def check(path, cell=None):
-    """NMOS gates outside deep n-well, deep n-wells without their ring, all
-    NMOS gates, and whether the file has a deep n-well layer."""
+    """The boxes (um) of the NMOS gates outside deep n-well and of the deep
+    n-wells without their ring, the count of all NMOS gates, and whether the
+    file has a deep n-well layer."""
     layers, dbu = regions(path, cell)
     gates = (layers["poly"] & layers["diff"]) - layers["nwell"]
     present = layers["dnwell"] is not None
@@ -68,9 +69,9 @@ def check(path, cell=None):
         band = single.sized(ring) - single.sized(-ring)
         if not (band - layers["nwell"]).is_empty():
             unringed.append(well)
-    boxes = [shape.bbox().to_dtype(dbu) for shape in outside.each()]
-    boxes += [shape.bbox().to_dtype(dbu) for shape in unringed]
-    return outside.count(), len(unringed), gates.count(), present, boxes
+    outside = [shape.bbox().to_dtype(dbu) for shape in outside.each()]
+    unringed = [shape.bbox().to_dtype(dbu) for shape in unringed]
+    return outside, unringed, gates.count(), present
 
 
 def main(argv=None):
@@ -79,22 +80,19 @@ def main(argv=None):
     parser.add_argument("--cell", help="cell to check (default: the one top cell)")
     args = parser.parse_args(argv)
     try:
-        outside, unringed, gates, present, boxes = check(args.gds, args.cell)
+        outside, unringed, gates, present = check(args.gds, args.cell)
     except CheckError as error:
         print(f"deep_nwell: {error}", file=sys.stderr)
         return 2
     if not present:
         layer, datatype = LAYERS["dnwell"]
         print(f"deep_nwell: {args.gds} has no dnwell layer ({layer}/{datatype})", file=sys.stderr)
-    for box in boxes[:outside]:
-        print(f"NMOS gate outside deep n-well at ({box.left:.3f}, {box.bottom:.3f}) to "
-              f"({box.right:.3f}, {box.top:.3f}) um")
-    for box in boxes[outside:]:
-        print(f"deep n-well without its ring at ({box.left:.3f}, {box.bottom:.3f}) to "
-              f"({box.right:.3f}, {box.top:.3f}) um")
+    for what, boxes in (("NMOS gate outside deep n-well", outside), ("deep n-well without its ring", unringed)):
+        for box in boxes:
+            print(f"{what} at ({box.left:.3f}, {box.bottom:.3f}) to ({box.right:.3f}, {box.top:.3f}) um")
     print(f"NMOS gates: {gates}")
-    print(f"NMOS gates outside deep n-well: {outside}")
-    print(f"deep n-wells without their n-well ring: {unringed}")
+    print(f"NMOS gates outside deep n-well: {len(outside)}")
+    print(f"deep n-wells without their n-well ring: {len(unringed)}")
     return 1 if outside or unringed or not present else 0
 
 
