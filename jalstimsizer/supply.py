@@ -62,8 +62,12 @@ def figures(time, vst, ivcc, iout, ro_v):
     if not drop_high > 0:
         raise SupplyError(f"the drop across RO with VST high is {drop_high:.4g} V")
     ro = drop_high / electrode
-    return {"idle_ua": vcc_low * 1e6, "overhead": (vcc_high - electrode) / electrode,
-            "off_current_ua": drop_low / ro * 1e6}
+    off = drop_low / ro
+    if not vcc_low >= 0:
+        raise SupplyError(f"the idle current with VST low is {vcc_low * 1e6:.4g} uA; it cannot be negative")
+    if not off >= 0:
+        raise SupplyError(f"the off current through RO with VST low is {off * 1e6:.4g} uA; it cannot be negative")
+    return {"idle_ua": vcc_low * 1e6, "overhead": (vcc_high - electrode) / electrode, "off_current_ua": off * 1e6}
 
 
 def point_count(folder):

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from jalstimsizer.crossings import (CASES, FIGURES, CrossingError, Result, closest, judge, main, printed,
-                                   read_limits, simulate)
+from jalstimsizer.crossings import (CASES, FIGURES, RIPPLE_POINTS, CrossingError, Result, closest, judge, main,
+                                   printed, read_limits, simulate)
 from jalstimsizer.kit import COMBINED, SizesError, corner_header
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -142,6 +142,17 @@ def test_closest_met_value(tmp_path):
         result.misses = judge(limits, result.values)
     margin, name, row, value, edge = closest(results, limits)
     assert (name, row.name, value, edge) == (CASES[1].name, "tight", 1.45, 1.5)
+
+
+@pytest.mark.parametrize("slow_at", [0, RIPPLE_POINTS // 2, RIPPLE_POINTS - 1])
+@pytest.mark.parametrize("fast_at", [RIPPLE_POINTS, RIPPLE_POINTS + RIPPLE_POINTS // 2, 2 * RIPPLE_POINTS - 1])
+@pytest.mark.parametrize("slow_peak, fast_peak", [(0.9, 0.6), (0.6, 0.9)], ids=["slow_larger", "fast_larger"])
+def test_worst_ripple_of_each_waveform(slow_at, fast_at, slow_peak, fast_peak):
+    values = [0.1 + 0.01 * index for index in range(2 * RIPPLE_POINTS)]
+    values[slow_at] = slow_peak
+    values[fast_at] = fast_peak
+    result = Result(CASES[0], {"ripple.iout_pp_ua": values})
+    assert (result.slow_ripple, result.fast_ripple) == (slow_peak, fast_peak)
 
 
 # ---- Bench output ------------------------------------------------------------

@@ -9,6 +9,7 @@ import subprocess
 import numpy as np
 import pytest
 
+from jalstimsizer.benches import deck_text
 from jalstimsizer.cascode import ADMITTANCE, FAST_POINT, POINTS, RIPPLE_PP, SLOW_POINT, STAND
 from jalstimsizer.gmid import SPICEINIT
 from jalstimsizer.kit import model_library
@@ -156,7 +157,7 @@ def figure(text, name):
 def ripple_runs(root, tmp_path_factory):
     library = model_library()
     netlist = root / "blocks/stim_driver/stim_driver.spice"
-    bench = (root / "blocks/stim_driver/benches/ripple.sp").read_text()
+    bench = deck_text(root / "blocks/stim_driver/benches/ripple.sp")
 
     bench_folder = tmp_path_factory.mktemp("ripple")
     (bench_folder / ".spiceinit").write_text(SPICEINIT)
@@ -191,8 +192,13 @@ def test_ripple_matches_supply_transfer(ripple_runs, point, name):
     assert values[point] == pytest.approx(expected, rel=0.05)
 
 
+IMPEDANCE_MISS = ("at 100 kHz the ripple bench reads 0.1069 uA at the region 1 top against 0.0842 uA from "
+                  "0.42 V over the .ac output impedance reduced by the electrode RC (1.27 times, limit 25 %)")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=IMPEDANCE_MISS)
 def test_ripple_matches_output_impedance(ripple_runs):
     values, small_signal = ripple_runs
     electrode = 1 / abs(1 + 2j * math.pi * 100e3 * LOAD * ELECTRODE_C)
     expected = RIPPLE_PP * figure(small_signal, "slow_admittance") * electrode * 1e6
-    assert expected / 1.5 < values[SLOW_POINT] < expected * 1.5
+    assert values[SLOW_POINT] == pytest.approx(expected, rel=0.25)

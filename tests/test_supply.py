@@ -76,6 +76,28 @@ def test_low_state_length(slack, holds):
             figures(*data)
 
 
+# ---- Currents at zero --------------------------------------------------------
+# The trace's idle argument leaves out the 50 nA leak, which flows in both states.
+@pytest.mark.parametrize("idle, holds", [(-1e-12, False), (1e-12, True)])
+def test_idle_current_above_zero(idle, holds):
+    data = trace(idle=idle - 50e-9)
+    if holds:
+        assert figures(*data)["idle_ua"] == pytest.approx(idle * 1e6, rel=1e-3)
+    else:
+        with pytest.raises(SupplyError, match="idle current .* cannot be negative"):
+            figures(*data)
+
+
+@pytest.mark.parametrize("leak, holds", [(-1e-12, False), (1e-12, True)])
+def test_off_current_above_zero(leak, holds):
+    data = trace(leak=leak)
+    if holds:
+        assert figures(*data)["off_current_ua"] == pytest.approx(leak * 1e6, rel=1e-3)
+    else:
+        with pytest.raises(SupplyError, match="off current .* cannot be negative"):
+            figures(*data)
+
+
 # ---- Garbled traces ----------------------------------------------------------
 def test_no_fall_fails():
     time, vst, ivcc, out, drop = trace(fall=2 * END)
