@@ -9,7 +9,7 @@ BLOCK  := blocks/stim_driver
 BUILD  := build
 GMID   := $(BUILD)/gmid
 
-.PHONY: all setup tools tables headroom size benchmark predict netlist layout cascode crossings train signoff check-deep-nwell test clean
+.PHONY: all setup tools tables headroom size benchmark benchmark-study predict netlist layout cascode crossings train signoff check-deep-nwell test clean
 
 all: netlist layout
 
@@ -55,6 +55,11 @@ predict: tables
 benchmark: tables
 	$(PY) -m jalstimsizer.cli benchmark $(BLOCK)
 
+# The study on the tables alone, timed in one process on one core; the table
+# of doc/study_speed.md is committed.
+benchmark-study: tables
+	taskset -c 0 $(PY) -m jalstimsizer.cli speed $(BLOCK)
+
 # ---- Views -------------------------------------------------------------------
 netlist: setup
 	$(PY) -m jalstimsizer.cli netlist $(BLOCK)
@@ -78,7 +83,8 @@ train: setup
 	$(PY) -m jalstimsizer.cli train
 
 # ---- Checks ------------------------------------------------------------------
-signoff: all
+# The swap_gmid_axes fault runs tests/test_prediction.py, which reads the tables.
+signoff: all tables
 	signoff run signoff/stim_driver.toml
 
 # ---- Layout checks -----------------------------------------------------------

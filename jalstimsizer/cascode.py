@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .benches import CHECKOUT, bench_values, deck_text
 from .gmid import run_ngspice
 from .kit import TRANSISTORS, SizesError, model_library, read_sizes
 from .netlist import render, template
@@ -19,6 +20,10 @@ from .ripple import ripple_ua
 
 STEPS = 5
 LIMITS = "signoff/stim_driver.limits.toml"
+
+# The driver's conditions, read at import from the checkout that holds the
+# package wherever the caller starts
+VALUES = bench_values(CHECKOUT / "blocks" / "stim_driver")
 
 # name, process, temperature, VDD
 CORNERS = (
@@ -30,7 +35,7 @@ CORNERS = (
 # Region 1 top in the ripple bench's order: 8 points at 100 kHz, then 8 at 25 MHz
 SLOW_POINT, FAST_POINT = 1, 9
 POINTS = 16
-RIPPLE_PP = 0.42
+RIPPLE_PP = VALUES["ripple_pp"]
 
 HEADER = """* cascode study at {corner}
 .lib {library} {process}
@@ -39,16 +44,18 @@ HEADER = """* cascode study at {corner}
 .param vdd={vdd}
 """
 
-# The driver at the region 1 top, with an ammeter in series with RL
-STAND = """Vcc  vcc  0 dc 5.04 {vcc_wave}
-Vdd  vdd  0 {vdd}
-Vst  vst  0 {vdd}
-Iref vdd  iref 2u
+# The driver at the region 1 top, with an ammeter in series with RL. The
+# conditions go in as numbers, because callers format the stand again inside
+# decks of their own.
+STAND = """Vcc  vcc  0 dc {region1_vcc:g} {{vcc_wave}}
+Vdd  vdd  0 {{vdd}}
+Vst  vst  0 {{vdd}}
+Iref vdd  iref {iref_a:g}
 Xdut vcc vdd 0 vst iref vro1 vro2 stim_driver
 Vsense vro2 sense dc 0
-Rl   sense 0 133k
+Rl   sense 0 {region1_high:g}
 Cl   vro2 0 5p
-"""
+""".format(**VALUES)
 
 # Output admittance: VCC quiet and the electrode held at its operating point
 # by the ammeter, which drives 1 V AC. The operating point is kept in a
@@ -62,8 +69,8 @@ alter vsense ac = 1
 ac lin 1 {frequency} {frequency}
 """
 
-# The gate lag term is the output devices' current for 0.42 V at 100 kHz from
-# their gate-source voltage alone.
+# The gate lag term is the output devices' current for the ripple at 100 kHz
+# from their gate-source voltage alone.
 SMALL_SIGNAL = STAND + """.control
 save all @m.xdut.xmp1_1.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xdut.xmp2_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 + @m.xdut.xmp2_1.msky130_fd_pr__pfet_g5v0d10v5[vth]
@@ -76,7 +83,7 @@ set gm_output = "$&gm_output"
 * Gate lag at 100 kHz
 alter vcc ac = 1
 ac lin 1 100e3 100e3
-let lag_ua = $gm_output * mag(v(vcc) - v(xdut.pg)) * 0.42 * 1e6
+let lag_ua = $gm_output * mag(v(vcc) - v(xdut.pg)) * {ripple_pp:g} * 1e6
 print lag_ua
 
 * Output resistance
@@ -86,8 +93,8 @@ print rout_mohm
 * Cascode margin at the region 1 trough
 alter vsense ac = 0
 alter vsense dc = 0
-alter rl = 133e3
-alter vcc dc = 4.83
+alter rl = {region1_high:g}
+alter vcc dc = {region1_trough:g}
 op
 let margin_mv = (v(xdut.n1) - v(xdut.n2) - abs(@m.xdut.xmp2_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])) * 1e3
 let threshold_v = abs(@m.xdut.xmp2_1.msky130_fd_pr__pfet_g5v0d10v5[vth])
@@ -139,7 +146,7 @@ def figure(text, name, where):
 
 def small_signal(folder, header, vdd, units):
     """Gate lag, output resistance, cascode margin and threshold at one corner."""
-    deck = SMALL_SIGNAL.format(vdd=vdd, vcc_wave="ac 0", units=units)
+    deck = SMALL_SIGNAL.format(vdd=vdd, vcc_wave="ac 0", units=units, **VALUES)
     text = run(Path(folder), header + deck)
     return {name: figure(text, name, folder) for name in ("lag_ua", "rout_mohm", "margin_mv", "threshold_v")}
 
@@ -179,7 +186,7 @@ def ripple_limit(path=LIMITS):
 def study(block="blocks/stim_driver", build="build/cascode", jobs=2, echo=print):
     block = Path(block)
     sizes = read_sizes(block / "sizes.toml")
-    bench = (block / "benches" / "ripple.sp").read_text()
+    bench = deck_text(block / "benches" / "ripple.sp")
     build = Path(build)
     sized = sizes["device"]["pmos_cascode"]["l"]
     work = [(length, corner) for corner in CORNERS for length in lengths(sized)]

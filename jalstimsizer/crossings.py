@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .benches import deck_text
 from .gmid import run_ngspice
 from .kit import SizesError, corner_header, read_toml
 from .netlist import template
@@ -257,7 +258,7 @@ def simulate(deck, folder, name):
 def run_bench(build, case, bench, netlist, options, bench_dir=BENCH_DIR):
     folder = Path(build) / case.name / bench
     header = corner_header(case.process, case.temp, case.vdd, netlist, case.res, case.cap, options)
-    text = simulate(header + (Path(bench_dir) / f"{bench}.sp").read_text(), folder, bench)
+    text = simulate(header + deck_text(Path(bench_dir) / f"{bench}.sp"), folder, bench)
     where = f"{case.name} {bench}"
 
     if bench == "load":

@@ -9,16 +9,17 @@ from pathlib import Path
 
 import numpy as np
 
+from .benches import bench_values, deck_text
 from .crossings import CASES, extracted, simulate, spice_options
 from .kit import corner_header
 from .netlist import template
 from .waves import WaveError, edges, reduce_traces
 
-BENCH = "blocks/stim_driver/benches/latch.sp"
+BLOCK = "blocks/stim_driver"
+BENCH = f"{BLOCK}/benches/latch.sp"
 # The cross corners at -25 C, where the switch at VDD 1.60 V is weakest
 # against the latch PMOS that holds its node (architecture Sect. 2.5)
 CASE_NAMES = ("sf_cold", "fs_cold")
-POINTS = ((4.83, 133e3), (9.63, 250e3))
 JOBS = 2
 
 
@@ -77,13 +78,21 @@ class Flip:
     fall: float
 
 
-def run_case(case, netlist, build, options, bench):
+def bench_points(block=BLOCK):
+    """VCC and RL of the bench's points in its order: the region 1 trough with
+    the region 1 top load, and the highest VCC with the region 4 top load."""
+    values = bench_values(block)
+    return ((values["region1_trough"], values["region1_high"]), (values["vcc_max"], values["region4_high"]))
+
+
+def run_case(case, netlist, build, options, bench, block=BLOCK):
     folder = Path(build) / case.name
     header = corner_header(case.process, case.temp, case.vdd, netlist, case.res, case.cap, options)
-    simulate(header + Path(bench).read_text(), folder, "latch")
-    found = reduce_traces(folder, "latch", len(POINTS), ("vst_v", "lsa_v", "lsb_v"), flip_times, LatchError)
+    simulate(header + deck_text(bench), folder, "latch")
+    points = bench_points(block)
+    found = reduce_traces(folder, "latch", len(points), ("vst_v", "lsa_v", "lsb_v"), flip_times, LatchError)
     results = []
-    for (vcc, _), flips in zip(POINTS, found):
+    for (vcc, _), flips in zip(points, found):
         rise = max(seconds for rising, seconds in flips if rising)
         fall = max(seconds for rising, seconds in flips if not rising)
         results.append(Flip(case.name, vcc, rise, fall))

@@ -39,6 +39,8 @@ def blend(quantity, first, second, share):
     the current by a factor, not an amount: near threshold one step of VSB
     can divide it by eight, where a straight line between the steps reads it
     half again too high."""
+    if isinstance(share, float) and share == 0.0:
+        return first
     straight = first + share * (second - first)
     if quantity not in GEOMETRIC:
         return straight
@@ -125,6 +127,9 @@ class Table:
             self.values[quantity] = values.reshape(shape)
         self.knots = {axis: np.log(values) if axis == "l" else values for axis, values in self.axes.items()}
         self.spans = {axis: [float(value) for value in knots] for axis, knots in self.knots.items()}
+        self.limits = {axis: (float(values[0]) - EDGE, float(values[-1]) + EDGE) for axis, values in self.axes.items()}
+        self.corner_numbers = {corner: number for number, corner in enumerate(self.corners)}
+        self.planes = {}
 
     @classmethod
     def read(cls, path, name):
@@ -141,10 +146,11 @@ class Table:
 
     # ---- Lookups -------------------------------------------------------------
     def corner_index(self, corner):
-        if corner not in self.corners:
+        number = self.corner_numbers.get(corner)
+        if number is None:
             raise TableError(f"table of {self.name} has no corner {corner!r}; it holds "
                              f"{', '.join(self.corners)}")
-        return self.corners.index(corner)
+        return number
 
     def points(self, l, vsb, vds, vgs):
         query = dict(zip(AXES, np.broadcast_arrays(*(np.asarray(value, dtype=float)
@@ -198,25 +204,42 @@ class Table:
         return index, (value - grid[index]) / (grid[index + 1] - grid[index])
 
     def inside(self, axis, value):
-        low, high = self.axes[axis][0], self.axes[axis][-1]
-        if not low - EDGE <= value <= high + EDGE:
+        low, high = self.limits[axis]
+        if not low <= value <= high:
             raise TableError(f"{self.name}: {axis} = {value:g} {UNITS[axis]} is outside the "
-                             f"table's {low:g} to {high:g} {UNITS[axis]}")
+                             f"table's {low + EDGE:g} to {high - EDGE:g} {UNITS[axis]}")
+
+    def lengths(self, l):
+        """The L planes that bracket a length with their weights; a length on
+        the grid, as the study's are, takes one plane."""
+        planes = self.planes.get(l)
+        if planes is None:
+            planes = self.planes[l] = self.length_planes(l)
+        return planes
+
+    def length_planes(self, l):
+        length, along = self.bracket("l", l)
+        if along == 0.0:
+            return ((length, 1.0),)
+        if along == 1.0:
+            return ((length + 1, 1.0),)
+        return ((length, 1 - along), (length + 1, along))
 
     def point(self, quantity, corner, values):
         for axis, value in zip(AXES, values):
             self.inside(axis, value)
         grid = self.values[quantity][self.corner_index(corner)]
-        (length, along), (body, share), (drain, across), (gate, up) = (
-            self.bracket(axis, value) for axis, value in zip(AXES, values))
-        planes = []
-        for side in (body, body + 1):
-            total = 0.0
-            for offset_l, weight_l in ((0, 1 - along), (1, along)):
-                for offset_d, weight_d in ((0, 1 - across), (1, across)):
-                    row = grid[length + offset_l, side, drain + offset_d]
-                    total += weight_l * weight_d * (row[gate] * (1 - up) + row[gate + 1] * up)
-            planes.append(total)
+        planes_l = self.lengths(values[0])
+        (body, share), (drain, across), (gate, up) = (
+            self.bracket(axis, value) for axis, value in zip(AXES[1:], values[1:]))
+        planes = [0.0, 0.0]
+        # One slice of the two body planes, two drain rows and two gate
+        # columns for each length plane, read as plain floats
+        for length, weight_l in planes_l:
+            for side, rows in enumerate(grid[length, body:body + 2, drain:drain + 2, gate:gate + 2].tolist()):
+                (low_low, low_high), (high_low, high_high) = rows
+                planes[side] += weight_l * ((1 - across) * (low_low * (1 - up) + low_high * up)
+                                            + across * (high_low * (1 - up) + high_high * up))
         first, second = planes
         if quantity in GEOMETRIC and first > 0 and second > 0:
             return first * (second / first) ** share
@@ -228,26 +251,28 @@ class Table:
             if name != axis:
                 self.inside(name, value)
         grid = self.values[quantity][self.corner_index(corner)]
-        length, along = self.bracket("l", values[0])
+        planes_l = self.lengths(values[0])
         body, share = self.bracket("vsb", values[1])
         other = "vgs" if axis == "vds" else "vds"
         fixed, across = self.bracket(other, values[AXES.index(other)])
-        planes = []
-        for side in (body, body + 1):
-            total = 0.0
-            for offset_l, weight_l in ((0, 1 - along), (1, along)):
-                for offset_f, weight_f in ((0, 1 - across), (1, across)):
-                    row = (grid[length + offset_l, side, :, fixed + offset_f] if axis == "vds"
-                           else grid[length + offset_l, side, fixed + offset_f, :])
-                    total = total + weight_l * weight_f * row
-            planes.append(total)
-        return blend(quantity, *planes, share)
+        total = 0.0
+        for length, weight_l in planes_l:
+            block = (grid[length, body:body + 2, :, fixed:fixed + 2] if axis == "vds"
+                     else grid[length, body:body + 2, fixed:fixed + 2, :].transpose(0, 2, 1))
+            total = total + weight_l * (block[..., 0] * (1 - across) + block[..., 1] * across)
+        return blend(quantity, total[0], total[1], share)
 
     def lookup(self, quantity, *, corner, l, vgs, vds, vsb):
         """quantity at the given point; a scalar for scalar axes, else an array."""
         values = (l, vsb, vds, vgs)
-        single = all(isinstance(value, (int, float)) for value in values)
-        scalars = all(isinstance(value, (int, float)) for value in (l, vsb))
+        scalars = isinstance(l, (int, float)) and isinstance(vsb, (int, float))
+        single = scalars and isinstance(vds, (int, float)) and isinstance(vgs, (int, float))
+        if single and quantity == "id_w":
+            return self.point("id", corner, values) / self.w
+        if single and quantity in QUANTITIES:
+            return self.point(quantity, corner, values)
+        if scalars and quantity == "id_w" and vds is self.axes["vds"] and isinstance(vgs, (int, float)):
+            return self.line("id", corner, values, "vds") / self.w
         axis = None
         if scalars and vgs is self.axes["vgs"] and isinstance(vds, (int, float)):
             axis = "vgs"

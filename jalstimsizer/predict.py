@@ -14,7 +14,6 @@ from .lookup import Tables
 
 CORNER = "tt"
 VDD = 1.8
-IREF = 2e-6
 
 # One AC point, low enough that every capacitance is open
 FREQUENCY = 10.0
@@ -204,11 +203,11 @@ def leg_nodes(g, leg, gate, current):
 
 
 def predict(case):
-    g, vcc, load = case.g, case.vcc, case.load
+    g, vcc, load, iref = case.g, case.vcc, case.load, case.conditions.iref
     # The equations' solvers raise a bare ValueError where they find no root.
     try:
-        branch = on_state(g, case.conditions, CORNER, vcc, load, case.tap, iref=IREF, vdd=VDD)
-        gate = mirror_gate(g, CORNER, IREF, VDD)
+        branch = on_state(g, case.conditions, CORNER, vcc, load, case.tap, iref=iref, vdd=VDD)
+        gate = mirror_gate(g, CORNER, iref, VDD)
     except SizesError:
         raise
     except ValueError as error:
@@ -217,7 +216,7 @@ def predict(case):
 
     nodes = {"vcc": vcc, "vss": 0.0, "tap": case.tap, "iref": gate,
              **{name: branch.nodes[name] for name in NODES}}
-    for leg, current in (("r", IREF), ("o", branch.diode), ("c", branch.bias)):
+    for leg, current in (("r", iref), ("o", branch.diode), ("c", branch.bias)):
         _, middle, low = LEGS[leg]
         nodes[middle], nodes[low] = leg_nodes(g, leg, gate, current)
     rout, gm_id = small_signal(g, nodes, case.conditions.sense)
@@ -290,8 +289,8 @@ def simulate(case, folder):
     corner = read_grid().corner(CORNER)
     lines, names = measures(case.g, case.tap_name)
     deck = DECK.format(block=netlist.stem, vcc=case.vcc, load=case.load, library=model_library(),
-                       process=corner.process, netlist=netlist.resolve(), temp=corner.temp, vdd=VDD, iref=IREF,
-                       measures=lines, frequency=FREQUENCY)
+                       process=corner.process, netlist=netlist.resolve(), temp=corner.temp, vdd=VDD,
+                       iref=case.conditions.iref, measures=lines, frequency=FREQUENCY)
     text, log = run_deck(deck, folder)
     values = figures(text, [*names, "rout", "vcc_on", "vcc_off"], log)
 
@@ -343,7 +342,7 @@ def report(comparison):
     case = comparison.setup
     lines = [
         f"Headroom equations against ngspice at {CORNER}, VCC {case.vcc:g} V, RL {case.load / 1e3:g} kOhm, "
-        f"VDD {VDD:g} V, IREF {IREF * 1e6:g} uA, VST high but for the VCC current with VST low, an "
+        f"VDD {VDD:g} V, IREF {case.conditions.iref * 1e6:g} uA, VST high but for the VCC current with VST low, an "
         f"operating point with VST driven low. Nodes under VCC are given as their drop from it.",
         "",
         "| figure | unit | predicted | tables at ngspice's nodes | simulated | ratio | ratio at ngspice's nodes |",

@@ -2,7 +2,10 @@
 # size.py    Seeded study of a block's sizes on the gm/ID tables
 # ------------------------------------------------------------------------------
 
+import math
+import multiprocessing
 import time
+from contextlib import nullcontext
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,6 +18,11 @@ from .lookup import Tables
 # Area and violation of a trial whose equations have no solution
 UNSOLVED_AREA = 1e12
 UNSOLVED = 1e3
+
+# Trials asked of the sampler before any of them is told. The batch is fixed,
+# whatever the number of workers, so that a seed gives the same trials on
+# every machine.
+BATCH = 4
 
 
 class SizingError(SizesError):
@@ -29,10 +37,16 @@ class Trial:
     figures: dict = field(default_factory=dict)
     sizes: dict = None
     error: str = ""
+    choice: dict = None
 
     @property
     def feasible(self):
         return bool(self.constraints) and all(value <= 0 for value in self.constraints.values())
+
+    @property
+    def whole(self):
+        """Judged, and not passed over for a box that cannot be chosen."""
+        return self.figures.get("whole", True) and not self.error
 
     def worst(self):
         return max(self.constraints.items(), key=lambda item: item[1]) if self.constraints else ("", 0.0)
@@ -52,44 +66,100 @@ class Sizing:
 # Study
 # ==============================================================================
 
-def study(design, trials, seed, evaluate, names, first=None, echo=print):
-    """A TPE study with a fixed seed and trial count over the design's
-    variables, whose first trial may be given; evaluate turns a choice into
-    (sizes, measure). Every trial in order."""
+# The evaluation of the study in progress, which forked workers inherit
+WORK = {}
+
+
+def judged(task):
+    """One trial judged by the study's evaluation; equations with no
+    solution give a trial that misses every constraint."""
+    number, choice, bound = task
+    evaluate, names = WORK["evaluate"], WORK["names"]
+    # The equations' solvers raise a bare ValueError where they find no root,
+    # and the design code a SizesError, which is one too.
+    try:
+        sizes, measure = evaluate(choice, number, bound)
+        return Trial(number, measure.area, measure.constraints, measure.figures, sizes, choice=choice)
+    except ValueError as error:
+        return Trial(number, UNSOLVED_AREA, dict.fromkeys(names, UNSOLVED), error=str(error), choice=choice)
+
+
+def study(suggest, trials, seed, evaluate, names, first=None, echo=print, jobs=1, keep=None):
+    """A TPE study with a fixed seed and trial count, whose first trial may be
+    given; suggest turns an Optuna trial into a choice and evaluate a choice,
+    its number and a bound on the box into (sizes, measure). The trials are
+    asked in batches and judged by up to jobs forked workers. Once keep
+    trials meet every constraint, a trial whose box is larger than all of
+    them cannot be a candidate, and its bound lets the evaluation pass it
+    over. Every trial in order."""
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     optimiser = optuna.create_study(direction="minimize", sampler=optuna.samplers.TPESampler(seed=seed))
     if first:
         optimiser.enqueue_trial(first)
     found = []
+    WORK.update(evaluate=evaluate, names=names)
+    workers = multiprocessing.get_context("fork").Pool(min(jobs, BATCH)) if jobs > 1 else nullcontext()
+    with workers as pool:
+        while len(found) < trials:
+            asked = [optimiser.ask() for _ in range(min(BATCH, trials - len(found)))]
+            chosen = candidates(found, keep) if keep else []
+            bound = chosen[-1].area if keep and len(chosen) == keep else math.inf
+            tasks = [(trial.number, suggest(trial), bound) for trial in asked]
+            results = pool.map(judged, tasks) if pool else [judged(task) for task in tasks]
+            for trial, result in zip(asked, results):
+                for name in names:
+                    trial.set_constraint(name, result.constraints[name])
+                optimiser.tell(trial, result.area)
+                found.append(result)
+                best = min((item.area for item in found if item.feasible), default=None)
+                name, value = result.worst()
+                state = ("not judged, its box above the candidates'" if not result.whole and not result.error
+                         else "meets every constraint" if result.feasible else f"misses {name} by {value:.3g}")
+                echo(f"trial {result.number + 1:>3}/{trials}: "
+                     + (f"no solution ({result.error})" if result.error else f"area {result.area:7.0f} um2, {state}")
+                     + (f"; best {best:.0f} um2" if best is not None else ""))
+    WORK.clear()
+    return found
 
-    def objective(trial):
-        choice = design.suggest(trial)
-        # The equations' solvers raise a bare ValueError where they find no
-        # root, and the design code a SizesError, which is one too.
-        try:
-            sizes, measure = evaluate(choice, trial.number)
-            result = Trial(trial.number, measure.area, measure.constraints, measure.figures, sizes)
-        except ValueError as error:
-            result = Trial(trial.number, UNSOLVED_AREA, dict.fromkeys(names, UNSOLVED), error=str(error))
-        for name in names:
-            trial.set_constraint(name, result.constraints[name])
-        found.append(result)
-        best = min((item.area for item in found if item.feasible), default=None)
-        name, value = result.worst()
-        state = "meets every constraint" if result.feasible else f"misses {name} by {value:.3g}"
-        echo(f"trial {trial.number + 1:>3}/{trials}: "
-             + (f"no solution ({result.error})" if result.error else f"area {result.area:7.0f} um2, {state}")
-             + (f"; best {best:.0f} um2" if best is not None else ""))
-        return result.area
 
-    optimiser.optimize(objective, n_trials=trials)
+def polish(trials, neighbours, evaluate, names, echo=print, jobs=1, most=96):
+    """A descent from the smallest trial that meets every constraint: each
+    step judges every neighbour of the present sizing that the design
+    offers, and moves to the smallest that meets every constraint in a
+    smaller box, until none does or most trials are spent. The trials judged,
+    numbered on from the study's."""
+    feasible = [trial for trial in trials if trial.feasible and trial.whole]
+    if not feasible:
+        return []
+    present = min(feasible, key=lambda trial: (trial.area, trial.number))
+    number, found, seen = len(trials), [], {repr(trial.choice) for trial in trials}
+    WORK.update(evaluate=evaluate, names=names)
+    workers = multiprocessing.get_context("fork").Pool(jobs) if jobs > 1 else nullcontext()
+    with workers as pool:
+        while len(found) < most:
+            moves = [move for move in neighbours(present.choice) if repr(move) not in seen]
+            moves = moves[:most - len(found)]
+            if not moves:
+                break
+            seen.update(repr(move) for move in moves)
+            tasks = [(number + index, move, present.area) for index, move in enumerate(moves)]
+            results = pool.map(judged, tasks) if pool else [judged(task) for task in tasks]
+            number += len(moves)
+            found += results
+            better = [trial for trial in results if trial.feasible and trial.whole and trial.area < present.area]
+            if not better:
+                break
+            present = min(better, key=lambda trial: (trial.area, trial.number))
+            echo(f"polish: trial {present.number + 1}, area {present.area:7.0f} um2, after {len(found)} trials")
+    WORK.clear()
     return found
 
 
 def candidates(trials, count):
     """The smallest trials that meet every constraint, each sizing once."""
     chosen, seen = [], set()
-    for trial in sorted((trial for trial in trials if trial.feasible), key=lambda item: (item.area, item.number)):
+    for trial in sorted((trial for trial in trials if trial.feasible and trial.whole),
+                        key=lambda item: (item.area, item.number)):
         key = repr(trial.sizes)
         if key not in seen:
             seen.add(key)
@@ -153,14 +223,18 @@ def size(block_dir, tables, trials=None, seed=None, build="build/size", out=None
     echo("headroom: searching the ladder for the start sizes")
     start = {**start, "ladder": design.search_ladder(start, tables, conditions)}
 
-    def evaluate(choice, number):
+    def evaluate(choice, number, bound):
         sizes = design.sizes_for(start, tables, conditions, choice)
-        return sizes, design.measure(sizes, tables, conditions, limits, plan)
+        return sizes, design.measure(sizes, tables, conditions, limits, plan, bound=bound)
 
     first = design.start_choice(start, tables, conditions)
+    ratios = design.mirror_ratios(start, conditions)
     began = time.monotonic()
-    found = study(design, trials, seed, evaluate, design.CONSTRAINTS, first, echo)
-    echo(f"study: {trials} trials in {time.monotonic() - began:.0f} s")
+    found = study(lambda trial: design.suggest(trial, ratios), trials, seed, evaluate, design.CONSTRAINTS,
+                  first, echo, jobs, design.CANDIDATES)
+    polished = polish(found, design.neighbours, evaluate, design.CONSTRAINTS, echo, jobs, design.POLISH)
+    echo(f"study: {trials} trials and {len(polished)} of the polish in {time.monotonic() - began:.0f} s")
+    found = found + polished
     best = candidates(found, design.CANDIDATES)
     if not best:
         name, value = min((trial.worst() for trial in found), key=lambda item: item[1])
@@ -234,26 +308,31 @@ def benchmark(block_dir, tables, trials=None, seed=None, build="build/size_bench
     start = {**start, "ladder": design.search_ladder(start, tables, conditions)}
     rows = []
 
-    def on_tables(choice, number):
+    def on_tables(choice, number, bound):
         sizes = design.sizes_for(start, tables, conditions, choice)
-        return sizes, design.measure(sizes, tables, conditions, limits, plan)
+        return sizes, design.measure(sizes, tables, conditions, limits, plan, bound=bound)
 
     began = time.monotonic()
     first = design.start_choice(start, tables, conditions)
-    found = study(design, trials, seed, on_tables, design.CONSTRAINTS, first, echo)
+    ratios = design.mirror_ratios(start, conditions)
+
+    def suggest(trial):
+        return design.suggest(trial, ratios)
+
+    found = study(suggest, trials, seed, on_tables, design.CONSTRAINTS, first, echo, jobs, design.CANDIDATES)
     best, runs = first_holding(design, block_dir, found, build / "tables", jobs, echo)
     rows.append(("tables", runs, time.monotonic() - began, best))
 
     spent = []
 
-    def in_ngspice(choice, number):
+    def in_ngspice(choice, number, bound):
         sizes = design.sizes_for(start, tables, conditions, choice)
         misses, figures = design.verify(block_dir, sizes, build / "ngspice" / f"trial_{number + 1}", jobs, echo)
         spent.append(figures["runs"])
         return sizes, design.Measure(design.drawn_area(sizes, plan), {"rows": float(len(misses))}, {})
 
     began = time.monotonic()
-    found = study(design, trials, seed, in_ngspice, ("rows",), first, echo)
+    found = study(suggest, trials, seed, in_ngspice, ("rows",), first, echo)
     best = min((trial for trial in found if trial.feasible), key=lambda trial: trial.area, default=None)
     rows.append(("ngspice in the loop", sum(spent), time.monotonic() - began, best))
 
@@ -266,3 +345,49 @@ def benchmark(block_dir, tables, trials=None, seed=None, build="build/size_bench
     text = "\n".join(lines) + "\n"
     echo(text)
     return rows, text
+
+
+# ==============================================================================
+# Study speed
+# ==============================================================================
+
+def speed(block_dir, tables, trials=None, seed=None, echo=print):
+    """The study on the tables in this one process, timed by its processor
+    time: the trials, the seconds, the trials a second, how many meet every
+    constraint and the smallest of those."""
+    block_dir = Path(block_dir)
+    design = load(block_dir.name)
+    tables = Tables(tables) if isinstance(tables, (str, Path)) else tables
+    trials = design.TRIALS if trials is None else trials
+    seed = design.SEED if seed is None else seed
+    start = design.start_sizes(block_dir)
+    conditions = design.read_conditions(block_dir)
+    limits = design.study_limits(block_dir)
+    plan = design.floorplan(block_dir)
+    start = {**start, "ladder": design.search_ladder(start, tables, conditions)}
+    ratios = design.mirror_ratios(start, conditions)
+
+    def evaluate(choice, number, bound):
+        sizes = design.sizes_for(start, tables, conditions, choice)
+        return sizes, design.measure(sizes, tables, conditions, limits, plan, bound=bound)
+
+    first = design.start_choice(start, tables, conditions)
+    began = time.process_time()
+    found = study(lambda trial: design.suggest(trial, ratios), trials, seed, evaluate, design.CONSTRAINTS,
+                  first, echo, jobs=1, keep=design.CANDIDATES)
+    seconds = time.process_time() - began
+    feasible = [trial for trial in found if trial.feasible and trial.whole]
+    best = min(feasible, key=lambda trial: trial.area, default=None)
+    return {"trials": trials, "seed": seed, "seconds": seconds, "rate": trials / seconds,
+            "feasible": len(feasible), "best": best}
+
+
+def speed_report(result, block_dir):
+    best = result["best"]
+    area = f"{best.area:.0f} um2 (trial {best.number + 1})" if best else "none"
+    return "\n".join([
+        f"<!-- generated by jalstimsizer speed {block_dir}; do not edit -->",
+        f"| trials | seed | processor time (s) | trials a second | meet every constraint | smallest box |",
+        "| ---: | ---: | ---: | ---: | ---: | ---: |",
+        f"| {result['trials']} | {result['seed']} | {result['seconds']:.1f} | {result['rate']:.3f} | "
+        f"{result['feasible']} | {area} |", ""])

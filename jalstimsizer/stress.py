@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .benches import deck_text
 from .gmid import open_raw, run_ngspice
 from .kit import MODEL_PREFIX, PASSIVE_RATINGS, RATINGS, TRANSISTORS, WELL_RATING, SizesError
 
@@ -258,7 +259,7 @@ def read_bench(path, cell):
     path = Path(path)
     if not path.is_file():
         raise StressError(f"stress deck {path} is missing")
-    title, _, body = path.read_text().partition("\n")
+    title, _, body = deck_text(path).partition("\n")
     instances = []
     for _, line in logical_lines(body):
         words = line.lower().split()

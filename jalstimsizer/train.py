@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .benches import CHECKOUT, bench_values, deck_text
 from .crossings import extracted, spice_options
 from .gmid import run_ngspice
 from .idle import idle_voltage
@@ -37,10 +38,16 @@ class Point:
     rl: float
 
 
-POINTS = (
-    Point("region1_top", 5.04, 133e3),
-    Point("region4_top", 9.36, 250e3),
-)
+def region_tops(block):
+    """The region 1 and region 4 tops of a block's conditions."""
+    values = bench_values(block)
+    return tuple(Point(f"region{region}_top", values[f"region{region}_vcc"], values[f"region{region}_high"])
+                 for region in (1, 4))
+
+
+# Read at import from the checkout that holds the package, so that the points
+# do not depend on the folder that the caller starts in.
+POINTS = region_tops(CHECKOUT / "blocks" / "stim_driver")
 
 
 class TrainError(WaveError):
@@ -119,10 +126,16 @@ class Result:
         return max(pulse.charge for pulse in self.pulses)
 
     @property
+    def charge_offset(self):
+        """Signed part by which the furthest charge differs from the first pulse's current times WIDTH."""
+        expected = self.first * WIDTH
+        furthest = max((pulse.charge for pulse in self.pulses), key=lambda charge: abs(charge - expected))
+        return (furthest - expected) / expected
+
+    @property
     def charge_gap(self):
         """Largest part by which a charge differs from the first pulse's current times WIDTH."""
-        expected = self.first * WIDTH
-        return max(abs(pulse.charge - expected) for pulse in self.pulses) / expected
+        return abs(self.charge_offset)
 
 
 def with_params(text, **values):
@@ -148,7 +161,7 @@ def run_point(build, point, netlist, options, pulse_count=PULSES, deck=DECK):
     if folder.exists():
         shutil.rmtree(folder)
     process, temp, vdd = CORNER
-    bench = with_params(Path(deck).read_text(), vcc_v=f"{point.vcc:g}", rl=f"{point.rl:g}", pulses=pulse_count)
+    bench = with_params(deck_text(deck), vcc_v=f"{point.vcc:g}", rl=f"{point.rl:g}", pulses=pulse_count)
 
     started = time.monotonic()
     code, log = run_ngspice(corner_header(process, temp, vdd, netlist, options=options) + bench,
@@ -183,7 +196,8 @@ def write_report(results, out, table, command, netlist):
                  for index, pulse in enumerate(result.pulses)]
     Path(table).write_text("\n".join(rows) + "\n")
 
+    offset = max((result.charge_offset for result in results), key=abs)
     text = template("pulse_train.md.j2").render(
-        results=results, charge_gap=max(result.charge_gap for result in results), corner=CORNER, command=command, netlist=netlist, table=table, date=date)
+        results=results, charge_offset=offset, corner=CORNER, command=command, netlist=netlist, table=table, date=date)
     Path(out).write_text(text)
     return Path(out), Path(table)

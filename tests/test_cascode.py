@@ -91,8 +91,8 @@ dc vsense $low $high 0.05
 let rout_mohm = 0.05 / abs(i(vsense)[1] - i(vsense)[0]) / 1e6
 print rout_mohm
 
-alter rl = 133e3
-alter vcc dc = 4.83
+alter rl = {load:g}
+alter vcc dc = {trough:g}
 op
 let cascode_source = v(xdut.n1)
 let cascode_drain = v(xdut.n2)
@@ -104,15 +104,17 @@ print cascode_source cascode_drain cascode_gate
 
 
 @pytest.fixture(scope="module")
-def both(root, tmp_path_factory):
+def both(root, tmp_path_factory, bench_parameters):
     sizes = read_sizes(root / "blocks/stim_driver/sizes.toml")
     netlist = root / "blocks/stim_driver/stim_driver.spice"
     units = sizes["output"]["output_m"]
     study_folder = tmp_path_factory.mktemp("cascode")
     second_folder = tmp_path_factory.mktemp("second")
     (second_folder / ".spiceinit").write_text(SPICEINIT)
-    deck = SECOND.format(library=model_library(), netlist=netlist, units=units,
-                         stand=STAND.format(vdd=1.8, vcc_wave="sin(5.04 0.21 100k)"))
+    values = bench_parameters
+    wave = f"sin({values['region1_vcc']:g} {values['ripple_pp'] / 2:g} 100k)"
+    deck = SECOND.format(library=model_library(), netlist=netlist, units=units, load=values["region1_high"],
+                         trough=values["region1_trough"], stand=STAND.format(vdd=1.8, vcc_wave=wave))
     (second_folder / "second.sp").write_text(deck)
 
     def second():
@@ -142,12 +144,12 @@ def test_gate_lag_matches_transient(both):
 
 
 @pytest.fixture(scope="module")
-def cascode_bias(both, root, tables):
+def cascode_bias(both, root, tables, bench_parameters):
     _, text = both
     sizes = read_sizes(root / "blocks/stim_driver/sizes.toml")
     source, drain, gate = (printed(text, name) for name in ("cascode_source", "cascode_drain", "cascode_gate"))
     point = dict(device="pfet_g5v0d10v5", corner="tt", l=sizes["device"]["pmos_cascode"]["l"],
-                 vgs=source - gate, vds=source - drain, vsb=4.83 - source)
+                 vgs=source - gate, vds=source - drain, vsb=bench_parameters["region1_trough"] - source)
     return point, tables
 
 

@@ -145,8 +145,8 @@ def test_missing_vector_fails(tmp_path):
 # 1 mS pull-down, 100 kOhm and RL in parallel.
 
 
-def test_bench_reads_the_held_voltage(cases, tmp_path):
+def test_bench_reads_the_held_voltage(cases, tmp_path, bench_parameters):
     run_on_stand_in("idle", cases / "stand_in_idle.spice", tmp_path)
-    loads = [250e3, 1e9] * 4
+    loads = [bench_parameters["region4_high"], 1e9] * 4
     expected = [10e-6 / (1e-3 + 1 / 100e3 + 1 / load) * 1e3 for load in loads]
     assert electrode_mv(tmp_path, 8) == pytest.approx(expected, rel=2e-3)

@@ -201,9 +201,9 @@ def measured(root, sizes, tables, conditions):
 # the constraint at zero must flip its sign.
 @pytest.mark.parametrize("name, limit", [("overhead", "overhead"), ("idle", "idle"), ("pullup", "settling")])
 @pytest.mark.parametrize("share, holds", [(1.02, True), (0.98, False)])
-def test_constraint_at_its_limit(measured, sizes, tables, conditions, name, limit, share, holds):
+def test_constraint_at_its_limit(measured, conditions, name, limit, share, holds):
     design, limits, plan, base = measured
     at_zero = limits[limit] * (base.constraints[name] + 1.0)
     moved = {**limits, limit: at_zero * share}
-    result = design.measure(sizes, tables, conditions, moved, plan)
-    assert (result.constraints[name] <= 0) == holds, result.constraints[name]
+    value = design.constraints(base.raw, conditions, moved)[name]
+    assert (value <= 0) == holds, value

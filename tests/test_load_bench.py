@@ -7,6 +7,7 @@ import subprocess
 
 import pytest
 
+from jalstimsizer.benches import deck_text
 from jalstimsizer.kit import model_library
 
 HEADER = """* {title}
@@ -20,13 +21,13 @@ AMMETER = """* load point through an ammeter
 .lib {library} tt
 .include {netlist}
 .temp 27
-Vcc  vcc  0 5.04
+Vcc  vcc  0 {vcc}
 Vdd  vdd  0 1.8
 Vst  vst  0 1.8
-Iref vdd  iref 2u
+Iref vdd  iref {iref}
 Xdut vcc vdd 0 vst iref vro1 vro2 stim_driver
 Vsense vro2 sense 0
-Rl   sense 0 100k
+Rl   sense 0 {load}
 .control
 op
 let ammeter_ua = i(vsense) * 1e6
@@ -51,14 +52,16 @@ def figures(text, name):
 
 
 @pytest.fixture(scope="module")
-def runs(root, tmp_path_factory):
+def runs(root, tmp_path_factory, bench_parameters):
     library = model_library()
     netlist = root / "blocks/stim_driver/stim_driver.spice"
-    bench = (root / "blocks/stim_driver/benches/load.sp").read_text()
+    bench = deck_text(root / "blocks/stim_driver/benches/load.sp")
     folder = tmp_path_factory.mktemp("load")
     bench_out = ngspice(HEADER.format(title="load", library=library, netlist=netlist) + bench, folder)
     second = tmp_path_factory.mktemp("ammeter")
-    ammeter_out = ngspice(AMMETER.format(library=library, netlist=netlist), second)
+    first = {"vcc": bench_parameters["region1_vcc"], "iref": bench_parameters["iref_a"],
+             "load": bench_parameters["region1_low"]}
+    ammeter_out = ngspice(AMMETER.format(library=library, netlist=netlist, **first), second)
     return bench_out, ammeter_out
 
 

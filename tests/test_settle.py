@@ -123,8 +123,8 @@ def test_missing_vector_fails(tmp_path):
 # settles as RL times 5 pF.
 
 
-def test_bench_settles_as_the_electrode_rc(cases, tmp_path):
+def test_bench_settles_as_the_electrode_rc(cases, tmp_path, bench_parameters):
     run_on_stand_in("settle", cases / "stand_in_settle.spice", tmp_path)
-    loads = [100e3, 133e3, 133e3, 168e3, 168e3, 213e3, 213e3, 250e3]
+    loads = [bench_parameters[f"region{region}_{end}"] for region in range(1, 5) for end in ("low", "high")]
     expected = [load * 5e-12 * math.log(10) * 1e6 for load in loads]
     assert t90_us(tmp_path, 8) == pytest.approx(expected, rel=1e-2)

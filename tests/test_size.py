@@ -23,18 +23,21 @@ def sized(root, tables, tmp_path_factory):
     return size(root / BLOCK, tables, build=folder / "build", out=folder / "sizes.toml", echo=lambda text: None)
 
 
-def start_study(root, tables, trials):
+def start_study(root, tables, trials, jobs=1):
     block = root / BLOCK
     start = design.start_sizes(block)
     conditions = design.read_conditions(block)
     limits = design.study_limits(block)
     plan = design.floorplan(block)
 
-    def evaluate(choice, number):
-        sizes = design.sizes_for(start, tables, conditions, choice)
-        return sizes, design.measure(sizes, tables, conditions, limits, plan)
+    ratios = design.mirror_ratios(start, conditions)
 
-    return study(design, trials, design.SEED, evaluate, design.CONSTRAINTS, echo=lambda text: None)
+    def evaluate(choice, number, bound):
+        sizes = design.sizes_for(start, tables, conditions, choice)
+        return sizes, design.measure(sizes, tables, conditions, limits, plan, bound=bound)
+
+    return study(lambda trial: design.suggest(trial, ratios), trials, design.SEED, evaluate,
+                 design.CONSTRAINTS, echo=lambda text: None, jobs=jobs, keep=design.CANDIDATES)
 
 
 # ---- The committed sizes -----------------------------------------------------
@@ -50,10 +53,11 @@ def test_chosen_sizes_hold_every_row(sized):
     assert set(figures) >= {"tt", "slow_cold", "fast_hot"}
 
 
-def test_spread_against_ngspice(sized):
-    """The equations' spread at tt against the verify step's 40 samples."""
-    predicted = sized.chosen.figures["sigma_ua"]["tt"]
-    simulated = sized.verified[-1][2]["tt"]["mismatch.sigma_ua"]
+@pytest.mark.parametrize("corner", ["tt", "slow_cold"])
+def test_spread_against_ngspice(sized, corner):
+    """The equations' spread against the verify step's 40 samples."""
+    predicted = sized.chosen.figures["sigma_ua"][corner]
+    simulated = sized.verified[-1][2][corner]["mismatch.sigma_ua"]
     assert predicted == pytest.approx(simulated, rel=0.25)
 
 
@@ -66,12 +70,13 @@ def test_settling_against_bench(root, sized, tmp_path):
     values = run_bench(tmp_path, case, "settle", netlist, spice_options(root / "signoff/stim_driver.toml"),
                        root / BLOCK / "benches")
     simulated = values["settle.t90_us"][-1]
-    assert sized.chosen.figures["t90_us"] == pytest.approx(simulated, rel=0.25)
+    assert sized.chosen.figures["t90_us"]["slow_cold"] == pytest.approx(simulated, rel=0.25)
 
 
 # ---- Study -------------------------------------------------------------------
 def test_seed_gives_the_same_sizes_twice(root, tables):
-    first, second = (start_study(root, tables, 4) for _ in range(2))
+    """Once in this process and once over two forked workers."""
+    first, second = start_study(root, tables, 5), start_study(root, tables, 5, jobs=2)
     assert [(trial.area, trial.sizes) for trial in first] == [(trial.area, trial.sizes) for trial in second]
 
 

@@ -9,15 +9,14 @@ import subprocess
 import pytest
 
 from jalstimsizer import netlist
+from jalstimsizer.benches import deck_text
 from jalstimsizer.gmid import run_ngspice
 from jalstimsizer.kit import model_library, read_sizes
 from jalstimsizer.supply import supply_figures
 
 LIMITS = {"idle_ua": 5.0, "overhead": 0.35, "off_current_ua": 0.1}
 
-# Points of the bench: every region's VCC with both ends of its load, then 9.63 V
-POINTS = [(5.04, 100e3), (5.04, 133e3), (6.48, 133e3), (6.48, 168e3), (7.92, 168e3), (7.92, 213e3),
-          (9.36, 213e3), (9.36, 250e3), (9.63, 250e3)]
+# The region 4 top, the bench's eighth point
 SUM_POINT = 7
 
 HEADER = """* {title}
@@ -36,7 +35,7 @@ BRANCHES = """* branch currents from VCC at one point
 Vcc  vcc  0 {vcc}
 Vdd  vdd  0 1.8
 Vst  vst  0 1.8
-Iref vdd  iref 2u
+Iref vdd  iref {iref}
 Xdut vcc vdd 0 vst iref vro1 vro2 stim_driver
 Rl   vro2 0 {load}
 .control
@@ -48,6 +47,16 @@ op
 .endc
 .end
 """
+
+
+@pytest.fixture(scope="module")
+def points(bench_parameters):
+    """Every region's VCC with both ends of its load, then the highest VCC with
+    the region 4 top load, in the bench's order."""
+    values = bench_parameters
+    found = [(values[f"region{region}_vcc"], values[f"region{region}_{end}"])
+             for region in range(1, 5) for end in ("low", "high")]
+    return found + [(values["vcc_max"], values["region4_high"])]
 
 
 def simulate(deck, folder):
@@ -74,7 +83,7 @@ def supply_devices(text):
     return paths
 
 
-def branch_sums(text, folder, root, vcc, load):
+def branch_sums(text, folder, root, vcc, load, iref):
     """The sum of every VCC branch current and the electrode current, with VST
     high and then low, from operating points."""
     paths = supply_devices(text)
@@ -86,7 +95,7 @@ def branch_sums(text, folder, root, vcc, load):
         return "\n".join([f"let sum_{state} = {sums}", f"print sum_{state}",
                           f"let electrode_{state} = v(vro2) / {load}", f"print electrode_{state}"])
 
-    log = simulate(BRANCHES.format(library=model_library(), netlist=cell, vcc=vcc, load=load,
+    log = simulate(BRANCHES.format(library=model_library(), netlist=cell, vcc=vcc, load=load, iref=iref,
                                    high=lines("high"), low=lines("low")), folder / "branches")
     return {name: printed(log, name) for name in ("sum_high", "electrode_high", "sum_low", "electrode_low")}
 
@@ -94,7 +103,7 @@ def branch_sums(text, folder, root, vcc, load):
 def bench(text, folder, root, extra=""):
     cell = folder / "stim_driver.spice"
     cell.write_text(text)
-    deck = (root / "blocks/stim_driver/benches/supply.sp").read_text()
+    deck = deck_text(root / "blocks/stim_driver/benches/supply.sp")
     header = HEADER.format(title="supply", library=model_library(), netlist=cell)
     simulate(header + deck.replace(".end\n", extra + ".end\n") if extra else header + deck, folder / "bench")
     return supply_figures(folder / "bench")
@@ -102,17 +111,17 @@ def bench(text, folder, root, extra=""):
 
 # ---- The committed netlist ---------------------------------------------------
 @pytest.fixture(scope="module")
-def design(root, tmp_path_factory):
+def design(root, tmp_path_factory, points, bench_parameters):
     text = (root / "blocks/stim_driver/stim_driver.spice").read_text()
     folder = tmp_path_factory.mktemp("supply")
-    vcc, load = POINTS[SUM_POINT]
-    return bench(text, folder, root), branch_sums(text, folder, root, vcc, load)
+    vcc, load = points[SUM_POINT]
+    return bench(text, folder, root), branch_sums(text, folder, root, vcc, load, bench_parameters["iref_a"])
 
 
-def test_design_holds_the_rows(design):
+def test_design_holds_the_rows(design, points):
     values, _ = design
     for figure, limit in LIMITS.items():
-        assert len(values[figure]) == len(POINTS)
+        assert len(values[figure]) == len(points)
         assert all(0 <= value <= limit for value in values[figure]), (figure, values[figure])
 
 
@@ -133,13 +142,14 @@ def test_idle_is_the_branch_sum(design):
 
 
 # ---- One extra known leak ----------------------------------------------------
-def test_extra_leak_reads_back(root, tmp_path_factory):
+def test_extra_leak_reads_back(root, tmp_path_factory, points):
     """The driver with 1 uA more from VCC to ground, at one point: the idle
     current rises by 1 uA, and the overhead by 1 uA over the electrode current."""
     text = (root / "blocks/stim_driver/stim_driver.spice").read_text()
     leaky = text.replace(".ends stim_driver", "Iextra vcc vss 1u\n.ends stim_driver")
     assert "Iextra" in leaky
-    point = "\n.param sweep=0\n.param vcc_v=9.36\n.param rl=250k\n"
+    vcc, load = points[SUM_POINT]
+    point = f"\n.param sweep=0\n.param vcc_v={vcc:g}\n.param rl={load:g}\n"
     base = bench(text, tmp_path_factory.mktemp("base"), root, point)
     more = bench(leaky, tmp_path_factory.mktemp("leak"), root, point)
     assert all(len(values) == 1 for values in (*base.values(), *more.values()))
@@ -153,12 +163,12 @@ AMMETER = """* off current through an ammeter in RO
 .lib {library} tt
 .include {netlist}
 .temp 27
-Vcc  vcc  0 5.04
+Vcc  vcc  0 {vcc}
 Vdd  vdd  0 1.8
 Vst  vst  0 0
-Iref vdd  iref 2u
+Iref vdd  iref {iref}
 Xdut vcc vdd 0 vst iref vro1 vro2 stim_driver
-Rl   vro2 0 100k
+Rl   vro2 0 {load}
 .control
 op
 let ammeter_ua = i(v.xdut.vro) * 1e6
@@ -192,7 +202,7 @@ def ammeter_bench(text, folder, root):
     RO, so that its reduction gives the ammeter's reading for the off current."""
     cell = folder / "stim_driver.spice"
     cell.write_text(split(text))
-    deck = (root / "blocks/stim_driver/benches/supply.sp").read_text()
+    deck = deck_text(root / "blocks/stim_driver/benches/supply.sp")
     for old, new in (("save v(vst) v(vro1) v(vro2) i(vcc)", "save v(vst) v(vro1) v(vro2) i(vcc) i(v.xdut.vro)"),
                      ("let ro_v   = v(vro1) - v(vro2)", "let ro_v   = i(v.xdut.vro)")):
         assert old in deck
@@ -201,7 +211,7 @@ def ammeter_bench(text, folder, root):
     return supply_figures(folder / "bench")["off_current_ua"]
 
 
-def off_currents(text, root, factory, name):
+def off_currents(text, root, factory, name, first, iref):
     """Bench off currents, the ammeter's in the same bench, and the ammeter
     reading of an operating point at the first point, on the netlist text given."""
     folder = factory.mktemp(name)
@@ -210,27 +220,29 @@ def off_currents(text, root, factory, name):
     through = ammeter_bench(text, folder / "split", root)
     cell = folder / "split.spice"
     cell.write_text(split(text))
-    ammeter = simulate(AMMETER.format(library=model_library(), netlist=cell), folder / "ammeter")
+    vcc, load = first
+    ammeter = simulate(AMMETER.format(library=model_library(), netlist=cell, vcc=vcc, iref=iref, load=load),
+                       folder / "ammeter")
     return values["off_current_ua"], through, printed(ammeter, "ammeter_ua")
 
 
 @pytest.fixture(scope="module")
-def off(root, tmp_path_factory):
+def off(root, tmp_path_factory, points, bench_parameters):
     text = (root / "blocks/stim_driver/stim_driver.spice").read_text()
-    return off_currents(text, root, tmp_path_factory, "supply_off")
+    return off_currents(text, root, tmp_path_factory, "supply_off", points[0], bench_parameters["iref_a"])
 
 
 @pytest.fixture(scope="module")
-def fault(root, tmp_path_factory):
+def fault(root, tmp_path_factory, points, bench_parameters):
     text = without_pullup(root, tmp_path_factory.mktemp("removed_pullup"))
-    return off_currents(text, root, tmp_path_factory, "supply_fault")
+    return off_currents(text, root, tmp_path_factory, "supply_fault", points[0], bench_parameters["iref_a"])
 
 
 # The design's drop over RO is a fraction of a microvolt, below ngspice's
 # vntol, but the drop and an ammeter in the same bench are still held together.
-def test_design_drop_matches_ammeter(off):
+def test_design_drop_matches_ammeter(off, points):
     currents, through, _ = off
-    assert len(currents) == len(through) == len(POINTS)
+    assert len(currents) == len(through) == len(points)
     assert all(value > 0 for value in through)
     assert currents == pytest.approx(through, rel=0.25)
 
@@ -247,9 +259,9 @@ def test_design_matches_ammeter(off):
     assert currents[0] == pytest.approx(through_ammeter, rel=0.25)
 
 
-def test_fault_drop_matches_ammeter(fault):
+def test_fault_drop_matches_ammeter(fault, points):
     currents, through, _ = fault
-    assert len(currents) == len(through) == len(POINTS)
+    assert len(currents) == len(through) == len(points)
     assert currents == pytest.approx(through, rel=0.25)
 
 

@@ -8,11 +8,13 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
+from jalstimsizer.benches import deck_text
 from jalstimsizer.cascode import STAND
 from jalstimsizer.crossings import printed, simulate, spice_options
 from jalstimsizer.idle import electrode_mv
 from jalstimsizer.kit import corner_header
-from jalstimsizer.train import CORNER, POINTS, Result, TrainError, pulses, run_point, with_params
+from jalstimsizer.train import (CORNER, POINTS, Pulse, Result, TrainError, pulses, run_point, with_params,
+                                write_report)
 
 PERIOD = 1.25e-3
 WIDTH = 0.5e-3
@@ -71,6 +73,25 @@ def test_charge_gap_takes_the_furthest_pulse(currents):
     result = Result(POINTS[0], pulses(*synthetic(currents)), 0.0, 0.0)
     expected = max(abs(charge(value) - 32e-6 * WIDTH) for value in currents) / (32e-6 * WIDTH)
     assert result.charge_gap == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("charges", [[15e-9, 16e-9, 17e-9], [17e-9, 16e-9, 15e-9], [16e-9, 15e-9, 17e-9],
+                                     [16e-9, 17e-9, 15e-9], [15e-9, 17e-9, 16e-9], [17e-9, 15e-9, 16e-9]])
+def test_least_and_greatest_charge(charges):
+    result = Result(POINTS[0], [Pulse(index * PERIOD, 32e-6, value) for index, value in enumerate(charges)], 0.0, 0.0)
+    assert (result.least_charge, result.greatest_charge) == (15e-9, 17e-9)
+
+
+@pytest.mark.parametrize("currents, words, wrong", [([32e-6, 30e-6, 32e-6], "falls short of", "exceeds"),
+                                                    ([32e-6, 33e-6, 32e-6], "exceeds", "falls short of")],
+                         ids=["short", "over"])
+def test_report_follows_the_sign_of_the_gap(tmp_path, currents, words, wrong):
+    result = Result(POINTS[0], pulses(*synthetic(currents)), 0.0, 0.0)
+    out, _ = write_report([result], tmp_path / "train.md", tmp_path / "train.csv", "jalstimsizer train", "cell.spice")
+    text = " ".join(out.read_text().split())
+    assert f"within {result.charge_gap * 100:.2f} % of" in text
+    assert f"charge {words} that product" in text
+    assert wrong not in text
 
 
 def test_no_rising_edge_fails():
@@ -149,7 +170,7 @@ def region4_idle(root, tmp_path_factory):
     options = spice_options(root / "signoff/stim_driver.toml")
     deck = root / "blocks/stim_driver/benches/train.sp"
     bench = corner_header(process, temp, vdd, netlist, options=options) + \
-        (root / "blocks/stim_driver/benches/idle.sp").read_text()
+        deck_text(root / "blocks/stim_driver/benches/idle.sp")
     with ThreadPoolExecutor(max_workers=2) as pool:
         train = pool.submit(run_point, folder, POINTS[1], netlist, options, 3, deck)
         idle = pool.submit(simulate, bench, folder / "idle", "idle")

@@ -15,6 +15,7 @@ from scipy.optimize import brentq
 
 from ..kit import (MIM_DENSITY, MIM_GROWTH, RATINGS, SizesError, corner_header, read_sizes, read_toml,
                    threshold_mismatch)
+from ..benches import CONDITIONS, deck_text, write_conditions
 from ..crossings import Case, Limit, Row, bound, judge, printed, read_limits, run_bench, simulate, spice_options
 from ..layout import box_area, read_floorplan
 from ..netlist import render
@@ -127,15 +128,22 @@ class Conditions:
     regions: list
     ripple_pp: float
     iref: float
-    iref_tail: float
     sense: float
     vdd: tuple
     pmos_tap_floor: float
     vcc_max: float
     tap_wiring: float
     floor: float = 30e-6
+    ceiling: float = 50e-6
     ripple_limit: float = 2e-6
     idle_limit: float = 5e-6
+    spread_limit: float = 1.3333e-6
+
+    @property
+    def iref_tail(self):
+        """IREF raised by the three sigmas that the spread row allows, over the
+        least current that the output row allows."""
+        return 1 + 3 * self.spread_limit / self.floor
 
     @property
     def vcc_high(self):
@@ -152,7 +160,7 @@ def read_conditions(block_dir, limits=None):
         regions = [tuple(float(value) for value in row) for row in data["regions"]]
         conditions = Conditions(
             regions=regions, ripple_pp=float(data["ripple_pp"]), iref=float(data["iref"]),
-            iref_tail=float(data["iref_tail"]), sense=float(data["sense"]),
+            sense=float(data["sense"]),
             vdd=tuple(float(value) for value in data["vdd"]),
             pmos_tap_floor=float(data["pmos_tap_floor"]), vcc_max=float(data["vcc_max"]),
             tap_wiring=float(data["tap_wiring"]))
@@ -167,9 +175,12 @@ def read_conditions(block_dir, limits=None):
     rows = {row.get("name"): row for row in tomllib.loads(limits.read_text()).get("spec", [])}
     try:
         conditions.floor = float(rows["output_current"]["min"]) * 1e-6
+        conditions.ceiling = float(rows["output_current"]["max"]) * 1e-6
         conditions.ripple_limit = float(rows["vcc_ripple"]["max"]) * 1e-6
+        conditions.spread_limit = float(rows["current_spread"]["max"]) * 1e-6
     except (KeyError, TypeError, ValueError) as error:
-        raise HeadroomError(f"specification table {limits} lacks the current or ripple row: {error}") from None
+        raise HeadroomError(f"specification table {limits} lacks the current, ripple or spread row: "
+                            f"{error}") from None
     config = limits.parent / f"{block_dir.name}.toml"
     conditions.idle_limit = supply_limits(config)["supply.idle_ua"].high * 1e-6
     return conditions
@@ -290,7 +301,16 @@ def groups(sizes, tables):
         "mld":   device(pmos, "ladder"),
         "ratio": mirror["ratio"],
         "bias":  mirror["bias_ratio"],
+        "solved": {},
     }
+
+
+def remembered(g, key, solve):
+    """A solve of one sizing's groups, done once for each key."""
+    solved = g["solved"]
+    if key not in solved:
+        solved[key] = solve()
+    return solved[key]
 
 
 # ==============================================================================
@@ -321,6 +341,10 @@ def mirror_drain(top, bottom, switch, corner, gate, vdd, current):
 
 def mirror_gate(g, corner, iref, vdd):
     """Gate of the reference mirror, where its diode carries IREF."""
+    return remembered(g, ("gate", corner, iref, vdd), lambda: solve_gate(g, corner, iref, vdd))
+
+
+def solve_gate(g, corner, iref, vdd):
     def error(gate):
         drain = mirror_drain(g["mrt"], g["mrb"], g["mrs"], corner, gate, vdd, iref)
         return -5.0 if drain is None else gate - drain
@@ -328,11 +352,12 @@ def mirror_gate(g, corner, iref, vdd):
 
 
 def mirror_current(top, bottom, switch, corner, gate, vdd, drain):
-    """Current of a mirror leg whose drain sits at a given voltage."""
-    def error(current):
-        node = mirror_drain(top, bottom, switch, corner, gate, vdd, current)
+    """Current of a mirror leg whose drain sits at a given voltage, solved on
+    its logarithm to one part in ten million."""
+    def error(logarithm):
+        node = mirror_drain(top, bottom, switch, corner, gate, vdd, math.exp(logarithm))
         return -drain if node is None else drain - node
-    return brentq(error, 1e-12, 1e-3, xtol=1e-13)
+    return math.exp(brentq(error, math.log(1e-12), math.log(1e-3), xtol=1e-7))
 
 
 def cascode_bias(g, corner, current):
@@ -369,22 +394,19 @@ class Branch:
     bias: float = 0.0
 
 
-def source_for(device, corner, current, gate, drain, vcc, count=201):
+def source_for(device, corner, current, gate, drain, vcc):
     """Source of a PMOS whose gate and drain are given, at which it carries the
-    current; None if even a source at VCC can't."""
+    current, its body on VCC; None if even a source at VCC can't."""
     low = max(drain, gate)
     if low >= vcc:
         return None
-    sources = np.linspace(low, vcc, count)
-    table = device.table
-    currents = table.lookup("id_w", corner=corner, l=device.l,
-                            vgs=np.clip(sources - gate, 0.0, table.axes["vgs"][-1]),
-                            vds=np.clip(sources - drain, 0.0, table.axes["vds"][-1]),
-                            vsb=np.clip(vcc - sources, 0.0, table.axes["vsb"][-1])) * device.w * device.m
-    currents = np.maximum.accumulate(currents)
-    if currents[-1] < current:
+
+    def error(source):
+        return device.current(corner, source - gate, source - drain, vsb=vcc - source) - current
+
+    if error(vcc) < 0:
         return None
-    return float(np.interp(current, currents, sources))
+    return brentq(error, low, vcc, xtol=1e-6)
 
 
 def output_nodes(g, corner, vcc, tap, pc, current, total):
@@ -412,6 +434,11 @@ class Bias:
 
 
 def bias_point(g, corner, vcc, tap, iref, vdd=1.8):
+    return remembered(g, ("bias", corner, vcc, tap, iref, vdd),
+                      lambda: solve_bias(g, corner, vcc, tap, iref, vdd))
+
+
+def solve_bias(g, corner, vcc, tap, iref, vdd):
     gate = mirror_gate(g, corner, iref, vdd)
 
     def sink(leg, node):
@@ -436,6 +463,12 @@ def bias_point(g, corner, vcc, tap, iref, vdd=1.8):
 
 
 def output_point(g, conditions, corner, vcc, load, tap, point, scale=1.0):
+    key = ("output", corner, vcc, load, tap, conditions.sense, scale,
+           point.diode, point.bias, point.top, point.lower, point.nm, point.nb)
+    return remembered(g, key, lambda: solve_output(g, conditions, corner, vcc, load, tap, point, scale))
+
+
+def solve_output(g, conditions, corner, vcc, load, tap, point, scale):
     diode = point.diode * scale
     vsg1, drop1 = diode_branch(g, corner, diode, point.top)
     pc = vcc - point.top
@@ -447,8 +480,14 @@ def output_point(g, conditions, corner, vcc, load, tap, point, scale=1.0):
         nodes = output_nodes(g, corner, vcc, tap, pc, current, total)
         return -current if nodes is None else g["mp1"].current(corner, vsg1, vcc - nodes[0]) - current
 
-    high = min(2 * g["mp1"].m / g["mpd1"].m * diode, vcc / total)
-    current = brentq(error, 1e-12, high, xtol=1e-13)
+    # Most points lie within a tenth of the mirror's ratio, where a narrow
+    # bracket saves most of the solve.
+    nominal = g["mp1"].m / g["mpd1"].m * diode
+    high = min(2 * nominal, vcc / total)
+    low, top = 0.9 * nominal, min(1.1 * nominal, high)
+    if not (low < top and error(low) > 0 > error(top)):
+        low, top = 1e-12, high
+    current = brentq(error, low, top, xtol=1e-13)
     n1, n2, vro1 = output_nodes(g, corner, vcc, tap, pc, current * (1 - 1e-9), total)
     nodes = {"vcc": vcc, "pc": pc, "pb": vcc - (point.top - point.lower), "pg": vcc - vsg1,
              "m1": vcc - drop1, "n1": n1, "n2": n2, "vro1": vro1, "vro2": current * load,
@@ -695,20 +734,20 @@ def largest(nodes, a, b):
     return max(abs(high_a - low_b), abs(low_a - high_b))
 
 
-def pair_fractions(devices, nodes, deep_well="vcc", substrate="vss"):
+def pair_fractions(devices, nodes, deep_well="vcc", substrate="vss", pairs=None):
     """(fraction of rating, device, pair) for every rated pair of the stress
-    checker, on nodes given as (lowest, highest). Where the checker takes the
+    checker, on nodes given as (lowest, highest); pairs may hold the
+    checker's pairs of the devices, found once. Where the checker takes the
     channel end nearer the body's rail, the end with the lower or higher
     middle is taken."""
-    for pair in checks(devices, deep_well, substrate):
+    for pair in checks(devices, deep_well, substrate) if pairs is None else pairs:
         missing = [net for net in (pair.first, *pair.second) if net not in nodes]
         if missing:
             raise HeadroomError(f"{pair.device}: the equations give no voltage for {', '.join(missing)}")
         second = pair.second
         if pair.pick != "only":
-            middle = {net: sum(nodes[net]) for net in second}
             pick = min if pair.pick == "lower" else max
-            second = (pick(second, key=middle.get),)
+            second = (pick(second, key=lambda net: nodes[net][0] + nodes[net][1]),)
         value = max(largest(nodes, pair.first, net) for net in second)
         yield value / pair.rating, pair.device.upper(), pair.name
 
@@ -819,6 +858,7 @@ class Study:
         first pair over that fraction ends the evaluation; missing names the
         ladder steps drawn without a capacitor."""
         elements = netlist_elements(trial_sizes(self.sizes, depth, protect, side or CAP_SIDES[0]))
+        rated = checks(elements)
         ladder = {name: 1 - index / depth for index, name in enumerate(ladder_nodes(depth))
                   if name not in ("vcc", "vss")}
         protect_node = tap_node(depth, protect)
@@ -835,7 +875,7 @@ class Study:
                 taps = {name: (fraction * vcc - kick, fraction * vcc + kick) if name == protect_node
                         else (fraction * vcc,) * 2 for name, fraction in ladder.items()}
                 for state, nodes in states.items():
-                    for fraction, name, pair in pair_fractions(elements, {**nodes, **taps}):
+                    for fraction, name, pair in pair_fractions(elements, {**nodes, **taps}, pairs=rated):
                         key = f"{name} {pair}"
                         margins[key] = max(margins.get(key, 0.0), fraction)
                         if fraction > worst[0]:
@@ -932,16 +972,34 @@ def current_window(g, conditions, corner, protect):
     def excess(scale):
         return ripple_sag(g, conditions, corner, point, protect, vcc, load, scale)[0] - conditions.ripple_limit
 
-    if excess(1.0) >= 0:
-        upper = delivered.current
-    else:
-        scale = 1.0
-        while excess(scale) < 0 and scale < 2.0:
-            scale += 0.05
-        top = brentq(excess, scale - 0.05, scale, xtol=1e-4) if excess(scale) >= 0 else scale
-        upper = output_point(g, conditions, corner, vcc, load, protect * vcc, point, top).current
+    # The sag grows with the current, so the top lies above the delivered
+    # current where the sag there is within the limit, and below it where not.
+    top = scale_where(excess, excess(1.0))
+    upper = output_point(g, conditions, corner, vcc, load, protect * vcc, point, top).current
     return {"corner": corner, "delivered": delivered.current, "floor": conditions.floor,
             "upper": upper, "sag": sag, "saturation": trough.saturation, "top_saturation": delivered.saturation}
+
+
+# Offsets of the diode current's scale tried from the delivered current
+# outwards, until the ripple sag crosses its limit
+SCALE_STEPS = (0.05, 0.1, 0.2, 0.4, 0.6, 1.0)
+
+
+def scale_where(excess, at_one):
+    """The scale of the diode current at which excess, rising with the scale,
+    crosses zero; the last scale tried when it does not."""
+    if at_one == 0:
+        return 1.0
+    sense = 1.0 if at_one < 0 else -1.0
+    last, last_value = 1.0, at_one
+    for step in SCALE_STEPS:
+        scale = 1.0 + sense * step if sense > 0 else 1.0 / (1.0 + step)
+        value = excess(scale)
+        if (value >= 0) != (last_value >= 0):
+            low, high = sorted((last, scale))
+            return brentq(excess, low, high, xtol=1e-4)
+        last, last_value = scale, value
+    return last
 
 
 def ripple_saturation(g, conditions, corner, protect):
@@ -1052,33 +1110,64 @@ GM_ID_STEP = 0.5
 WIDTH_STEP = 0.05
 WIDTH_MOST = 40.0
 
-# Mirror ratios as reference copies and output units over the four diode
-# units, each within a few uA of the middle of the current window. The diode
-# branch is one PMOS ratio-th of the electrode current and counts in full in
-# the supply overhead, which 3x21 and 3x22 hold to about 0.19.
-RATIOS = {"3x21": (3, 21), "3x22": (3, 22), "4x16": (4, 16), "4x17": (4, 17), "5x13": (5, 13)}
+# ---- Mirror ratios -----------------------------------------------------------
+# A ratio is named COPIESxUNITS: copies of IREF in the reference mirror's
+# output leg, and PMOS output units over the diode's units. The ratios offered
+# put the nominal electrode current from the floor plus three allowed sigmas
+# up to two ripple limits above it, about the width of the window at the
+# region 1 top (30 to 35.3 uA at tt in the tables), and below the output row's
+# maximum less three allowed sigmas.
+COPIES = range(2, 7)
+UNITS = range(4, 41)
 
 # Copies of IREF in the cascode bias leg: a half is one device of half the
 # width of the reference leg's.
 BIAS_RATIOS = (0.5, 1)
 
-# Corners of the study: the window's ends and the table corner of each
-# sign-off corner; the pairs are taken at fast_hot, where the worst falls.
-STUDY_CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot")
-PAIR_CORNERS = ("fast_hot",)
+# ---- Corners -----------------------------------------------------------------
+# A trial is judged in three stages, each only when every constraint held at
+# the one before: tt; then the screen, the table corner of each sign-off
+# corner and ff at -25 C, where the supply draw is largest; then every corner
+# of the tables, with the terminal pairs. The constraints of a trial that
+# misses are those of the corners judged, each at or below its value over
+# every corner, and a constraint not judged yet reads zero. The middle of the
+# window is taken at the screen alone, because it moves either way as corners
+# are added. The pairs leave out the tt corners, whose thresholds lie between
+# those of ss and ff at the same temperature, and start at fast_hot, where
+# the worst falls.
+FIRST_CORNERS = ("tt",)
+SCREEN_CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold")
+TYPICAL_CORNERS = ("tt", "tt_cold", "tt_hot")
 
-# The 100 kHz ripple reaches 3.2 times what the output resistance alone lets
-# through, because the mirror gate lags VCC, so the resistance that the sag
-# from crest to trough gives is held to four times the bare need.
-GATE_LAG = 4.0
+# ---- Margins -----------------------------------------------------------------
+# The ripple bench at 100 kHz reads 1.27 times what the output admittance
+# alone lets through (tests/test_ripple.py), which is the share of the mirror
+# gate's lag, and extraction raises the ripple by up to a half (0.107 to
+# 0.159 uA at tt). The resistance that the sag from crest to trough gives is
+# held to twice the bare need, 1.27 times 1.5 rounded up.
+GATE_LAG = 2.0
 
-# Saturation margin of the output device and its cascode at the region 1 top,
-# where the equations' output resistance holds to ngspice's
-CASCODE_MARGIN = 0.1
+# The equations read the output cascode's saturation margin 23 to 49 mV
+# below ngspice (the committed and the hand sizing, tests/test_headroom.py),
+# so a margin of -20 mV in the equations still leaves it saturated. The sag
+# that the ripple constraint holds covers what triode would cost.
+CASCODE_MARGIN = -0.02
 
-# Margins on the spread and settling rows, and on the IREF pin
-SPREAD_SHARE = 0.5
+# A sigma from 40 samples has a standard error of 11 %, the sign-off's seeds
+# and a held-out set read 0.529 and 0.672 uA on one extraction, and the
+# prediction is held to the samples within 25 %. The spread is allowed 0.6 of
+# its row: 1 / (1.25 x 1.34), three standard errors over the prediction's
+# tolerance.
+SPREAD_SHARE = 0.6
+
+# The equations' t90 is held to the settle bench within 25 %, and the latch's
+# flip, up to 2.1 us at sf and -25 C at the region 1 trough, is not in it, so
+# t90 is allowed half the settling row.
 SETTLING_SHARE = 0.5
+
+# The IREF pin is held 50 mV clear of its row. The equations read it 5 mV
+# above the crossings run at fs and -25 C, where it is lowest (0.383 against
+# 0.378 V), and extraction and the tables' width error take the rest.
 IREF_MARGIN = 0.05
 
 # Sigmas of mismatch under which the overhead row must still hold: mismatch
@@ -1093,6 +1182,9 @@ ELECTRODE_CAP = 5e-12
 TRIALS = 96
 SEED = 20261221
 CANDIDATES = 5
+
+# Trials of the descent that follows the study (jalstimsizer.size.polish)
+POLISH = 96
 CONSTRAINTS = ("floor", "window", "middle", "spread", "ripple", "settling", "iref", "pairs", "cascode",
                "overhead", "idle", "latch", "flip", "pullup")
 NAME = "the stimulus current driver"
@@ -1106,6 +1198,33 @@ def start_sizes(block_dir):
 
 def floorplan(block_dir):
     return read_floorplan(Path(block_dir))
+
+
+def ratio_name(copies, units):
+    return f"{copies}x{units}"
+
+
+def ratio_of(name):
+    copies, _, units = name.partition("x")
+    return int(copies), int(units)
+
+
+def mirror_ratios(start, conditions):
+    """The mirror ratios that the study offers, by name, and the start
+    sizes' own, so that the first trial is the hand sizing."""
+    allowed = 3 * SPREAD_SHARE * conditions.spread_limit
+    low = conditions.floor + allowed
+    high = min(conditions.ceiling - allowed, low + 2 * conditions.ripple_limit)
+    diode = start["output"]["diode_m"]
+    names = [ratio_name(copies, units) for copies in COPIES for units in UNITS
+             if low <= conditions.iref * copies * units / diode <= high]
+    own = ratio_name(start["mirror"]["ratio"], start["output"]["output_m"])
+    if own not in names:
+        names.insert(0, own)
+    if len(names) < 2:
+        raise HeadroomError(f"no mirror ratio puts the nominal current between {low * 1e6:.2f} and "
+                            f"{high * 1e6:.2f} uA at IREF {conditions.iref * 1e6:g} uA")
+    return names
 
 
 def unit_currents(sizes, iref):
@@ -1129,10 +1248,11 @@ def width_for(tables, group, length, gm_id, current):
     return width
 
 
-def suggest(trial):
+def suggest(trial, ratios):
     """The study's variables for one trial: a length and a gm/ID for each
-    sized group, the mirror ratio and the bias leg's copies of IREF."""
-    choice = {"ratio": trial.suggest_categorical("ratio", list(RATIOS)),
+    sized group, the mirror ratio of the names offered and the bias leg's
+    copies of IREF."""
+    choice = {"ratio": trial.suggest_categorical("ratio", list(ratios)),
               "bias": trial.suggest_categorical("bias", list(BIAS_RATIOS))}
     for group, (_, lengths, (low, high), _, _) in SIZED.items():
         choice[group] = (trial.suggest_categorical(f"{group}_l", list(lengths)),
@@ -1140,19 +1260,29 @@ def suggest(trial):
     return choice
 
 
+def neighbours(choice):
+    """The sizings next to a choice that can draw a smaller box: each sized
+    group at the next gm/ID up, or at the next length down."""
+    moves = []
+    for group, (_, lengths, (_, high), _, _) in SIZED.items():
+        length, gm_id = choice[group]
+        if gm_id + GM_ID_STEP <= high + 1e-9:
+            moves.append({**choice, group: (length, gm_id + GM_ID_STEP)})
+        place = lengths.index(length)
+        if place > 0:
+            moves.append({**choice, group: (lengths[place - 1], gm_id)})
+    return moves
+
+
 def start_choice(start, tables, conditions):
     """The study's variables at the start sizes, so that its first trial is
     the hand sizing: each length and the gm/ID at which the group carries
     its unit current, on the variable's grid."""
     currents = unit_currents(start, conditions.iref)
-    ratio = (start["mirror"]["ratio"], start["output"]["output_m"])
-    names = [name for name, value in RATIOS.items() if value == ratio]
-    if not names:
-        raise HeadroomError(f"the start sizes' mirror ratio {ratio} is none of {', '.join(RATIOS)}")
     bias = start["mirror"]["bias_ratio"]
     if bias not in BIAS_RATIOS:
         raise HeadroomError(f"the start sizes' bias ratio {bias} is none of {', '.join(map(str, BIAS_RATIOS))}")
-    choice = {"ratio": names[0], "bias": bias}
+    choice = {"ratio": ratio_name(start["mirror"]["ratio"], start["output"]["output_m"]), "bias": bias}
     for group, (device, lengths, (low, high), vds, vsb) in SIZED.items():
         width, length = start["device"][group]["w"], start["device"][group]["l"]
         if length not in lengths:
@@ -1169,7 +1299,7 @@ def start_choice(start, tables, conditions):
 
 def sizes_for(start, tables, conditions, choice, ladder=None):
     """A sizes dict from the start sizes with the chosen groups and ratio."""
-    ratio, output_m = RATIOS[choice["ratio"]]
+    ratio, output_m = ratio_of(choice["ratio"])
     sizes = {**start, "stage": "optimised", "device": {name: dict(value) for name, value in start["device"].items()},
              "mirror": {**start["mirror"], "ratio": ratio, "bias_ratio": choice.get("bias", start["mirror"]["bias_ratio"])},
              "output": {**start["output"], "output_m": output_m},
@@ -1239,94 +1369,159 @@ def settling_time(g, corner, branch, conditions):
 
 @dataclass
 class Measure:
+    """A trial's area, constraints and figures in report units; raw holds
+    the figures that the constraints are formed from."""
     area: float
     constraints: dict
     figures: dict
+    raw: dict = field(default_factory=dict)
 
 
-def measure(sizes, tables, conditions, limits, plan, corners=STUDY_CORNERS):
-    """Area, constraints (each met at zero or below) and figures of one
-    sizing, from the tables and the headroom equations."""
-    g = groups(sizes, tables)
-    ladder = sizes["ladder"]
-    protect = ladder["protect_tap"]
-    windows = {corner: current_window(g, conditions, corner, protect) for corner in corners}
+def table_corners(tables):
+    """Every corner that both device tables hold, in the tables' order."""
+    pmos = tables.device(PMOS).corners
+    return tuple(corner for corner in tables.device(NMOS).corners if corner in pmos)
 
-    # The spread at the corner where it is widest
+
+def corner_figures(g, sizes, conditions, corner):
+    """The figures of one sizing at one table corner, in SI units: the
+    current window at the region 1 top, the spread, t90 at the region 4 top,
+    the IREF pin, the draw from VCC at each region's VCC and the highest,
+    the latch and the pull-up."""
+    protect, depth = sizes["ladder"]["protect_tap"], sizes["ladder"]["depth"]
+    vdd = conditions.vdd[0]
+    window = current_window(g, conditions, corner, protect)
+
     vcc, _, load = conditions.regions[0]
-    sigmas = {}
-    for corner in corners:
-        point = bias_point(g, corner, vcc, protect * vcc, conditions.iref, vdd=conditions.vdd[0])
-        top = output_point(g, conditions, corner, vcc, load, protect * vcc, point)
-        sigmas[corner] = spread(g, corner, top.nodes, conditions) * top.current
-    sigma = max(sigmas.values())
-
-    # The sag from crest to trough at the region 1 top, the least headroom,
-    # read as a resistance
-    resistance = conditions.ripple_pp / max(max(window["sag"] for window in windows.values()), 1e-15)
+    point = bias_point(g, corner, vcc, protect * vcc, conditions.iref, vdd=vdd)
+    top = output_point(g, conditions, corner, vcc, load, protect * vcc, point)
+    sigma = spread(g, corner, top.nodes, conditions) * top.current
 
     high_vcc, _, high_load = conditions.regions[-1]
-    slow = bias_point(g, "slow_cold", high_vcc, protect * high_vcc, conditions.iref, vdd=conditions.vdd[0])
-    settling = settling_time(g, "slow_cold", output_point(g, conditions, "slow_cold", high_vcc, high_load,
-                                                          protect * high_vcc, slow), conditions)
-    pin = conditions.vdd[0] - mirror_gate(g, "slow_cold", conditions.iref, conditions.vdd[0])
+    far = output_point(g, conditions, corner, high_vcc, high_load, protect * high_vcc,
+                       bias_point(g, corner, high_vcc, protect * high_vcc, conditions.iref, vdd=vdd))
 
-    paired = Study(sizes, tables, conditions, corners=PAIR_CORNERS).evaluate(
-        ladder["depth"], protect, ladder["cap_w"], stop=1.0)
-    worst = paired.worst[0] if paired else math.inf
+    # Draw from VCC at each region's VCC with its top load, and at the highest
+    supplies = [(supply, rl) for supply, _, rl in conditions.regions] + [(conditions.vcc_high, high_load)]
+    drawn = [supply_currents(g, conditions, corner, supply, rl, protect * supply, depth) for supply, rl in supplies]
 
-    # Supply current at each region's VCC with its top load, and at the
-    # highest VCC
-    supplies = [(vcc, load) for vcc, _, load in conditions.regions] + [(conditions.vcc_high, high_load)]
-    drawn = {corner: [supply_currents(g, conditions, corner, supply, rl, protect * supply, ladder["depth"])
-                      for supply, rl in supplies] for corner in corners}
-    overhead = max(point["overhead"] for points in drawn.values() for point in points)
-    idle = max(point["vst_low"] for points in drawn.values() for point in points)
+    # Latch level at the highest VCC, and the pull-up at the region 1 trough
+    # with the charge that it must move onto the mirror gate
+    trough = vcc - conditions.ripple_pp / 2
+    pullup, level = pullup_current(g, corner, trough, protect * trough)
+    figures = {
+        "delivered": window["delivered"], "upper": window["upper"], "sag": window["sag"],
+        "saturation": min(window["top_saturation"].values()), "sigma": sigma,
+        "t90": settling_time(g, corner, far, conditions),
+        "pin": vdd - mirror_gate(g, corner, conditions.iref, vdd),
+        "overhead": max(point["overhead"] for point in drawn), "idle": max(point["vst_low"] for point in drawn),
+        "latch_gate": conditions.vcc_high - latch_lowest(g, corner, conditions.vcc_high, protect * conditions.vcc_high),
+        "pullup": pullup, "pullup_gate": trough - level,
+        "gate_charge": gate_capacitance(g, corner, top.nodes) * (top.nodes["vcc"] - top.nodes["pg"]),
+    }
+    if corner in COLD_CORNERS:
+        figures["flip"] = flip(g, corner, conditions.vcc_high, protect * conditions.vcc_high, vdd).ratio
+    return figures
 
-    # The latch: its lowest level against the gate rating at the highest VCC,
-    # its flip at -25 C and the lowest VDD, and the pull-up at the region 1
-    # trough at slow_cold
-    rating = RATINGS[PMOS]["gate"]
-    lowest = min(latch_lowest(g, corner, conditions.vcc_high, protect * conditions.vcc_high)
-                 for corner in CORNERS)
-    flips = {corner: flip(g, corner, conditions.vcc_high, protect * conditions.vcc_high, conditions.vdd[0])
-             for corner in COLD_CORNERS}
-    trough = conditions.regions[0][0] - conditions.ripple_pp / 2
-    pullup, level = pullup_current(g, "slow_cold", trough, protect * trough)
-    on = on_state(g, conditions, "slow_cold", vcc, load, protect * vcc, vdd=conditions.vdd[0])
-    swing = on.nodes["vcc"] - on.nodes["pg"]
-    needed_pullup = gate_capacitance(g, "slow_cold", on.nodes) * swing / (SETTLING_SHARE * limits["settling"] * 1e-6)
 
-    # The overhead holds at three sigmas of the spread that the study allows
-    allowed = SPREAD_SHARE * limits["spread"] * 1e-6 / min(window["delivered"] for window in windows.values())
+def worst_pair(sizes, tables, conditions, corners):
+    ladder = sizes["ladder"]
+    paired = Study(sizes, tables, conditions, corners=corners).evaluate(
+        ladder["depth"], ladder["protect_tap"], ladder["cap_w"], stop=1.0)
+    return paired.worst[0] if paired else math.inf
+
+
+def constraints(figures, conditions, limits):
+    """Each constraint of the study, met at zero or below, from the figures of
+    every corner judged and the worst pair; one that these cannot judge yet
+    reads zero."""
+    corners = figures["corners"]
+    screen = {corner: values for corner, values in corners.items() if corner in SCREEN_CORNERS}
+
+    def worst(name, pick=max, among=corners):
+        return pick(values[name] for values in among.values() if name in values)
+
+    sigma = worst("sigma")
+    allowed = SPREAD_SHARE * limits["spread"] * 1e-6
     floor = conditions.floor + 3 * sigma
-    upper = min(window["upper"] for window in windows.values())
-    middle = (floor + upper) / 2
+    upper = min(worst("upper", min), conditions.ceiling - 3 * sigma)
+    least, most = worst("delivered", min), worst("delivered")
+    resistance = conditions.ripple_pp / max(worst("sag"), 1e-15)
     needed = GATE_LAG * conditions.ripple_pp / conditions.ripple_limit
-    constraints = {
-        "floor":    max(floor - window["delivered"] for window in windows.values()) * 1e6,
-        "window":   max(window["delivered"] - window["upper"] for window in windows.values()) * 1e6,
-        "middle":   abs(windows["tt"]["delivered"] - middle) * 1e6 - 1.0,
+    settling = SETTLING_SHARE * limits["settling"] * 1e-6
+    rating = RATINGS[PMOS]["gate"]
+    found = {
+        "floor":    (floor - least) * 1e6,
+        "window":   (most - upper) * 1e6,
+        "middle":   0.0,
         "spread":   sigma * 1e6 - SPREAD_SHARE * limits["spread"],
         "ripple":   needed / resistance - 1.0,
-        "settling": settling * 1e6 / (SETTLING_SHARE * limits["settling"]) - 1.0,
-        "iref":     limits["iref"] + IREF_MARGIN - pin,
-        "pairs":    worst - 1.0,
-        "cascode":  CASCODE_MARGIN - min(min(window["top_saturation"].values()) for window in windows.values()),
-        "overhead": overhead / (1 - OVERHEAD_SIGMAS * allowed) / limits["overhead"] - 1.0,
-        "idle":     idle * 1e6 / limits["idle"] - 1.0,
-        "latch":    (conditions.vcc_high - lowest) / rating - 1.0,
-        "flip":     1.0 - min(result.ratio for result in flips.values()) / FLIP_RATIO,
-        "pullup":   needed_pullup / pullup - 1.0,
+        "settling": worst("t90") / settling - 1.0,
+        "iref":     limits["iref"] + IREF_MARGIN - worst("pin", min),
+        "pairs":    figures["worst_pair"] - 1.0 if figures["worst_pair"] is not None else 0.0,
+        "cascode":  CASCODE_MARGIN - worst("saturation", min),
+        "overhead": worst("overhead") / (1 - OVERHEAD_SIGMAS * allowed / least) / limits["overhead"] - 1.0,
+        "idle":     worst("idle") * 1e6 / limits["idle"] - 1.0,
+        "latch":    worst("latch_gate") / rating - 1.0,
+        "flip":     0.0,
+        "pullup":   max(values["gate_charge"] / settling / values["pullup"] for values in corners.values()) - 1.0,
     }
-    figures = {"delivered_ua": {corner: window["delivered"] * 1e6 for corner, window in windows.items()},
-               "upper_ua": {corner: window["upper"] * 1e6 for corner, window in windows.items()},
-               "sigma_ua": {corner: value * 1e6 for corner, value in sigmas.items()}, "middle_ua": middle * 1e6, "rout_mohm": resistance / 1e6,
-               "t90_us": settling * 1e6, "iref_headroom_v": pin, "worst_pair": worst,
-               "overhead": overhead, "idle_ua": idle * 1e6, "latch_gate_v": conditions.vcc_high - lowest,
-               "flip_ratio": {corner: result.ratio for corner, result in flips.items()},
-               "pullup_ua": pullup * 1e6, "pullup_gate_v": trough - level}
-    return Measure(drawn_area(sizes, plan), constraints, figures)
+    if any("flip" in values for values in corners.values()):
+        found["flip"] = 1.0 - worst("flip", min) / FLIP_RATIO
+    if all(corner in screen for corner in SCREEN_CORNERS):
+        sigma_screen = worst("sigma", among=screen)
+        upper_screen = min(worst("upper", min, screen), conditions.ceiling - 3 * sigma_screen)
+        middle = (conditions.floor + 3 * sigma_screen + upper_screen) / 2
+        found["middle"] = abs(corners["tt"]["delivered"] - middle) * 1e6 - 1.0
+    return found
+
+
+def measure(sizes, tables, conditions, limits, plan, corners=None, bound=math.inf):
+    """Area, constraints (each met at zero or below) and figures of one
+    sizing, from the tables and the headroom equations, judged stage by
+    stage over the corners given (every corner of the tables by default).
+    A sizing whose box exceeds bound cannot be chosen, so it is not judged:
+    its constraints read zero and its figures say so."""
+    area = drawn_area(sizes, plan)
+    if area > bound:
+        return Measure(area, dict.fromkeys(CONSTRAINTS, 0.0), {"whole": False, "corners": []},
+                       {"corners": {}, "worst_pair": None, "whole": False})
+    g = groups(sizes, tables)
+    corners = table_corners(tables) if corners is None else tuple(corners)
+    missing = [corner for corner in SCREEN_CORNERS if corner not in corners]
+    if missing:
+        raise HeadroomError(f"the study needs the corners {', '.join(missing)}")
+    pairs = sorted((corner for corner in corners if corner not in TYPICAL_CORNERS),
+                   key=lambda corner: corner != "fast_hot")
+    figures = {"corners": {}, "worst_pair": None, "whole": True}
+    for at in (FIRST_CORNERS, SCREEN_CORNERS, corners, None):
+        if at is None:
+            figures["worst_pair"] = worst_pair(sizes, tables, conditions, pairs)
+        else:
+            figures["corners"].update({corner: corner_figures(g, sizes, conditions, corner)
+                                       for corner in at if corner not in figures["corners"]})
+        found = constraints(figures, conditions, limits)
+        if any(value > 0 for value in found.values()):
+            break
+    return Measure(area, found, shown(figures, found, conditions), figures)
+
+
+def shown(figures, found, conditions):
+    """The figures of a trial in the units that a report prints, by corner."""
+    corners = figures["corners"]
+
+    def each(name, scale=1.0):
+        return {corner: values[name] * scale for corner, values in corners.items() if name in values}
+
+    sigma = max(values["sigma"] for values in corners.values())
+    return {"delivered_ua": each("delivered", 1e6), "upper_ua": each("upper", 1e6), "sigma_ua": each("sigma", 1e6),
+            "sag_ua": each("sag", 1e6), "saturation_v": each("saturation"), "t90_us": each("t90", 1e6),
+            "iref_headroom_v": each("pin"), "worst_pair": figures["worst_pair"] or 0.0, "overhead": each("overhead"),
+            "idle_ua": each("idle", 1e6), "latch_gate_v": each("latch_gate"), "flip_ratio": each("flip"),
+            "pullup_ua": each("pullup", 1e6), "pullup_gate_v": each("pullup_gate"),
+            "rout_mohm": conditions.ripple_pp / max(max(values["sag"] for values in corners.values()), 1e-15) / 1e6,
+            "floor_ua": (conditions.floor + 3 * sigma) * 1e6, "corners": list(corners),
+            "whole": figures["whole"]}
 
 
 SUPPLY_FIGURES = ("supply.idle_ua", "supply.overhead", "supply.off_current_ua")
@@ -1431,11 +1626,25 @@ def rated_fraction(case, netlist, folder, options, bench_dir):
 
 def mismatch_sample(case, netlist, folder, seed, options, bench_dir):
     header = corner_header(case.process, case.temp, case.vdd, netlist, case.res, case.cap, options, seed=seed)
-    text = simulate(header + (Path(bench_dir) / "mismatch.sp").read_text(), Path(folder), "mismatch")
+    text = simulate(header + deck_text(Path(bench_dir) / "mismatch.sp"), Path(folder), "mismatch")
     return printed(text, "iout_ua", 1, f"{case.name} mismatch sample {seed}")[0]
 
 
 VERIFY_BENCHES = ("load", "ripple", "supply")
+
+
+def verify_limits(block_dir):
+    """The rows that the verify step holds: those of the load and ripple
+    figures, the supply rows, the rated fraction's bound and the mismatch
+    rows."""
+    block_dir = Path(block_dir)
+    root = block_dir.parent.parent
+    config = root / "signoff" / f"{block_dir.name}.toml"
+    limits = {figure: limit for figure, limit in
+              read_limits((root / "signoff" / f"{block_dir.name}.limits.toml", config)).items()
+              if figure.split(".")[0] in ("load", "ripple")}
+    limits.update(supply_limits(config))
+    return limits, rated_row(block_dir), mismatch_rows(block_dir)
 
 
 def verify(block_dir, sizes, folder, jobs=2, echo=print):
@@ -1448,18 +1657,20 @@ def verify(block_dir, sizes, folder, jobs=2, echo=print):
     block_dir, folder = Path(block_dir), Path(folder)
     root = block_dir.parent.parent
     config = root / "signoff" / f"{block_dir.name}.toml"
-    limits = {figure: limit for figure, limit in
-              read_limits((root / "signoff" / f"{block_dir.name}.limits.toml", config)).items()
-              if figure.split(".")[0] in ("load", "ripple")}
-    limits.update(supply_limits(config))
+    rows = verify_limits(block_dir)
     options = spice_options(config)
-    bench_dir = block_dir / "benches"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{block_dir.name}.spice"
     netlist.write_text(render(sizes, block_dir.name))
 
+    # The decks read the bench parameters of the conditions as they stand,
+    # not of the committed include, which only the netlist step rewrites.
+    bench_dir = folder / "benches"
+    shutil.copytree(block_dir / "benches", bench_dir, dirs_exist_ok=True)
+    write_conditions(block_dir, bench_dir / CONDITIONS)
+
     cases = {case.name: case for case in signoff_corners(block_dir)}
-    spread_limit, spread_corners, current_bounds, current_corners = mismatch_rows(block_dir)
+    _, spread_corners, _, current_corners = rows[2]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         benches = {(name, bench): pool.submit(run_bench, folder, case, bench, netlist, options, bench_dir)
                    for name, case in cases.items() for bench in VERIFY_BENCHES}
@@ -1472,13 +1683,30 @@ def verify(block_dir, sizes, folder, jobs=2, echo=print):
         values = {name: {} for name in cases}
         for (name, bench), future in benches.items():
             values[name].update(future.result())
-        drawn = {key: future.result() for key, future in samples.items()}
+        drawn = {}
+        for (name, seed), future in samples.items():
+            drawn.setdefault(name, []).append(future.result())
         rated = {name: future.result() for name, future in stresses.items()}
 
-    misses, figures = [], {"runs": len(benches) + len(samples) + len(rated)}
-    row, most = rated_row(block_dir)
+    misses, figures = verdicts(rows, values, rated, drawn)
+    figures["runs"] = len(benches) + len(samples) + len(rated)
+    echo("verify: " + ("; ".join(misses) or "every row holds"))
+    return misses, figures
+
+
+def verdicts(rows, values, rated, drawn):
+    """The rows that the verify step's figures miss, and the figures by
+    corner: values holds each corner's bench figures, rated its stress
+    bench's rated fraction and drawn the currents of its mismatch samples."""
+    limits, (row, most), (spread_limit, spread_corners, current_bounds, current_corners) = rows
+    misses, figures = [], {}
+    absent = [name for name in values if name not in rated] + \
+        [name for name in (*spread_corners, *current_corners) if not drawn.get(name)]
+    if absent:
+        raise HeadroomError(f"the verify step has no stress figure or no mismatch samples at "
+                            f"{', '.join(sorted(set(absent)))}")
     for name, fraction in rated.items():
-        if fraction > most:
+        if not math.isfinite(fraction) or fraction > most:
             misses.append(f"{name}: {row} ({fraction:.4g})")
     for name, found in values.items():
         for miss in judge(limits, found):
@@ -1486,18 +1714,19 @@ def verify(block_dir, sizes, folder, jobs=2, echo=print):
         figures[name] = {figure: (min(found[figure]), max(found[figure])) for figure in found}
         figures[name]["stress.rated_fraction"] = rated[name]
     for name in spread_corners:
-        currents = np.array([drawn[(name, seed)] for seed in range(1, MISMATCH_SAMPLES + 1)])
+        currents = np.array(drawn[name])
+        if currents.size < 2 or not np.all(np.isfinite(currents)):
+            raise HeadroomError(f"{name}: the spread needs two or more finite samples")
         sigma = float(np.std(currents, ddof=1))
-        figures[name]["mismatch.sigma_ua"] = sigma
+        figures.setdefault(name, {})["mismatch.sigma_ua"] = sigma
         if sigma > spread_limit:
             misses.append(f"{name}: current_spread ({sigma:.4g} uA)")
     low, high = current_bounds
     for name in current_corners:
-        currents = [drawn[(name, seed)] for seed in range(1, MISMATCH_SAMPLES + 1)]
-        outside = [value for value in currents if not low <= value <= high]
+        outside = [value for value in drawn[name] if not low <= value <= high]
         if outside:
-            misses.append(f"{name}: output_current_mismatch ({outside[0]:.4g} uA)")
-    echo("verify: " + ("; ".join(misses) or "every row holds"))
+            worst = max(outside, key=lambda value: max(low - value, value - high))
+            misses.append(f"{name}: output_current_mismatch ({worst:.4g} uA)")
     return misses, figures
 
 
@@ -1513,3 +1742,25 @@ def prediction(block_dir, tables, sizes, netlist, build):
     from ..predict import report, run, write_report
     comparison = run(block_dir, tables, build, sizes=sizes, netlist=netlist)
     return report(comparison), write_report(comparison, build, Path(block_dir).name)
+
+
+# ==============================================================================
+# Bench parameters
+# ==============================================================================
+
+def bench_parameters(conditions):
+    """The numbers of the block conditions that the bench decks read, by name:
+    IREF and its raised tail in amperes, the highest VCC, and each region's
+    VCC, ripple trough and crest and load ends."""
+    ripple = conditions.ripple_pp / 2
+    # The decks read six significant digits, and the raised IREF is a bound,
+    # so it is rounded up to them.
+    raised = conditions.iref * conditions.iref_tail
+    step = 10 ** (math.floor(math.log10(raised)) - 5)
+    values = {"iref_a": conditions.iref, "iref_raised_a": float(f"{math.ceil(raised / step - 1e-6) * step:.6g}"),
+              "ripple_pp": conditions.ripple_pp, "vcc_max": conditions.vcc_high}
+    for number, (vcc, low, high) in enumerate(conditions.regions, start=1):
+        values.update({f"region{number}_vcc": vcc, f"region{number}_trough": round(vcc - ripple, 6),
+                       f"region{number}_crest": round(vcc + ripple, 6),
+                       f"region{number}_low": low, f"region{number}_high": high})
+    return values

@@ -3,8 +3,10 @@
 * idle.sp    Electrode voltage while VST is low, over the four regions
 * ------------------------------------------------------------------------------
 
-.param vcc_v = 5.04
-.param rl    = 250k
+.include conditions.spice
+
+.param vcc_v = {region1_vcc}
+.param rl    = {region4_high}
 
 * ---- Supplies and stimulus ---------------------------------------------------
 * The paper's train of 800 Hz at 40 % duty, with 1 ns edges. The first pulse
@@ -13,7 +15,7 @@
 Vcc  vcc  0 {vcc_v}
 Vdd  vdd  0 {vdd}
 Vst  vst  0 pulse(0 {vdd} 20u 1n 1n 0.5m 1.25m)
-Iref vdd  iref 2u
+Iref vdd  iref {iref_a}
 
 * ---- Driver and electrode ----------------------------------------------------
 Xdut vcc vdd 0 vst iref vro1 vro2 stim_driver
@@ -25,10 +27,13 @@ set noaskquit
 save v(vst) v(vro2)
 
 * ---- Region points -----------------------------------------------------------
-* Each region's VCC with RL at 250 kOhm and with an open electrode (1 GOhm).
+* Each region's VCC with the largest RL, the region 4 top, and with an open
+* electrode (1 GOhm).
 * The post step reads idle_0.raw to idle_7.raw in this order.
-compose supply values 5.04 5.04 6.48 6.48 7.92 7.92 9.36 9.36
-compose load   values 250e3 1e9 250e3 1e9 250e3 1e9 250e3 1e9
+compose supply values $&region1_vcc $&region1_vcc $&region2_vcc $&region2_vcc
++ $&region3_vcc $&region3_vcc $&region4_vcc $&region4_vcc
+compose load   values $&region4_high 1e9 $&region4_high 1e9 $&region4_high 1e9
++ $&region4_high 1e9
 
 let point = 0
 while point < 8

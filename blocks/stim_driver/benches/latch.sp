@@ -1,4 +1,4 @@
-* latch: the level shifter's latch after each VST edge, at the region 1 trough and 9.63 V
+* latch: the level shifter's latch after each VST edge, at the lowest and highest VCC
 * ------------------------------------------------------------------------------
 * latch.sp    Level shifter flips on both VST edges
 * ------------------------------------------------------------------------------
@@ -7,14 +7,16 @@
 * VST edge until both latch nodes have crossed the middle of their swing.
 * Run outside CI at the cross corners, as a crossing.
 
-.param vcc_v = 4.83
-.param rl    = 133k
+.include conditions.spice
+
+.param vcc_v = {region1_trough}
+.param rl    = {region1_high}
 
 * ---- Supplies and stimulus ---------------------------------------------------
 Vcc  vcc  0 {vcc_v}
 Vdd  vdd  0 {vdd}
 Vst  vst  0 pulse(0 {vdd} 5u 1n 1n 20u 100u)
-Iref vdd  iref 2u
+Iref vdd  iref {iref_a}
 
 * ---- Driver and electrode ----------------------------------------------------
 Xdut vcc vdd 0 vst iref vro1 vro2 stim_driver
@@ -28,8 +30,8 @@ save v(vst) v(xdut.lsa) v(xdut.lsb)
 * ---- Points ------------------------------------------------------------------
 * The region 1 trough, where the pull-up has the least gate drive, and the
 * highest VCC, where the latch PMOS holds its node hardest.
-compose supply values 4.83 9.63
-compose load   values 133e3 250e3
+compose supply values $&region1_trough $&vcc_max
+compose load   values $&region1_high $&region4_high
 let point = 0
 while point < 2
   let vcc_now = supply[point]

@@ -3,14 +3,16 @@
 * load.sp    DC output current over the four regions
 * ------------------------------------------------------------------------------
 
-.param vcc_v = 5.04
-.param rl    = 100k
+.include conditions.spice
+
+.param vcc_v = {region1_vcc}
+.param rl    = {region1_low}
 
 * ---- Supplies and stimulus ---------------------------------------------------
 Vcc  vcc  0 {vcc_v}
 Vdd  vdd  0 {vdd}
 Vst  vst  0 {vdd}
-Iref vdd  iref 2u
+Iref vdd  iref {iref_a}
 
 * ---- Driver and electrode ----------------------------------------------------
 Xdut vcc vdd 0 vst iref vro1 vro2 stim_driver
@@ -22,8 +24,10 @@ set noaskquit
 
 * ---- Region sweep ------------------------------------------------------------
 * Each column is a region's VCC with one end of its RL range.
-compose supply values 5.04 5.04 6.48 6.48 7.92 7.92 9.36 9.36
-compose load   values 100e3 133e3 133e3 168e3 168e3 213e3 213e3 250e3
+compose supply values $&region1_vcc $&region1_vcc $&region2_vcc $&region2_vcc
++ $&region3_vcc $&region3_vcc $&region4_vcc $&region4_vcc
+compose load   values $&region1_low $&region1_high $&region2_low $&region2_high
++ $&region3_low $&region3_high $&region4_low $&region4_high
 let point  = 0
 while point < 8
   let vcc_now = supply[point]

@@ -3,14 +3,16 @@
 * mismatch.sp    Electrode current of one mismatch sample
 * ------------------------------------------------------------------------------
 
-.param vcc_v = 6.48
-.param rl    = 168k
+.include conditions.spice
+
+.param vcc_v = {region2_vcc}
+.param rl    = {region2_high}
 
 * ---- Supplies and stimulus ---------------------------------------------------
 Vcc  vcc  0 {vcc_v}
 Vdd  vdd  0 {vdd}
 Vst  vst  0 {vdd}
-Iref vdd  iref 2u
+Iref vdd  iref {iref_a}
 
 * ---- Driver and electrode ----------------------------------------------------
 Xdut vcc vdd 0 vst iref vro1 vro2 stim_driver

@@ -3,15 +3,17 @@
 * settle.sp    Settling time of the electrode current
 * ------------------------------------------------------------------------------
 
-.param vcc_v = 5.04
-.param rl    = 100k
+.include conditions.spice
+
+.param vcc_v = {region1_vcc}
+.param rl    = {region1_low}
 
 * ---- Supplies and stimulus ---------------------------------------------------
 * VST rises in 1 ns, 1 us after an operating point taken with VST low.
 Vcc  vcc  0 {vcc_v}
 Vdd  vdd  0 {vdd}
 Vst  vst  0 pulse(0 {vdd} 1u 1n 1n 1 2)
-Iref vdd  iref 2u
+Iref vdd  iref {iref_a}
 
 * ---- Driver and electrode ----------------------------------------------------
 Xdut vcc vdd 0 vst iref vro1 vro2 stim_driver
@@ -27,8 +29,10 @@ save v(vst) v(vro2)
 * are five times the settling row's limit and more, so the post step can read
 * the final current at the end of the run. It reads settle_0.raw to
 * settle_7.raw in this order.
-compose supply values 5.04 5.04 6.48 6.48 7.92 7.92 9.36 9.36
-compose load   values 100e3 133e3 133e3 168e3 168e3 213e3 213e3 250e3
+compose supply values $&region1_vcc $&region1_vcc $&region2_vcc $&region2_vcc
++ $&region3_vcc $&region3_vcc $&region4_vcc $&region4_vcc
+compose load   values $&region1_low $&region1_high $&region2_low $&region2_high
++ $&region3_low $&region3_high $&region4_low $&region4_high
 
 let point = 0
 while point < 8

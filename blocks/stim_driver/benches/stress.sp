@@ -6,11 +6,14 @@
 * The stress command puts the header, the cell and, from 125 C up, the well
 * leakage sources ahead of this body, and saves the node voltages it checks.
 
-.param iref_a = 2u
+.include conditions.spice
+
+* The bias generator's current, which section 4 raises
+.param iref_bias = {iref_a}
 
 * ---- Supplies and stimulus ---------------------------------------------------
 Vss  vss 0   0
-Vcc  vcc vss dc 9.63
+Vcc  vcc vss dc {vcc_max}
 Vdd  vdd vss dc {vdd}
 Vst  vst vss dc {vdd}
 
@@ -19,11 +22,11 @@ Vst  vst vss dc {vdd}
 * continuous for the Newton steps.
 .func smoothstep(x) {x * x * (3 - 2 * x)}
 .func fade(headroom) {smoothstep(min(max(headroom / 0.3, 0), 1))}
-Biref vdd iref I = {iref_a} * fade(v(vdd) - v(iref))
+Biref vdd iref I = {iref_bias} * fade(v(vdd) - v(iref))
 
 * ---- Driver and electrode ----------------------------------------------------
 Xdut vcc vdd vss vst iref vro1 vro2 stim_driver
-Rl   vro2 vss 100k
+Rl   vro2 vss {region1_low}
 Cl   vro2 vss 5p
 
 .control
@@ -41,10 +44,14 @@ let high  = @vdd[dc]
 let state = 0
 let point = 0
 let side  = 0
-compose regions_vcc values 5.04 5.04 6.48 6.48 7.92 7.92 9.36 9.36
-compose regions_rl  values 100e3 133e3 133e3 168e3 168e3 213e3 213e3 250e3
-compose ripple_vcc  values 4.83 5.25 6.27 6.69 7.71 8.13 9.15 9.63
-compose ripple_rl   values 100e3 250e3
+compose regions_vcc values $&region1_vcc $&region1_vcc $&region2_vcc
++ $&region2_vcc $&region3_vcc $&region3_vcc $&region4_vcc $&region4_vcc
+compose regions_rl  values $&region1_low $&region1_high $&region2_low
++ $&region2_high $&region3_low $&region3_high $&region4_low $&region4_high
+compose ripple_vcc  values $&region1_trough $&region1_crest
++ $&region2_trough $&region2_crest $&region3_trough $&region3_crest
++ $&region4_trough $&vcc_max
+compose ripple_rl   values $&region1_low $&region4_high
 
 * ---- 1. Regions --------------------------------------------------------------
 * Each region's VCC with both ends of its RL range, VST high then low
@@ -64,7 +71,9 @@ while state >= 0
 end
 
 * ---- 2. Ripple ---------------------------------------------------------------
-* Trough and crest of the 0.42 V ripple in each region, VST high
+* Trough and crest of the ripple in each region, at the least and the largest
+* RL, VST high. The highest VCC stands for the region 4 crest, which lies a
+* little below it.
 reset
 let side = 0
 while side < 2
@@ -80,8 +89,9 @@ while side < 2
 end
 
 * ---- 3. Open and shorted electrode -------------------------------------------
-* Both VST states at 9.63 V, then VST low 5 us, high 20 us and low 30 us. The
-* open-electrode falling edge once took a ladder capacitor over its rating.
+* Both VST states at the highest VCC, then VST low 5 us, high 20 us and low
+* 30 us. The open-electrode falling edge once took a ladder capacitor over its
+* rating.
 reset
 alter rl = 1G
 alter vst dc = high
@@ -106,11 +116,13 @@ alter @vst[pwl] = [ 0 0 5u 0 5.001u $&high 25u $&high 25.001u 0 ]
 tran 20n 55u
 write shorted_electrode.raw
 
-* ---- 4. IREF raised by 13 % --------------------------------------------------
-* 2.26 uA at RL 250 k and open with VST high, then the open-electrode pulse
-alterparam iref_a = 2.26u
+* ---- 4. IREF raised ----------------------------------------------------------
+* IREF raised by three sigmas of the spread row over the least output current,
+* at the region 4 top load and open with VST high, then the open-electrode
+* pulse
+alterparam iref_bias = $&iref_raised_a
 reset
-alter rl = 250k
+alter rl = $&region4_high
 op
 write iref_raised.raw
 alter rl = 1G
@@ -119,16 +131,18 @@ write iref_raised.raw
 alter @vst[pwl] = [ 0 0 5u 0 5.001u $&high 25u $&high 25.001u 0 ]
 tran 20n 55u
 write iref_raised.raw
-alterparam iref_a = 2u
+alterparam iref_bias = $&iref_a
 
 * ---- 5. VCC steps ------------------------------------------------------------
 * Up and down through adjacent regions, then one jump from region 1 to 4 and
 * back, 1 us edges and 10 us dwells, VST high then low
 reset
-alter rl = 250k
-alter @vcc[pwl] = [ 0 5.04 10u 5.04 11u 6.48 21u 6.48 22u 7.92 32u 7.92 33u 9.36
-+ 43u 9.36 44u 7.92 54u 7.92 55u 6.48 65u 6.48 66u 5.04 76u 5.04 77u 9.36 87u 9.36
-+ 88u 5.04 98u 5.04 ]
+alter rl = $&region4_high
+alter @vcc[pwl] = [ 0 $&region1_vcc 10u $&region1_vcc 11u $&region2_vcc
++ 21u $&region2_vcc 22u $&region3_vcc 32u $&region3_vcc 33u $&region4_vcc
++ 43u $&region4_vcc 44u $&region3_vcc 54u $&region3_vcc 55u $&region2_vcc
++ 65u $&region2_vcc 66u $&region1_vcc 76u $&region1_vcc 77u $&region4_vcc
++ 87u $&region4_vcc 88u $&region1_vcc 98u $&region1_vcc ]
 tran 20n 98u
 write vcc_steps.raw
 alter vst dc = 0
@@ -136,10 +150,10 @@ tran 20n 98u
 write vcc_steps.raw
 
 * ---- 6. VCC ramp -------------------------------------------------------------
-* 0 to 9.63 V in 10 us, held 30 us, VST high then low
+* 0 V to the highest VCC in 10 us, held 30 us, VST high then low
 reset
-alter rl = 250k
-alter @vcc[pwl] = [ 0 0 10u 9.63 40u 9.63 ]
+alter rl = $&region4_high
+alter @vcc[pwl] = [ 0 0 10u $&vcc_max 40u $&vcc_max ]
 tran 20n 40u
 write vcc_ramp.raw
 alter vst dc = 0
@@ -147,27 +161,29 @@ tran 20n 40u
 write vcc_ramp.raw
 
 * ---- 7. VCC droop ------------------------------------------------------------
-* 9.63 to 4.83 V in 1 us with VST low, held 20 us
+* The highest VCC to the region 1 trough in 1 us with VST low, held 20 us
 reset
-alter rl = 250k
+alter rl = $&region4_high
 alter vst dc = 0
-alter @vcc[pwl] = [ 0 9.63 5u 9.63 6u 4.83 26u 4.83 ]
+alter @vcc[pwl] = [ 0 $&vcc_max 5u $&vcc_max 6u $&region1_trough
++ 26u $&region1_trough ]
 tran 20n 26u
 write vcc_droop.raw
 
 * ---- 8. VDD absent -----------------------------------------------------------
-* VCC present with VDD and VST at 0: trough of region 1, top of region 4, ramp
+* VCC present with VDD and VST at 0: the region 1 trough, the highest VCC and
+* the ramp
 reset
-alter rl = 250k
+alter rl = $&region4_high
 alter vdd dc = 0
 alter vst dc = 0
-alter vcc dc = 4.83
+alter vcc dc = $&region1_trough
 op
 write vdd_absent.raw
-alter vcc dc = 9.63
+alter vcc dc = $&vcc_max
 op
 write vdd_absent.raw
-alter @vcc[pwl] = [ 0 0 10u 9.63 40u 9.63 ]
+alter @vcc[pwl] = [ 0 0 10u $&vcc_max 40u $&vcc_max ]
 tran 20n 40u
 write vdd_absent.raw
 .endc

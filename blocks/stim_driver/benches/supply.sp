@@ -9,10 +9,12 @@
 * 10 us. Each point writes supply_<point>.raw with the number of points, so
 * that the post step knows how many traces to read.
 
-.param vcc_v = 9.36
-.param rl    = 250k
+.include conditions.spice
+
+.param vcc_v = {region4_vcc}
+.param rl    = {region4_high}
 * sweep = 1 runs every region's VCC with both ends of its RL range, then
-* 9.63 V, the region 4 crest; sweep = 0 runs vcc_v and rl alone, as a
+* the highest VCC; sweep = 0 runs vcc_v and rl alone, as a
 * project row's mismatch samples do.
 .param sweep = 1
 .csparam sweep_on = {sweep}
@@ -23,7 +25,7 @@
 Vcc  vcc  0 {vcc_v}
 Vdd  vdd  0 {vdd}
 Vst  vst  0 pulse(0 {vdd} 1u 1n 1n 20u 100u)
-Iref vdd  iref 2u
+Iref vdd  iref {iref_a}
 
 * ---- Driver and electrode ----------------------------------------------------
 Xdut vcc vdd 0 vst iref vro1 vro2 stim_driver
@@ -38,8 +40,12 @@ save v(vst) v(vro1) v(vro2) i(vcc)
 * ngspice cannot index a vector of one value, so the single point is written
 * twice and run once.
 if sweep_on > 0.5
-  compose supply values 5.04 5.04 6.48 6.48 7.92 7.92 9.36 9.36 9.63
-  compose load   values 100e3 133e3 133e3 168e3 168e3 213e3 213e3 250e3 250e3
+  compose supply values $&region1_vcc $&region1_vcc
+  + $&region2_vcc $&region2_vcc $&region3_vcc $&region3_vcc
+  + $&region4_vcc $&region4_vcc $&vcc_max
+  compose load   values $&region1_low $&region1_high
+  + $&region2_low $&region2_high $&region3_low $&region3_high
+  + $&region4_low $&region4_high $&region4_high
   let count = length(supply)
 else
   compose supply values $&vcc_at $&vcc_at

@@ -3,8 +3,10 @@
 * train.sp    Electrode current over the 800 Hz stimulus train
 * ------------------------------------------------------------------------------
 
-.param vcc_v  = 5.04
-.param rl     = 133k
+.include conditions.spice
+
+.param vcc_v  = {region1_vcc}
+.param rl     = {region1_high}
 .param pulses = 400
 .csparam pulses = {pulses}
 
@@ -15,7 +17,7 @@
 Vcc  vcc  0 {vcc_v}
 Vdd  vdd  0 {vdd}
 Vst  vst  0 pulse(0 {vdd} 20u 1n 1n 0.5m 1.25m)
-Iref vdd  iref 2u
+Iref vdd  iref {iref_a}
 
 * ---- Driver and electrode ----------------------------------------------------
 Xdut vcc vdd 0 vst iref vro1 vro2 stim_driver
