@@ -624,3 +624,131 @@ with resistors high and 0.402 uA at ff, -25 C with resistors low (single runs
 of the ``ripple`` bench), against the row's 2 uA: MP3, its gate on the tap,
 cascodes MP1 by itself. The fault stays open in ``signoff/pending``.
 
+
+7. Cases of the fifth review
+============================
+
+The fifth review ran the README's commands on a fresh clone and read the
+study, the reductions and the tests against the product code. The table below
+holds its findings R29, R30 and R32 to R36, and R39, into which R42 of the
+plan's review is folded. The figures after come from the sizes step of this
+revision (its log, 96 trials and 45 of the descent), single runs of the
+equations on the committed sizes before and after, and the ``signoff run`` of
+this revision in the developers' checkout, on the extraction of the new sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R29
+     - ``make signoff`` on a fresh clone ended in SIGNOFF FAIL, because the
+       ``swap_gmid_axes`` fault's clean run of ``tests/test_prediction.py``
+       found no gm/ID tables.
+     - high
+     - The ``signoff`` target of the Makefile depends on ``tables`` as well
+       as on the views. The README gives the command's time on a fresh clone.
+     - The fresh-clone run named in the README, Sect. 1.
+   * - R30
+     - The ``window`` constraint could not be positive: where the sag at the
+       delivered current already exceeded the ripple limit, the window's top
+       was set to the delivered current, and the search only went upward.
+       With the limit at 0.05 uA it read 0.0 on the committed sizes.
+     - medium
+     - The top is searched in both directions from the delivered current
+       (``scale_where``) and bracketed before the root is refined. With the
+       limit at 0.05 uA the old sizes now read +0.613 uA at tt (window top
+       32.457 against 33.071 uA delivered). The window's top is also capped
+       at the output row's maximum less three sigma, so the ``middle``
+       constraint reads that row.
+     - ``test_window_just_past_the_sag`` (1.01 and 0.99 of the sag, and
+       0.05 uA) and ``test_window_top_below_output_row`` in
+       ``tests/test_study.py``.
+   * - R32
+     - ``overhead`` and ``idle`` were taken at four corners that leave out ff
+       and fs at -25 C, where the draw is largest (idle 2.823 uA at
+       fast_cold and 2.872 uA at fs_cold against 2.713 uA at the study's
+       corners, on the old sizes), and the IREF pin at slow_cold alone
+       (0.410 V) where fs at -25 C reads 0.383 V.
+     - medium
+     - Every constraint is taken at the worst of the nine table corners,
+       judged in stages (tt, then the screen of five corners, then all
+       nine, then the pairs at the six corners other than the tt ones), so
+       that a trial that misses early costs one corner. On the new sizes the
+       worst idle draw and overhead fall at fs_cold (1.869 uA, 0.238) and
+       the pin at fs_cold (0.389 V). The spread prediction is held against
+       the verify step's 40 samples at slow_cold as well as at tt.
+     - ``test_spread_against_ngspice[tt]`` and ``[slow_cold]`` and
+       ``test_constraint_takes_the_worst_corner``.
+   * - R33
+     - The verify step was tested only on a sizing that it had passed.
+     - medium
+     - The verdict is a function of its own (``verdicts``), fed the figures
+       of the benches, the rated fractions and the samples. A current of
+       29.99 uA, a rated fraction of 1.001, a ripple of 2.001 uA and a sigma
+       a thousandth over the row each give the miss, and the values just
+       inside give none. A missing stress figure or bench figure fails.
+     - The verdict tests in ``tests/test_study.py``.
+   * - R34
+     - ``tests/test_ripple.py`` held the 100 kHz ripple to the output
+       admittance within a factor of 1.5, hiding a 27 % miss.
+     - low
+     - Held within 25 %, kept as a strict expected failure with its row. The
+       gate lag is a fifth of the ripple (1.27 times the resistive share), not
+       3.2 times, so ``GATE_LAG`` is 2.0: that share times the half by which
+       extraction raises the ripple. README Sect. 9 says so.
+     - ``test_ripple_matches_output_impedance`` and its row in
+       ``signoff/pending``.
+   * - R35
+     - A fault patch's header contradicted its pending row, the train report
+       always said "falls short", the supply reduction took a negative idle
+       or off current, seven constraints had no case past their limit, and
+       four worst-value picks had no unequal values in both orders.
+     - low
+     - Each mended as the issue states.
+     - ``test_constraint_just_past_its_limit`` (seven constraints, a
+       thousandth either side), ``test_report_follows_the_sign_of_the_gap``,
+       ``test_idle_current_above_zero``, ``test_off_current_above_zero``,
+       ``test_worst_ripple_of_each_waveform`` and
+       ``test_least_and_greatest_charge``.
+   * - R36
+     - The CI run of the review took 2,934 s on two loaded cores, pytest
+       1,249 s of it, and the study rejected on its margins a sizing of
+       15,252 um2 that held every row on the schematic.
+     - medium
+     - The lookups read one slice a point and skip a length plane on the
+       grid, the solves keep their results for a sizing and bracket the
+       output current near the mirror's ratio, trials are judged in stages
+       and by forked workers, and a trial whose box cannot become a
+       candidate is not judged. Each margin is written with its reason
+       (README Sect. 12): the spread 0.6 of its row, the ripple resistance
+       twice the bare need, the cascode -20 mV. A descent from the study's
+       best follows the study. The committed sizes went from 17,069 to
+       15,583 um2 from the generator (15,690 um2 in the sign-off box). The
+       sizing of 15,252 um2 meets every new constraint (cascode margin
+       -10 mV at slow_hot, IREF pin 0.357 V at fs_cold) but the study does
+       not reach it.
+     - ``make benchmark-study`` (``doc/study_speed.md``), the CI time in
+       the closing note.
+   * - R39
+     - IREF, the region VCCs and the mirror ratios were written in decks and
+       code, so the driver could not be re-targeted without editing code,
+       and the sign-off configuration repeated the locked rows' limits and
+       the conditions' points.
+     - medium
+     - ``blocks/stim_driver/benches/conditions.spice`` is generated by the
+       netlist step from the conditions and the specification table, and
+       every deck includes it; the verify step writes its own from the
+       conditions as they stand. The mirror ratios are formed from the
+       conditions and the rows, the raised IREF of the stress bench is
+       derived (1 plus three sigmas of the spread row over the output row's
+       floor, 2.2667 uA), and the copied rows and points are held to their
+       parents by ``jalstimsizer/config.py``, because the configuration
+       takes no references (R42).
+     - ``tests/test_config.py``, ``tests/test_benches.py`` and
+       ``tests/test_retarget.py``, which re-targets a scratch copy to a 20
+       to 30 uA window at IREF 1.5 uA and runs the sizes step whole.

@@ -129,7 +129,7 @@ def polish(trials, neighbours, evaluate, names, echo=print, jobs=1, most=96):
     smaller box, until none does or most trials are spent. The trials judged,
     numbered on from the study's."""
     feasible = [trial for trial in trials if trial.feasible and trial.whole]
-    if not feasible:
+    if not feasible or most <= 0:
         return []
     present = min(feasible, key=lambda trial: (trial.area, trial.number))
     number, found, seen = len(trials), [], {repr(trial.choice) for trial in trials}
@@ -206,33 +206,53 @@ def sizes_text(sizes, first_line, title):
 # Sizing
 # ==============================================================================
 
-def size(block_dir, tables, trials=None, seed=None, build="build/size", out=None, jobs=2, echo=print):
-    """The study, then the verify step on its best candidates in ngspice; the
-    smallest that holds every row is written to the block's sizes.toml."""
-    block_dir = Path(block_dir)
-    design = load(block_dir.name)
-    tables = Tables(tables) if isinstance(tables, (str, Path)) else tables
-    trials = design.TRIALS if trials is None else trials
-    seed = design.SEED if seed is None else seed
+class Setup:
+    """A block's study as the commands run it: the design code, the tables,
+    the start sizes with their own ladder, the conditions, the limits, the
+    floorplan and the mirror ratios offered."""
+
+    def __init__(self, block_dir, tables, trials=None, seed=None):
+        self.block_dir = Path(block_dir)
+        self.design = design = load(self.block_dir.name)
+        self.tables = Tables(tables) if isinstance(tables, (str, Path)) else tables
+        self.trials = design.TRIALS if trials is None else trials
+        self.seed = design.SEED if seed is None else seed
+        start = design.start_sizes(self.block_dir)
+        self.conditions = design.read_conditions(self.block_dir)
+        self.limits = design.study_limits(self.block_dir)
+        self.plan = design.floorplan(self.block_dir)
+        self.start = {**start, "ladder": design.search_ladder(start, self.tables, self.conditions)}
+        self.ratios = design.mirror_ratios(self.start, self.conditions)
+        self.first = design.start_choice(self.start, self.tables, self.conditions)
+
+    def suggest(self, trial):
+        return self.design.suggest(trial, self.ratios)
+
+    def sizes(self, choice):
+        return self.design.sizes_for(self.start, self.tables, self.conditions, choice)
+
+    def evaluate(self, choice, number, bound):
+        sizes = self.sizes(choice)
+        return sizes, self.design.measure(sizes, self.tables, self.conditions, self.limits, self.plan, bound=bound)
+
+
+def size(block_dir, tables, trials=None, seed=None, build="build/size", out=None, jobs=2, echo=print,
+         descent=None):
+    """The study and its descent of at most descent trials (the design's
+    own by default), then the verify step on its best candidates in
+    ngspice; the smallest that holds every row is written to the block's
+    sizes.toml."""
+    echo("headroom: searching the ladder for the start sizes")
+    setup = Setup(block_dir, tables, trials, seed)
+    block_dir, design, tables, trials, seed = setup.block_dir, setup.design, setup.tables, setup.trials, setup.seed
+    conditions, limits, plan = setup.conditions, setup.limits, setup.plan
     build = Path(build)
 
-    start = design.start_sizes(block_dir)
-    conditions = design.read_conditions(block_dir)
-    limits = design.study_limits(block_dir)
-    plan = design.floorplan(block_dir)
-    echo("headroom: searching the ladder for the start sizes")
-    start = {**start, "ladder": design.search_ladder(start, tables, conditions)}
-
-    def evaluate(choice, number, bound):
-        sizes = design.sizes_for(start, tables, conditions, choice)
-        return sizes, design.measure(sizes, tables, conditions, limits, plan, bound=bound)
-
-    first = design.start_choice(start, tables, conditions)
-    ratios = design.mirror_ratios(start, conditions)
     began = time.monotonic()
-    found = study(lambda trial: design.suggest(trial, ratios), trials, seed, evaluate, design.CONSTRAINTS,
-                  first, echo, jobs, design.CANDIDATES)
-    polished = polish(found, design.neighbours, evaluate, design.CONSTRAINTS, echo, jobs, design.POLISH)
+    found = study(setup.suggest, trials, seed, setup.evaluate, design.CONSTRAINTS, setup.first, echo, jobs,
+                  design.CANDIDATES)
+    descent = design.POLISH if descent is None else descent
+    polished = polish(found, design.neighbours, setup.evaluate, design.CONSTRAINTS, echo, jobs, descent)
     echo(f"study: {trials} trials and {len(polished)} of the polish in {time.monotonic() - began:.0f} s")
     found = found + polished
     best = candidates(found, design.CANDIDATES)
@@ -296,43 +316,27 @@ def benchmark(block_dir, tables, trials=None, seed=None, build="build/size_bench
     tables and the headroom equations, then by the verify step's ngspice
     runs. The ngspice runs, the wall time and the best area that holds
     every row, for each."""
-    block_dir, build = Path(block_dir), Path(build)
-    design = load(block_dir.name)
-    tables = Tables(tables) if isinstance(tables, (str, Path)) else tables
-    trials = design.TRIALS if trials is None else trials
-    seed = design.SEED if seed is None else seed
-    start = design.start_sizes(block_dir)
-    conditions = design.read_conditions(block_dir)
-    limits = design.study_limits(block_dir)
-    plan = design.floorplan(block_dir)
-    start = {**start, "ladder": design.search_ladder(start, tables, conditions)}
+    setup = Setup(block_dir, tables, trials, seed)
+    block_dir, design, trials, seed = setup.block_dir, setup.design, setup.trials, setup.seed
+    build = Path(build)
     rows = []
 
-    def on_tables(choice, number, bound):
-        sizes = design.sizes_for(start, tables, conditions, choice)
-        return sizes, design.measure(sizes, tables, conditions, limits, plan, bound=bound)
-
     began = time.monotonic()
-    first = design.start_choice(start, tables, conditions)
-    ratios = design.mirror_ratios(start, conditions)
-
-    def suggest(trial):
-        return design.suggest(trial, ratios)
-
-    found = study(suggest, trials, seed, on_tables, design.CONSTRAINTS, first, echo, jobs, design.CANDIDATES)
+    found = study(setup.suggest, trials, seed, setup.evaluate, design.CONSTRAINTS, setup.first, echo, jobs,
+                  design.CANDIDATES)
     best, runs = first_holding(design, block_dir, found, build / "tables", jobs, echo)
     rows.append(("tables", runs, time.monotonic() - began, best))
 
     spent = []
 
     def in_ngspice(choice, number, bound):
-        sizes = design.sizes_for(start, tables, conditions, choice)
+        sizes = setup.sizes(choice)
         misses, figures = design.verify(block_dir, sizes, build / "ngspice" / f"trial_{number + 1}", jobs, echo)
         spent.append(figures["runs"])
-        return sizes, design.Measure(design.drawn_area(sizes, plan), {"rows": float(len(misses))}, {})
+        return sizes, design.Measure(design.drawn_area(sizes, setup.plan), {"rows": float(len(misses))}, {})
 
     began = time.monotonic()
-    found = study(suggest, trials, seed, in_ngspice, ("rows",), first, echo)
+    found = study(setup.suggest, trials, seed, in_ngspice, ("rows",), setup.first, echo)
     best = min((trial for trial in found if trial.feasible), key=lambda trial: trial.area, default=None)
     rows.append(("ngspice in the loop", sum(spent), time.monotonic() - began, best))
 
@@ -342,6 +346,12 @@ def benchmark(block_dir, tables, trials=None, seed=None, build="build/size_bench
     for name, runs, seconds, best in rows:
         area = f"{best.area:.0f} (trial {best.number + 1})" if best else "none"
         lines.append(f"| {name} | {runs} | {seconds:.0f} | {area} |")
+        if best:
+            kept = build / f"{name.split()[0]}_sizes.toml"
+            kept.write_text(sizes_text({**best.sizes, "stage": "optimised"},
+                                       f"generated by jalstimsizer benchmark, the best sizing of its {name} study",
+                                       f"Best sizes of {design.NAME} in the benchmark"))
+            lines.append(f"| | | | kept as `{kept}` |")
     text = "\n".join(lines) + "\n"
     echo(text)
     return rows, text
@@ -355,26 +365,11 @@ def speed(block_dir, tables, trials=None, seed=None, echo=print):
     """The study on the tables in this one process, timed by its processor
     time: the trials, the seconds, the trials a second, how many meet every
     constraint and the smallest of those."""
-    block_dir = Path(block_dir)
-    design = load(block_dir.name)
-    tables = Tables(tables) if isinstance(tables, (str, Path)) else tables
-    trials = design.TRIALS if trials is None else trials
-    seed = design.SEED if seed is None else seed
-    start = design.start_sizes(block_dir)
-    conditions = design.read_conditions(block_dir)
-    limits = design.study_limits(block_dir)
-    plan = design.floorplan(block_dir)
-    start = {**start, "ladder": design.search_ladder(start, tables, conditions)}
-    ratios = design.mirror_ratios(start, conditions)
-
-    def evaluate(choice, number, bound):
-        sizes = design.sizes_for(start, tables, conditions, choice)
-        return sizes, design.measure(sizes, tables, conditions, limits, plan, bound=bound)
-
-    first = design.start_choice(start, tables, conditions)
+    setup = Setup(block_dir, tables, trials, seed)
+    design, trials, seed = setup.design, setup.trials, setup.seed
     began = time.process_time()
-    found = study(lambda trial: design.suggest(trial, ratios), trials, seed, evaluate, design.CONSTRAINTS,
-                  first, echo, jobs=1, keep=design.CANDIDATES)
+    found = study(setup.suggest, trials, seed, setup.evaluate, design.CONSTRAINTS, setup.first, echo, jobs=1,
+                  keep=design.CANDIDATES)
     seconds = time.process_time() - began
     feasible = [trial for trial in found if trial.feasible and trial.whole]
     best = min(feasible, key=lambda trial: trial.area, default=None)

@@ -179,8 +179,8 @@ def test_bench_prints_every_point(ripple_runs):
     assert all(0 < value < 2 for value in values)
 
 
-TRANSFER_MISS = ("at 100 kHz the ripple bench reads 0.1069 uA against 0.0975 uA from the .ac transfer times "
-                 "0.42 V (+9.7 %, limit 5 %) on the sizes of this revision; not examined further")
+TRANSFER_MISS = ("at 100 kHz the ripple bench reads 0.3005 uA against 0.2757 uA from the .ac transfer times "
+                 "0.42 V (+9.0 %, limit 5 %) on the sizes of the sizes step; not examined further")
 
 
 @pytest.mark.parametrize("point, name", [pytest.param(SLOW_POINT, "slow_transfer", marks=pytest.mark.xfail(
@@ -192,11 +192,6 @@ def test_ripple_matches_supply_transfer(ripple_runs, point, name):
     assert values[point] == pytest.approx(expected, rel=0.05)
 
 
-IMPEDANCE_MISS = ("at 100 kHz the ripple bench reads 0.1069 uA at the region 1 top against 0.0842 uA from "
-                  "0.42 V over the .ac output impedance reduced by the electrode RC (1.27 times, limit 25 %)")
-
-
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=IMPEDANCE_MISS)
 def test_ripple_matches_output_impedance(ripple_runs):
     values, small_signal = ripple_runs
     electrode = 1 / abs(1 + 2j * math.pi * 100e3 * LOAD * ELECTRODE_C)

@@ -1141,14 +1141,16 @@ TYPICAL_CORNERS = ("tt", "tt_cold", "tt_hot")
 
 # ---- Margins -----------------------------------------------------------------
 # The ripple bench at 100 kHz reads 1.27 times what the output admittance
-# alone lets through (tests/test_ripple.py), which is the share of the mirror
-# gate's lag, and extraction raises the ripple by up to a half (0.107 to
-# 0.159 uA at tt). The resistance that the sag from crest to trough gives is
-# held to twice the bare need, 1.27 times 1.5 rounded up.
+# alone lets through on the sizes of commit d5a7742, and 1.05 times on the
+# present ones (tests/test_ripple.py), the share of the mirror gate's lag.
+# Extraction raises the ripple by up to a half (0.107 to 0.159 uA at tt).
+# The resistance that the sag from crest to trough gives is held to twice
+# the bare need, 1.27 times 1.5 rounded up.
 GATE_LAG = 2.0
 
 # The equations read the output cascode's saturation margin 23 to 49 mV
-# below ngspice (the committed and the hand sizing, tests/test_headroom.py),
+# below ngspice (the sizes of commit d5a7742, the present ones at 40 mV and
+# the hand sizing, tests/test_headroom.py),
 # so a margin of -20 mV in the equations still leaves it saturated. The sag
 # that the ripple constraint holds covers what triode would cost.
 CASCODE_MARGIN = -0.02

@@ -50,7 +50,7 @@ SciPy is pinned at 1.17.1, the newest release that still installs on Python
 | Plots | `jalstimsizer plot` | `build/gmid/plots/*.png` |
 | Headroom | `jalstimsizer headroom blocks/stim_driver` | nothing; prints the ladder, pairs and current window of the committed sizes |
 | Sizes | `jalstimsizer size blocks/stim_driver` (`make size`) | `blocks/stim_driver/sizes.toml` (committed), `build/size/` |
-| Netlist | `jalstimsizer netlist blocks/stim_driver` | `blocks/stim_driver/stim_driver.spice` (committed) |
+| Netlist | `jalstimsizer netlist blocks/stim_driver` | `blocks/stim_driver/stim_driver.spice` and `blocks/stim_driver/benches/conditions.spice` (committed) |
 | Prediction | `jalstimsizer predict blocks/stim_driver` | `build/prediction/stim_driver.md` |
 | Layout | `jalstimsizer layout blocks/stim_driver` | `build/stim_driver/stim_driver.tcl`, `.mag` and `.gds` |
 | Sign-off | `signoff run signoff/stim_driver.toml` | `build/signoff/stim_driver/report.json` |
@@ -59,8 +59,9 @@ SciPy is pinned at 1.17.1, the newest release that still installs on Python
 | Crossings and latch edges | `jalstimsizer crossings` (`make crossings`) | `doc/crossings.md` (committed) |
 | Pulse train | `jalstimsizer train` (`make train`) | `doc/pulse_train.md` and `doc/pulse_train.csv` (committed) |
 | Benchmark | `jalstimsizer benchmark blocks/stim_driver` (`make benchmark`) | `doc/size_benchmark.md` (committed) |
+| Study speed | `jalstimsizer speed blocks/stim_driver` (`make benchmark-study`) | `doc/study_speed.md` (committed) |
 
-The sizes step and the last four steps run outside CI; a test runs the sizes
+The sizes step and the last five steps run outside CI; a test runs the sizes
 step into a scratch folder and compares its file with the committed one. The
 cascode study, crossings and pulse train are characterisation runs. The crossings and
 the pulse train run on the extracted netlist that
@@ -75,6 +76,19 @@ command reproduces it exactly. Each transistor carries the drain and source
 diffusion that the kit's device generator draws beside one gate (0.29 um
 long), so that a node between two off devices has its junction before
 extraction too.
+
+The same step writes `blocks/stim_driver/benches/conditions.spice` from the
+block conditions and the specification table, and it is committed and checked
+in the same way. It holds IREF and its raised value, the highest VCC, and each
+region's VCC, ripple trough and crest and load ends, as `.param` lines for the
+netlist and `.csparam` lines for the `.control` part. Every bench deck includes
+it and reads these numbers by name, as do the prediction, the cascode study,
+the pulse train and the latch edges, so an operating point is changed in
+`conditions.toml` alone. The project's own runners read a deck through
+`jalstimsizer.benches.deck_text`, which gives the include its absolute path,
+because they run the deck in a folder of their own. Sign-off's configuration
+takes no references, so `tests/test_config.py` holds each row that copies
+another row's limits, or a point of the conditions, to its source.
 
 `jalstimsizer predict` sets the headroom equations beside one ngspice run of
 the committed netlist at tt, 5.04 V and 133 kOhm: the node voltages, the
@@ -217,7 +231,7 @@ given in the table below.
 | `regions` | both VST states at each region's VCC and both ends of its load (op) |
 | `ripple` | trough and crest of each region with VST high, RL 100 and 250 kOhm (op) |
 | `open_electrode`, `shorted_electrode` | 9.63 V, RL 1 GOhm or 1 Ohm, both VST states (op) and a VST pulse (tran) |
-| `iref_raised` | IREF at 2.26 uA, RL 250 kOhm and open (op), and the open-electrode pulse |
+| `iref_raised` | IREF raised by three sigmas of the spread row over the 30 uA floor, to 2.2667 uA, RL 250 kOhm and open (op), and the open-electrode pulse |
 | `vcc_steps` | steps between adjacent regions and between regions 1 and 4, 1 us edges, VST high and low |
 | `vcc_ramp` | VCC from 0 to 9.63 V in 10 us, VST high and low |
 | `vcc_droop` | 9.63 to 4.83 V in 1 us while VST is low |
@@ -274,11 +288,12 @@ figure reads about a tenth high by chance.
 
 The test of the bench compares the 100 kHz and 25 MHz figures at the region 1
 top with the supply-to-electrode transfer of an `.ac` run times 0.42 V, within
-5 %. The same test holds the 100 kHz figure against 0.42 V over the driver's
-output impedance at 100 kHz, reduced by the electrode's RC, within a factor of
-1.5. That case fails and is kept as an expected failure: the ripple is about
-3.2 times that estimate, because the mirror gate lags VCC at 100 kHz
-(Sect. 9).
+5 %. The 100 kHz case reads 9.0 % high on the present sizes (0.3005 against
+0.2757 uA) and is kept as an expected failure. The same test file holds the
+100 kHz figure within 25 % of 0.42 V over the driver's output impedance at
+100 kHz, reduced by the electrode's RC. On the sizes of commit d5a7742 that
+case failed, 0.1069 against 0.0842 uA, 1.27 times as much. On the present
+sizes it reads 0.3005 against 0.2870 uA, 1.05 times, and passes.
 
 ## 8. Idle and settle benches
 
@@ -347,19 +362,24 @@ output resistance, the ripple that it alone would give, the part of the
 100 kHz ripple that comes from the output devices' gate-source voltage, and the
 cascode's saturation margin at the 4.83 V trough.
 
-The ripple at 100 kHz comes mostly from the mirror gate lagging VCC, and the
-output devices' gm turns that lag into current. The sink's protect devices
-(MNS and MNB) have their gates on the protect tap, which carries half the
-ripple, so the sink nodes under them follow it. The charge of those nodes
-passes through the protect devices into the PMOS diode and the cascode bias,
-whose gate-source voltages move with it. In a scratch run at tt that was not
-kept, the same netlist with those two gates on a quiet 2.52 V source gave 45
-times less gate lag and 81 instead of 232 nA of electrode current per volt of
-VCC at 100 kHz. The cascode has no part in this path. Its length changes the
-output resistance, but the ripple that the output resistance alone gives is a
-small part of the whole. The kit's PMOS model is binned in length at 0.6, 0.8
-and 1.0 um, so the output resistance steps rather than rises smoothly with the
-length.
+On the sizes of commit d5a7742 at tt, the 100 kHz ripple bench reads
+0.1069 uA, and 0.42 V over the driver's output admittance at 100 kHz gives
+0.0842 uA (`tests/test_ripple.py`). The output resistance therefore set four
+fifths of the ripple there, and the mirror gate's lag behind VCC, which the
+output devices' gm turns into current, set the remaining fifth, 1.27 times the
+resistive share in all. On the present sizes, whose output resistance is
+1.37 MOhm against 5.57 MOhm, the lag adds 5 % (0.3005 against 0.2870 uA). The lag comes through the sink's protect devices (MNS
+and MNB), whose gates sit on the protect tap, which carries half the ripple.
+The sink nodes under them follow it, and their charge passes through the
+protect devices into the PMOS diode and the cascode bias. In a scratch run at
+tt of the sizes of commit 8c315ec that was not kept, the same netlist with
+those two gates on a quiet 2.52 V source gave 45 times less gate lag. The
+study's `ripple` constraint holds the sag from crest to trough to twice the
+bare need (Sect. 12), that share of 1.27 times the half by which extraction
+raises the ripple (the table below). The cascode has no part in the lag. Its
+length changes the output resistance. The kit's PMOS model is binned in
+length at 0.6, 0.8 and 1.0 um, so the output resistance steps rather than
+rises smoothly with the length.
 
 `doc/cascode_study.md` comes from the run on the sizes of commit 8c315ec,
 with the cascode sized at 1.0 um. The present sizes put the cascode at
@@ -449,16 +469,20 @@ against the `idle` bench at the same point within 25 %.
 `jalstimsizer size blocks/stim_driver` writes `blocks/stim_driver/sizes.toml`
 from the hand sizing in `blocks/stim_driver/start.toml`. It first searches the
 ladder for the hand sizing (Sect. 5), then runs an Optuna study with a TPE
-sampler of fixed seed and trial count (20261221 and 96, the design module's
-`SEED` and `TRIALS`), whose first trial is the hand sizing. Each trial is
-judged from the tables and the headroom equations alone, and its objective is
-the bounding box that the layout generator draws for its netlist, without
-Magic.
+sampler of fixed seed and trial count (the design module's `SEED` and
+`TRIALS`), whose first trial is the hand sizing. Each trial is judged from the
+tables and the headroom equations alone, and its objective is the bounding box
+that the layout generator draws for its netlist, without Magic. The sampler is
+asked for four trials at a time (`BATCH` in `jalstimsizer/size.py`), which
+forked workers judge side by side, one a core up to `--jobs`. The batch is
+fixed whatever the number of workers, so a seed gives the same trials on any
+machine, and a test holds one process against two workers.
 
 The variables are a length from the tables' grid and a gm/ID in 0.5 /V steps
-for each of eight groups, and the mirror ratio. A group's width is the one at
-which it carries its unit current at that gm/ID at tt, on a 0.05 um grid and no
-narrower than 0.42 um. The table below gives the groups.
+for each of eight groups, the mirror ratio and the bias leg's copies of IREF.
+A group's width is the one at which it carries its unit current at that gm/ID
+at tt, on a 0.05 um grid and no narrower than 0.42 um. The table below gives
+the groups.
 
 | Group | Devices | Lengths (um) | gm/ID (1/V) |
 |---|---|---|---|
@@ -471,32 +495,58 @@ narrower than 0.42 um. The table below gives the groups.
 | `sink` | MNS | 0.5, 0.6, 0.8, 1 | 6 to 14 |
 | `bias_sink` | MNB | 0.5, 0.6, 0.8, 1 | 6 to 14 |
 
-The mirror ratio is one of five pairs of reference copies and output units
-over the four diode units (3 and 21, 3 and 22, 4 and 16, 4 and 17, 5 and 13),
-each within a few uA of the middle of the window, and the cascode bias leg
+The mirror ratios offered are read from the conditions and the specification
+table, not written in code. A ratio `CxU` is C copies of IREF in the reference
+mirror's output leg and U PMOS output units over the four diode units. Every
+ratio with C from 2 to 6 is offered whose nominal current, IREF times C times
+U over 4, lies from the output row's floor plus three allowed sigmas up to two
+ripple limits above that, and below the row's maximum less three allowed
+sigmas. At IREF 2 uA that is 32.4 to 36.4 uA, thirteen ratios from `2x33` to
+`6x12`, with the hand sizing's `4x16` offered as well. The cascode bias leg
 copies IREF once or half of it, in one device of half the reference leg's
 width on the 10 nm grid. The switches, the shifter, the pull-up, the clamps,
 the pull-down, the ladder diodes and the sense resistor keep their hand sizes.
 
-A trial meets every constraint in the table below, each at tt, slow_cold,
-fast_hot and slow_hot unless the table says otherwise.
+A trial meets every constraint in the table below. Each is taken at the worst
+of the nine corners that the tables hold (Sect. 4, with fs and sf at -25 C),
+except where the table says otherwise. A trial is judged in stages, each only
+when every constraint held at the one before: tt, then the screen (tt,
+slow_cold, fast_hot, slow_hot and fast_cold), then all nine corners, then the
+terminal pairs. A constraint that a stage cannot judge yet reads zero, and the
+constraints of a trial that misses are those of the corners judged, each at or
+below its value over every corner. Once five trials meet every constraint, a
+trial whose box is larger than all five is not judged at all, because it
+cannot become a candidate.
 
 | Constraint | Held |
 |---|---|
 | `floor` | the delivered current at the region 1 top at least 30 uA plus three sigma of mismatch |
-| `window` | the delivered current below the current at which the ripple sag reaches 2 uA |
-| `middle` | the delivered current at tt within 1 uA of the middle of that window |
-| `spread` | one sigma of mismatch at most half the spread row's 1.3333 uA |
-| `ripple` | the resistance that the sag from crest to trough gives at least four times 0.42 V over 2 uA |
-| `settling` | t90 at slow_cold at most half the settling row's 10 us |
-| `iref` | the IREF pin at least 0.35 V below VDD at slow_cold and 1.60 V |
-| `pairs` | every terminal pair and capacitor within its rating at fast_hot, where the worst falls |
-| `cascode` | the output device and its cascode at least 0.1 V into saturation at the region 1 top |
+| `window` | the delivered current below the current at which the ripple sag reaches 2 uA, and below the output row's 50 uA less three sigma |
+| `middle` | the delivered current at tt within 1 uA of the middle of that window, both ends taken at the screen |
+| `spread` | one sigma of mismatch at most 0.6 of the spread row's 1.3333 uA |
+| `ripple` | the resistance that the sag from crest to trough gives at least twice 0.42 V over 2 uA |
+| `settling` | t90 at the region 4 top at most half the settling row's 10 us |
+| `iref` | the IREF pin at least 0.35 V below VDD at 1.60 V |
+| `pairs` | every terminal pair and capacitor within its rating, at the six corners other than the tt ones |
+| `cascode` | the output device and its cascode no more than 20 mV into triode at the region 1 top |
 | `overhead` | the VCC current beyond the electrode current, over it, within the `vcc_overhead` row's 0.35 at three sigmas of the spread that the `spread` constraint allows, at each region's VCC and at 9.63 V |
 | `idle` | the cascode bias and the ladder within the `vcc_idle_current` row's 5 uA at the same points |
-| `latch` | VCC less the latch's lowest level within the 5.5 V gate rating at 9.63 V, at all seven table corners |
+| `latch` | VCC less the latch's lowest level within the 5.5 V gate rating at 9.63 V |
 | `flip` | the level shifter's switch side at VDD 1.60 V carrying at least twice the current of the latch PMOS that holds its node, at 9.63 V and the five table corners at -25 C, fs among them |
-| `pullup` | the pull-up, its gate at the latch level read after a flip, carrying at 0.1 V the current that slews the mirror gate to VCC within half the settling row, at the region 1 trough at slow_cold |
+| `pullup` | the pull-up, its gate at the latch level read after a flip, carrying at 0.1 V the current that slews the mirror gate to VCC within half the settling row, at the region 1 trough |
+
+Each margin that the constraints keep inside the specification's limit is
+given in the table below with its reason.
+
+| Margin | Value | Reason |
+|---|---|---|
+| `SPREAD_SHARE` | 0.6 of the spread row | a sigma from 40 samples has a standard error of 11 %, and the prediction is held to the samples within 25 %, so 1 / (1.25 x 1.34) |
+| `GATE_LAG` | twice the bare resistance | the ripple is 1.27 times what the output admittance lets through (Sect. 9), and extraction raises it by up to a half |
+| `CASCODE_MARGIN` | -20 mV | the equations read the cascode's saturation margin 23 to 49 mV below ngspice (`tests/test_headroom.py`), and the sag that `ripple` holds covers what triode costs |
+| `SETTLING_SHARE` | half the settling row | t90 is held to the settle bench within 25 %, and the latch's flip, up to 2.1 us at sf and -25 C at the region 1 trough, is not in the equation |
+| `IREF_MARGIN` | 50 mV | the equations read the pin 5 mV from the crossings run at fs and -25 C, where it is lowest |
+| `OVERHEAD_SIGMAS` | 3 | mismatch lowers the electrode current but not the branches beside it |
+| `FLIP_RATIO` | 2 | architecture Sect. 2.5 |
 
 The spread is summed over the kit's threshold mismatch (`sw_mm_vth0` of each
 5 V device, over the root of its gate area), each device of the NMOS mirror's
@@ -520,32 +570,53 @@ table of `jalstimsizer predict` for it is printed and written to
 `build/size/prediction/`. When no trial meets every constraint, or no
 candidate holds every row, the command ends with an error and writes nothing.
 
-In the run of the committed sizes, the study took 279 s for 96 trials on a
-machine shared with other ngspice runs, and trial 60 was the smallest that met
-every constraint: a layout box of 17,069 um2 from the generator against
-20,238 um2 for the first trial, the hand sizing, which misses the `overhead`
-constraint. It held every row of the verify step, the `supply` and `stress`
-benches' with them. The `overhead` constraint moved the mirror ratio from 4
-and 16 to 3 and 22 (5.5 in the PMOS mirror); the bias leg stayed at IREF. The
-reference mirror's lower device is 2.85 x 6 um and its upper device
-5.5 x 2 um, the PMOS mirror units 7.35 x 4 um and the cascode units
-5.95 x 0.5 um. The prediction table for it is given below (`jalstimsizer size`
-of this revision, at tt, 5.04 V and 133 kOhm).
+The study is followed by a descent from its smallest trial that meets every
+constraint (`polish` in `jalstimsizer/size.py`). Each step judges every
+neighbour of the present sizing that the design offers, each sized group at
+the next gm/ID up or the next length down, and moves to the smallest that
+meets every constraint in a smaller box, until none does or 96 trials are
+spent (`POLISH`). Its trials join the study's before the candidates are
+chosen.
+
+In the run of the committed sizes (`jalstimsizer size --jobs 6` of this
+revision, 215 s on a machine shared with other runs), trial 1, the hand
+sizing, missed the `overhead` constraint with a box of 20,238 um2, and the
+smallest of the 96 trials that met every constraint had a box of 16,840 um2.
+The descent took it to 15,583 um2 in 45 trials, by shortening the PMOS
+cascode from 1.5 to 0.8 um and the cascode bias pair's lower device, and the
+first candidate held every row of the verify step. The sizes before came to
+17,069 um2. The mirror ratio is 3 to 22 and the bias leg carries half of IREF.
+The reference mirror's lower device is 4.75 x 10 um and its upper device
+7.1 x 2 um, the PMOS mirror units 1.8 x 2 um and the cascode units
+3.65 x 0.8 um. The prediction table for it is given below (the same run, at
+tt, 5.04 V and 133 kOhm).
 
 | Figure | Predicted | ngspice | Ratio |
 |---|---|---|---|
-| VCC less pc (V) | 1.364 | 1.326 | 1.03 |
-| VCC less pg (V) | 1.222 | 1.221 | 1.00 |
-| VCC less n1 (V) | 0.304 | 0.283 | 1.07 |
-| VCC less n2 (V) | 0.563 | 0.581 | 0.97 |
-| vro2 (V) | 4.398 | 4.381 | 1.00 |
-| Electrode current (uA) | 33.07 | 32.94 | 1.00 |
-| VCC current, VST high (uA) | 41.10 | 40.99 | 1.00 |
-| VCC current, VST low (uA) | 2.028 | 2.048 | 0.99 |
-| Output resistance (MOhm) | 5.98 | 5.57 | 1.07 |
-| MP1 gm/ID (1/V) | 8.99 | 8.98 | 1.00 |
-| MP2 gm/ID (1/V) | 16.40 | 16.53 | 0.99 |
-| MBA gm/ID (1/V) | 4.88 | 4.56 | 1.07 |
+| VCC less pc (V) | 1.449 | 1.384 | 1.05 |
+| VCC less pg (V) | 1.316 | 1.279 | 1.03 |
+| VCC less n1 (V) | 0.272 | 0.235 | 1.16 |
+| VCC less n2 (V) | 0.606 | 0.613 | 0.99 |
+| vro2 (V) | 4.355 | 4.349 | 1.00 |
+| Electrode current (uA) | 32.74 | 32.70 | 1.00 |
+| VCC current, VST high (uA) | 39.78 | 39.70 | 1.00 |
+| VCC current, VST low (uA) | 1.027 | 0.999 | 1.03 |
+| Output resistance (MOhm) | 1.695 | 1.366 | 1.24 |
+| MP1 gm/ID (1/V) | 5.70 | 5.15 | 1.11 |
+| MP2 gm/ID (1/V) | 13.69 | 13.72 | 1.00 |
+| MBA gm/ID (1/V) | 3.38 | 2.74 | 1.24 |
+
+MBA is now 0.7 um wide, and the tables, swept at 10 um, read its gm/ID at
+ngspice's own nodes 1.45 times the simulation, which stays a strict expected
+failure (`test_gm_id_at_simulated_nodes[mba]`).
+
+`jalstimsizer speed blocks/stim_driver` (`make benchmark-study`, pinned to one
+core) runs the study alone in one process, without the descent and the verify
+step, and writes its trials a second by processor time to
+`doc/study_speed.md`. On this revision it took 248 s for the 96 trials,
+0.387 trials a second, judging nine corners. The same 96 trials of the study
+of commit d5a7742, judged at four corners and timed by a scratch script on
+the next core at the same time, took 699 s, 0.137 trials a second.
 
 `jalstimsizer benchmark` runs the same study twice, once on the tables and once
 with every trial judged by the verify step's ngspice runs, and writes the
@@ -620,21 +691,25 @@ fs, -25 C (`doc/crossings.md`, Sect. 1.5).
 The sink leg's leaker and the leakers under the shifter's protect devices are
 cut: the sink protect device and its clamp hold `nm`, and the NMOS protect
 devices hold the switches' drains as followers. The idle floor is the cascode
-bias leg, at IREF in the committed sizes, and the ladder. The table below gives the figures of
-the `supply` bench before and after, from single runs on the schematic of
-commit 8c315ec and from the `signoff run` of this revision on the extraction.
-The worst corner before was ff at -25 C of the four tried.
+bias leg, at half of IREF in the committed sizes, and the ladder. The table
+below gives the figures of the `supply` bench from single runs on the
+schematic of commit 8c315ec (the diode-loaded shifter), from the `signoff run`
+of the clean-clone CI run of commit 573a165 (the latch, on the sizes before
+the review's repairs) and from the `signoff run` of this revision in the
+developers' checkout, on the extraction. The worst corner of commit 8c315ec
+was ff at -25 C of the four tried.
 
-| Figure | Before, tt | Before, ff -25 C | After, worst (signoff) |
-|---|---|---|---|
-| Idle current at 9.63 V (uA) | 20.3 | 30.8 | 3.01 (fast_hot, -25 C) |
-| Overhead at 9.63 V | 0.82 | 1.10 | 0.272 (fast_hot, -25 C) |
-| Overhead over 40 samples | | | 0.276 (slow_cold, sample 24) |
-| Off current (uA) | 0.00062 | 0.00054 | 0.0015 (slow_cold, 125 C) |
+| Figure | 8c315ec, tt | 8c315ec, ff -25 C | 573a165, worst | This revision, worst |
+|---|---|---|---|---|
+| Idle current at 9.63 V (uA) | 20.3 | 30.8 | 3.01 (fast_hot, -25 C) | 1.959 (fast_hot, -25 C) |
+| Overhead at 9.63 V | 0.82 | 1.10 | 0.272 (fast_hot, -25 C) | 0.2407 (fast_hot, -25 C) |
+| Overhead over 40 samples | | | 0.276 (slow_cold, sample 24) | 0.2439 (slow_cold, sample 10) |
+| Off current (uA) | 0.00062 | 0.00054 | 0.0015 (slow_cold, 125 C) | 0.00075 (fast_hot, 125 C) |
 
-In that run `rated_voltage` reads 0.9363 (0.9562 before, commit 8c315ec),
-`settling` 3.53 us (3.19 us before) and the box 17,171 um2 (16,551 um2
-before, against the stretch row's 16,000 um2).
+In the run of this revision `rated_voltage` reads 0.9494 at fast_hot, 125 C
+(0.9363 in the run of commit 573a165), `settling` 3.40 us at slow_cold (3.53
+us), the ripple 0.392 uA at fast_hot and 0.902 uA over the samples at tt, and
+the box 15,690 um2 (17,171 um2), which meets the stretch row's 16,000 um2.
 
 ## 14. Deep n-well check
 
