@@ -111,7 +111,7 @@ def study(suggest, trials, seed, evaluate, names, first=None, echo=print, jobs=1
                     trial.set_constraint(name, result.constraints[name])
                 optimiser.tell(trial, result.area)
                 found.append(result)
-                best = min((item.area for item in found if item.feasible), default=None)
+                best = min((item.area for item in found if item.feasible and item.whole), default=None)
                 name, value = result.worst()
                 state = ("not judged, its box above the candidates'" if not result.whole and not result.error
                          else "meets every constraint" if result.feasible else f"misses {name} by {value:.3g}")

@@ -521,7 +521,7 @@ cannot become a candidate.
 | Constraint | Held |
 |---|---|
 | `floor` | the delivered current at the region 1 top at least 30 uA plus three sigma of mismatch |
-| `window` | the delivered current below the current at which the ripple sag reaches 2 uA, and below the output row's 50 uA less three sigma |
+| `window` | the largest delivered current of any corner below the least current of any corner at which the ripple sag reaches 2 uA, and below the output row's 50 uA less three sigma |
 | `middle` | the delivered current at tt within 1 uA of the middle of that window, both ends taken at the screen |
 | `spread` | one sigma of mismatch at most 0.6 of the spread row's 1.3333 uA |
 | `ripple` | the resistance that the sag from crest to trough gives at least twice 0.42 V over 2 uA |
