@@ -17,9 +17,12 @@ Both commands start from a fresh clone and install what they need into `.venv`.
 | Build the driver's netlist and layout and sign it off | `make signoff` |
 | Run the tests | `make test` |
 
-`make test` first builds the gm/ID tables (Sect. 4) when they are missing or
-older than their grid. `make signoff` ends in `signoff run signoff/stim_driver.toml`. Only a last line
-of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that
+Both first build the gm/ID tables (Sect. 4) when they are missing or older
+than their grid, because the `swap_gmid_axes` fault of the sign-off runs a test
+that reads them. `make signoff` then draws the netlist and the layout and ends
+in `signoff run signoff/stim_driver.toml`. On a fresh clone with an empty HOME
+it took 742 s on six cores of the developers' machine, set-up included, and
+ended in `SIGNOFF OPEN`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that
 failed is listed in `signoff/pending`, which holds what is still unmet or not
 built.
 
