@@ -221,7 +221,7 @@ def summary(rows, sized):
 def write_report(rows, sized, out, command):
     text = template("cascode_study.md.j2").render(
         rows=rows, corners=[corner[0] for corner in CORNERS], sized=sized, summary=summary(rows, sized),
-        limit=ripple_limit(),
+        limit=ripple_limit(), values=VALUES,
         command=command, date=datetime.date.today().isoformat())
     Path(out).write_text(text)
     return Path(out)

@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .benches import deck_text
+from .benches import bench_values, deck_text
 from .gmid import run_ngspice
 from .kit import SizesError, corner_header, read_toml
 from .netlist import template
@@ -311,7 +311,8 @@ def write_report(results, limits, out, command, netlist, latch=None):
     settling = limits["settle.t90_us"].high if "settle.t90_us" in limits else None
     text = template("crossings.md.j2").render(
         results=results, limits=limits, closest=closest(results, limits), command=command, netlist=netlist,
-        date=datetime.date.today().isoformat(), latch_cases=cases, flips=flips, settling=settling)
+        date=datetime.date.today().isoformat(), latch_cases=cases, flips=flips, settling=settling,
+        values=bench_values(Path(BENCH_DIR).parent))
     Path(out).write_text(text)
     return Path(out)
 

@@ -198,6 +198,7 @@ def write_report(results, out, table, command, netlist):
 
     offset = max((result.charge_offset for result in results), key=abs)
     text = template("pulse_train.md.j2").render(
-        results=results, charge_offset=offset, corner=CORNER, command=command, netlist=netlist, table=table, date=date)
+        results=results, charge_offset=offset, corner=CORNER, command=command, netlist=netlist, table=table, date=date,
+        iref=bench_values(CHECKOUT / "blocks" / "stim_driver")["iref_a"])
     Path(out).write_text(text)
     return Path(out), Path(table)
