@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .benches import bench_values, deck_text
+from .benches import CHECKOUT, bench_values, deck_text
 from .gmid import run_ngspice
 from .kit import SizesError, corner_header, read_toml
 from .netlist import template
@@ -312,7 +312,7 @@ def write_report(results, limits, out, command, netlist, latch=None):
     text = template("crossings.md.j2").render(
         results=results, limits=limits, closest=closest(results, limits), command=command, netlist=netlist,
         date=datetime.date.today().isoformat(), latch_cases=cases, flips=flips, settling=settling,
-        values=bench_values(Path(BENCH_DIR).parent))
+        values=bench_values(CHECKOUT / Path(BENCH_DIR).parent))
     Path(out).write_text(text)
     return Path(out)
 

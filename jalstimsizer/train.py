@@ -38,16 +38,12 @@ class Point:
     rl: float
 
 
-def region_tops(block):
-    """The region 1 and region 4 tops of a block's conditions."""
-    values = bench_values(block)
-    return tuple(Point(f"region{region}_top", values[f"region{region}_vcc"], values[f"region{region}_high"])
-                 for region in (1, 4))
-
-
-# Read at import from the checkout that holds the package, so that the points
-# do not depend on the folder that the caller starts in.
-POINTS = region_tops(CHECKOUT / "blocks" / "stim_driver")
+# The driver's conditions, read at import from the checkout that holds the
+# package, so that the points do not depend on the folder that the caller
+# starts in
+VALUES = bench_values(CHECKOUT / "blocks" / "stim_driver")
+POINTS = tuple(Point(f"region{region}_top", VALUES[f"region{region}_vcc"], VALUES[f"region{region}_high"])
+               for region in (1, 4))
 
 
 class TrainError(WaveError):
@@ -199,6 +195,6 @@ def write_report(results, out, table, command, netlist):
     offset = max((result.charge_offset for result in results), key=abs)
     text = template("pulse_train.md.j2").render(
         results=results, charge_offset=offset, corner=CORNER, command=command, netlist=netlist, table=table, date=date,
-        iref=bench_values(CHECKOUT / "blocks" / "stim_driver")["iref_a"])
+        iref=VALUES["iref_a"])
     Path(out).write_text(text)
     return Path(out), Path(table)
