@@ -19,6 +19,7 @@ PARENTS = {
     "current_spread_region4":    "current_spread",
     "crossing_iref_headroom":    "iref_headroom",
     "crossing_sense_resistance": "sense_resistance",
+    "crossing_settling":         "settling",
 }
 
 # The bench parameter that each point of a row repeats

@@ -39,6 +39,10 @@ FIGURES = {
 }
 RIPPLE_POINTS = 8
 
+# The cross corners at -25 C, where the latch flips slowest at the region 1
+# trough, run the trough bench as well
+TROUGH_CASES = ("sf_cold", "fs_cold")
+
 
 class CrossingError(SizesError):
     pass
@@ -270,6 +274,8 @@ def run_bench(build, case, bench, netlist, options, bench_dir=BENCH_DIR):
         return {f"supply.{figure}": values for figure, values in supply_figures(folder).items()}
     if bench == "settle":
         return {"settle.t90_us": t90_us(folder, FIGURES["settle.t90_us"])}
+    if bench == "trough":
+        return {"trough.t90_us": t90_us(folder, 1)}
     raise CrossingError(f"no reader for the {bench} bench")
 
 
@@ -325,12 +331,16 @@ def write_report(results, limits, out, command, netlist, latch=None):
 # resistor and capacitor corner, so the command ignores the sign-off corner.
 
 def load_figures(netlist, folder, cases=CASES):
-    """Each load figure of every case, case after case."""
+    """Each load figure of every case, case after case, and t90 at the
+    region 1 trough of the trough cases among them."""
     options = spice_options()
     values = {figure: [] for figure in FIGURES if figure.startswith("load.")}
+    values["trough.t90_us"] = []
     for case in cases:
         for figure, found in run_bench(folder, case, "load", netlist, options).items():
             values[figure].extend(found)
+        if case.name in TROUGH_CASES:
+            values["trough.t90_us"].extend(run_bench(folder, case, "trough", netlist, options)["trough.t90_us"])
     return values
 
 

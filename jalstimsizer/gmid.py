@@ -5,6 +5,7 @@
 import hashlib
 import json
 import os
+import re
 import shutil
 import subprocess
 import time
@@ -95,10 +96,11 @@ class Device:
     polarity: int
     w: float
     l: tuple
+    transistor: str = ""
 
     @property
     def model(self):
-        return MODEL_PREFIX + self.name
+        return MODEL_PREFIX + (self.transistor or self.name)
 
     def units(self, family):
         """One instance for each body bias and length, in table order."""
@@ -199,17 +201,22 @@ def read_grid(path=GRID):
     devices = {}
     for name, entry in grid.get("device", {}).items():
         where = f"grid file {path}: device {name}"
-        if name not in TRANSISTORS:
+        # A table at another width than the transistor's own names the
+        # transistor it sweeps.
+        transistor = entry.get("transistor", name)
+        if transistor not in TRANSISTORS:
             raise GmidError(f"{where} is not a kit transistor this tool knows "
                             f"({', '.join(TRANSISTORS)})")
-        polarity, least = TRANSISTORS[name]
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+            raise GmidError(f"{where}: the name must be lower-case letters, digits and underscores")
+        polarity, least = TRANSISTORS[transistor]
         family = entry.get("family")
         if family not in families:
             raise GmidError(f"{where} names family {family!r}, which the grid lacks")
         lengths = numbers(entry.get("l"), f"{where} l")
         if lengths[0] < least:
             raise GmidError(f"{where}: l = {lengths[0]} um is below the kit's {least} um")
-        devices[name] = Device(name, family, polarity, number(entry.get("w"), f"{where} w"), lengths)
+        devices[name] = Device(name, family, polarity, number(entry.get("w"), f"{where} w"), lengths, transistor)
     if not devices:
         raise GmidError(f"grid file {path} has no [device] tables")
 
@@ -398,7 +405,8 @@ def build_tables(grid_path=GRID, out="build/gmid", jobs=None, echo=print):
         frame.to_pickle(part)
         os.replace(part, table_path(out, name))
         index["devices"][name] = {"file": table_path(out, name).name, "rows": len(frame),
-                                  "w": device.w, "polarity": device.polarity}
+                                  "w": device.w, "polarity": device.polarity,
+                                  "transistor": device.transistor or name}
         rows += len(frame)
     (out / INDEX).write_text(json.dumps(index, indent=1) + "\n")
     seconds = time.monotonic() - start

@@ -2,19 +2,34 @@
 # idle.py    Electrode voltage between the stimulus pulses
 # ------------------------------------------------------------------------------
 
+import argparse
+import os
 import sys
 
 import numpy as np
 
-from .waves import WaveError, edges, post_main, reduce_traces, stimulus_trace
+from .waves import WaveError, edges, reduce_traces, stimulus_trace
 
 # The electrode is judged from this long after each VST falling edge
 DELAY = 2e-6
+
+# A VDD-absent trace is read from WINDOW before VDD returns or the run ends,
+# whichever comes first, to the end of the run, so that the power-up ramp
+# counts as well. VDD must have been absent HELD or longer by then.
+WINDOW = 4e-6
+HELD = 200e-6
+
+# A load above this is the open electrode, whose voltage is printed, not judged
+OPEN_LOAD = 1e8
 
 
 class IdleError(WaveError):
     pass
 
+
+# ==============================================================================
+# Between pulses
+# ==============================================================================
 
 def gaps(time, vst, delay=DELAY):
     """From DELAY after each VST falling edge to the start of the next rising edge, or the trace's end."""
@@ -58,9 +73,76 @@ def electrode_mv(folder, count):
     return [value * 1e3 for value in values]
 
 
+# ==============================================================================
+# VDD absent
+# ==============================================================================
+
+def absent_span(time, vdd, error=IdleError, held=HELD):
+    """Start and end of the one stretch over which VDD stays under a tenth of
+    its swing, the start or end of the trace where VDD is absent there."""
+    falls = edges(time, vdd, rising=False, error=error, level=0.1)
+    rises = edges(time, vdd, rising=True, error=error, level=0.1)
+    if falls.size > 1 or rises.size > 1 or (falls.size and rises.size and rises[0] < falls[0]):
+        raise error(f"VDD falls {falls.size} and rises {rises.size} times; the bench wants one stretch without it")
+    start = falls[0] if falls.size else time[0]
+    end = rises[0] if rises.size else time[-1]
+    if end - start < held:
+        raise error(f"VDD is absent for {(end - start) * 1e6:.4g} us, under the {held * 1e6:.4g} us that the "
+                    f"bench reads after")
+    return start, end
+
+
+def absent_voltage(time, vdd, electrode):
+    """Largest electrode voltage magnitude from WINDOW before the end of the
+    VDD-absent stretch to the end of the trace."""
+    time, vdd, electrode = stimulus_trace(time, vdd, electrode, IdleError)
+    _, end = absent_span(time, vdd)
+    start = end - WINDOW
+    inside = np.abs(electrode[time > start])
+    return max(abs(float(np.interp(start, time, electrode))), float(np.max(inside, initial=0)))
+
+
+def absent_point(time, vdd, electrode, load):
+    """The load of one VDD-absent trace and its electrode voltage."""
+    if np.ptp(load) > 0 or not load[0] > 0:
+        raise IdleError(f"the load is not one positive value: {load.min():.4g} to {load.max():.4g} Ohm")
+    return float(load[0]), absent_voltage(time, vdd, electrode)
+
+
+def absent_figures(folder, count):
+    """Electrode voltage of each loaded VDD-absent trace in mV, and of each
+    open one in V, in the deck's order."""
+    points = reduce_traces(folder, "idle_absent", count, ("vdd_v", "electrode_v", "load_ohm"), absent_point,
+                           IdleError)
+    loaded = [value * 1e3 for load, value in points if load < OPEN_LOAD]
+    opened = [value for load, value in points if load >= OPEN_LOAD]
+    if not loaded or not opened:
+        raise IdleError(f"{folder}: the VDD-absent traces hold {len(loaded)} loaded and {len(opened)} open "
+                        f"electrodes; the bench wants both")
+    return loaded, opened
+
+
 def main(argv=None):
-    return post_main(argv, "jalstimsizer.idle", "electrode voltage of the idle bench between pulses",
-                     "electrode_mv", electrode_mv, IdleError)
+    parser = argparse.ArgumentParser(prog="jalstimsizer.idle",
+                                     description="electrode voltage of the idle bench between pulses and "
+                                                 "without VDD")
+    parser.add_argument("--points", type=int, required=True, help="pulse-train traces the deck writes")
+    parser.add_argument("--absent", type=int, required=True, help="VDD-absent traces the deck writes")
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("jalstimsizer.idle: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        train = electrode_mv(folder, args.points)
+        loaded, opened = absent_figures(folder, args.absent)
+    except IdleError as problem:
+        print(f"jalstimsizer.idle: {problem}", file=sys.stderr)
+        return 1
+    print("\n".join(f"electrode_mv = {value:.6g}" for value in train + loaded))
+    print("\n".join(f"open_electrode_v = {value:.6g}" for value in opened))
+    return 0
 
 
 if __name__ == "__main__":

@@ -77,6 +77,15 @@ class Tables:
             self.cache[name] = Table.read(path, name)
         return self.cache[name]
 
+    def at_width(self, transistor, w):
+        """The table of a transistor swept at exactly a width, where the grid
+        holds one; else the transistor's own table."""
+        for name, entry in self.devices.items():
+            if entry.get("transistor", name) == transistor and name != transistor \
+               and isinstance(entry.get("w"), (int, float)) and abs(entry["w"] - w) < 1e-9:
+                return self.device(name)
+        return self.device(transistor)
+
     def lookup(self, quantity, *, device, corner, l, vgs, vds, vsb):
         return self.device(device).lookup(quantity, corner=corner, l=l, vgs=vgs, vds=vds, vsb=vsb)
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .idle import absent_span
 from .waves import WaveError, edges, read_vectors, reduce_traces
 
 # Each state is read as the mean over WINDOW seconds that end GUARD before
@@ -19,6 +20,7 @@ SETTLED = 10e-6
 GUARD = 0.1e-6
 
 VECTORS = ("vst_v", "ivcc", "iout", "ro_v")
+ABSENT_VECTORS = ("vdd_v", "ivcc", "iout")
 FIGURES = ("idle_ua", "overhead", "off_current_ua")
 
 
@@ -70,22 +72,44 @@ def figures(time, vst, ivcc, iout, ro_v):
     return {"idle_ua": vcc_low * 1e6, "overhead": (vcc_high - electrode) / electrode, "off_current_ua": off * 1e6}
 
 
-def point_count(folder):
-    """The number of points the deck ran, which every trace carries."""
+def absent_figures(time, vdd, ivcc, iout):
+    """Idle current (uA) and off current (uA) of one VDD-absent point, each
+    the mean over WINDOW that ends GUARD before VDD returns or the run ends."""
+    _, end = absent_span(time, vdd, SupplyError)
+    end -= GUARD
+    vcc = mean(time, ivcc, end - WINDOW, end)
+    # Without VDD the pull-down is off, so all that RO passes flows on into RL
+    off = mean(time, iout, end - WINDOW, end)
+    if not vcc >= 0:
+        raise SupplyError(f"the idle current without VDD is {vcc * 1e6:.4g} uA; it cannot be negative")
+    if not off >= 0:
+        raise SupplyError(f"the off current without VDD is {off * 1e6:.4g} uA; it cannot be negative")
+    return {"idle_ua": vcc * 1e6, "off_current_ua": off * 1e6}
+
+
+def point_counts(folder):
+    """The numbers of points and of VDD-absent points that the deck ran, which
+    every trace of a point carries."""
     path = Path(folder) / "supply_0.raw"
     if not path.is_file():
         raise SupplyError(f"{folder}: the supply bench wrote no supply_0.raw")
-    _, points = read_vectors(path, ("points",), SupplyError, "supply bench")
-    count = float(points[0])
-    if np.ptp(points) > 0 or count != round(count) or count < 1:
-        raise SupplyError(f"{path}: the point count {points[0]:g} is not one whole number")
-    return int(count)
+    _, points, absents = read_vectors(path, ("points", "absents"), SupplyError, "supply bench")
+    counts = []
+    for name, values, least in (("point", points, 1), ("VDD-absent point", absents, 0)):
+        count = float(values[0])
+        if np.ptp(values) > 0 or count != round(count) or count < least:
+            raise SupplyError(f"{path}: the {name} count {values[0]:g} is not one whole number of {least} or more")
+        counts.append(int(count))
+    return tuple(counts)
 
 
 def supply_figures(folder):
-    """Each figure of every point, in the deck's order."""
-    points = reduce_traces(folder, "supply", point_count(folder), VECTORS, figures, SupplyError)
-    return {figure: [found[figure] for found in points] for figure in FIGURES}
+    """Each figure of every point, in the deck's order, then the idle and off
+    currents of every VDD-absent point."""
+    count, absent = point_counts(folder)
+    points = reduce_traces(folder, "supply", count, VECTORS, figures, SupplyError)
+    points += reduce_traces(folder, "supply_absent", absent, ABSENT_VECTORS, absent_figures, SupplyError)
+    return {figure: [found[figure] for found in points if figure in found] for figure in FIGURES}
 
 
 def main(argv=None):

@@ -73,12 +73,18 @@ def test_missing_conditions_fail(tmp_path):
 
 
 # ---- Deck reader -------------------------------------------------------------
+# The decks that move VDD take the fading IREF source as well
+FADING = ("idle.sp", "stress.sp", "supply.sp")
+
+
 def test_every_deck_includes_the_conditions(root):
     decks = sorted((root / BENCHES).glob("*.sp"))
-    assert len(decks) == 9
+    assert len(decks) == 10
     for deck in decks:
         included = re.findall(r"^\.include (\S+)$", deck_text(deck), re.M)
-        assert included == [str(root / BENCHES / CONDITIONS)], deck.name
+        assert included[0] == str(root / BENCHES / CONDITIONS), deck.name
+        expected = [str(root / BENCHES / "iref_source.spice")] if deck.name in FADING else []
+        assert included[1:] == expected, deck.name
 
 
 def test_relative_include_made_absolute(tmp_path):

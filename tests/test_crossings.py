@@ -176,8 +176,11 @@ def test_command_prints_every_load_figure(tmp_path, capsys):
     netlist = ROOT / "blocks/stim_driver/stim_driver.spice"
     assert main(["--netlist", str(netlist), "--folder", str(tmp_path), "--cases", "sf_cold,fs_hot"]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
-    assert names == ["iout_ua"] * 16 + ["ro_kohm"] * 16 + ["iref_headroom_v"] * 2
+    assert names == ["iout_ua"] * 16 + ["ro_kohm"] * 16 + ["iref_headroom_v"] * 2 + ["t90_us"]
     assert sorted(path.name for path in tmp_path.iterdir()) == ["fs_hot", "sf_cold"]
+    # only sf_cold of the two is a trough case
+    assert sorted(path.name for path in (tmp_path / "sf_cold").iterdir()) == ["load", "trough"]
+    assert sorted(path.name for path in (tmp_path / "fs_hot").iterdir()) == ["load"]
 
 
 @pytest.mark.parametrize("arguments, code, message", [

@@ -30,7 +30,10 @@ def written(tmp_path, text):
 def test_committed_grid_reads():
     grid = read_grid()
     assert set(grid.devices) == {"nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_01v8",
-                                 "pfet_01v8", "pfet_01v8_lvt"}
+                                 "pfet_01v8", "pfet_01v8_lvt", "nfet_g5v0d10v5_w1",
+                                 "pfet_g5v0d10v5_w1", "pfet_g5v0d10v5_w0p42"}
+    narrow = grid.devices["pfet_g5v0d10v5_w0p42"]
+    assert (narrow.w, narrow.model) == (0.42, "sky130_fd_pr__pfet_g5v0d10v5")
     corners = {(corner.process, corner.temp) for corner in grid.corners}
     assert {("tt", 27), ("ss", -25), ("ff", 125), ("tt", -25), ("tt", 125), ("ss", 125)} <= corners
     assert grid.families["g5v0d10v5"].vgs.size == 201
@@ -49,6 +52,18 @@ def test_garbled_grid_fails(cases):
 def test_unknown_device_fails(tmp_path):
     path = written(tmp_path, grid_text().replace("[device.nfet_01v8]", "[device.nokit]"))
     with pytest.raises(GmidError, match="device nokit is not a kit transistor"):
+        read_grid(path)
+
+
+def test_width_table_of_unknown_transistor_fails(tmp_path):
+    path = written(tmp_path, grid_text().replace('transistor = "nfet_g5v0d10v5"', 'transistor = "nokit"'))
+    with pytest.raises(GmidError, match="device nfet_g5v0d10v5_w1 is not a kit transistor"):
+        read_grid(path)
+
+
+def test_width_table_name_must_be_a_spice_name(tmp_path):
+    path = written(tmp_path, grid_text().replace("[device.nfet_g5v0d10v5_w1]", '[device."nfet w1"]'))
+    with pytest.raises(GmidError, match="lower-case letters, digits and underscores"):
         read_grid(path)
 
 

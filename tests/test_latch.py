@@ -4,10 +4,13 @@
 
 import re
 
+import numpy as np
 import pytest
 
-from jalstimsizer.designs.stim_driver import (COLD_CORNERS, FLIP_RATIO, LATCH_SETTLING, PULLUP_VSD, flip,
-                                              groups, latch_lowest, pullup_current, read_conditions)
+from jalstimsizer.designs.stim_driver import (COLD_CORNERS, FLIP_RATIO, LATCH_LEAK, LATCH_SETTLING, PULLUP_VSD,
+                                              flip, flip_time, groups, latch_lowest, pullup_current,
+                                              read_conditions, release)
+from jalstimsizer.latch import crossing
 from jalstimsizer.gmid import read_grid, run_ngspice
 from jalstimsizer.kit import corner_header, read_sizes
 
@@ -53,6 +56,12 @@ def g(sizes, tables):
 @pytest.fixture(scope="module")
 def conditions(root):
     return read_conditions(root / BLOCK)
+
+
+@pytest.fixture(scope="module")
+def limits(root):
+    from jalstimsizer.designs.stim_driver import study_limits
+    return study_limits(root / BLOCK)
 
 
 # ---- The fight at fs, -25 C, 9.63 V and VDD 1.60 V --------------------------
@@ -101,6 +110,122 @@ def test_fs_is_the_worst_cold_corner(g, conditions, sizes):
     ratios = {corner: flip(g, corner, vcc, sizes["ladder"]["protect_tap"] * vcc, conditions.vdd[0]).ratio
               for corner in COLD_CORNERS}
     assert min(ratios, key=ratios.get) == "fs_cold", ratios
+
+
+# ---- The release at the region 1 trough, sf, -25 C -------------------------
+# Once the B side's switch lets go, the A side pulls lsa down against MLA4,
+# whose gate sits on the floating lsb, and MLB4 charges lsb. Near threshold
+# the narrow devices' own tables decide this within a few per cent.
+def trough(conditions):
+    return conditions.regions[0][0] - conditions.ripple_pp / 2
+
+
+@pytest.fixture(scope="module")
+def released(sizes, g, conditions, tmp_path_factory):
+    vcc, vdd = trough(conditions), conditions.vdd[0]
+    tap = sizes["ladder"]["protect_tap"] * vcc
+    gate = latch_lowest(g, "sf_cold", vcc, tap, LATCH_LEAK)
+    predicted = release(g, "sf_cold", vcc, tap, vdd, gate)
+    d = sizes["device"]
+    body = "\n".join([
+        f"Vcc vcc 0 {vcc}", f"Vtap tap 0 {tap}", f"Vsw sw 0 {vdd}", f"Vgate gate 0 {gate}", "Vup gate lsbn 0",
+        device("MLA1", "la1", "sw", "0", "0", NMOS, d["shifter_switch"]),
+        device("MLA6", "la1", "sw", "0", "0", NMOS, d["shifter_switch"]),
+        device("MLA2", "ma", "tap", "la1", "0", NMOS, d["shifter_protect"]),
+        device("MLA3", "ma", "tap", "lsa", "vcc", PMOS, d["shifter_protect_p"]),
+        device("MLA4", "lsa", "gate", "vcc", "vcc", PMOS, d["shifter_latch"]),
+        device("MLB4", "lsbn", "lsa", "vcc", "vcc", PMOS, d["shifter_latch"]),
+    ])
+    simulated = operating_point(tmp_path_factory.mktemp("release"), "sf_cold", body, ("v(lsa)", "i(vup)"))
+    return vcc, predicted, simulated["v(lsa)"], -simulated["i(vup)"]
+
+
+def test_release_current_at_trough(released):
+    """MLB4's current with lsa at its balance, where a factor of 2 shows."""
+    _, predicted, _, current = released
+    assert current > 0
+    assert predicted.up == pytest.approx(current, rel=0.25)
+
+
+def test_release_level_at_trough(released):
+    """VCC less the balance of lsa, MLB4's gate drive."""
+    vcc, predicted, node, _ = released
+    assert vcc - node > 0
+    assert vcc - predicted.node == pytest.approx(vcc - node, rel=0.25)
+
+
+# ---- The flip time against the driver at the region 1 trough ---------------
+# A capacitor of 300 fF on lsb, some fifteen times what its devices load it
+# with on the schematic, sets the charge per volt that the flip time takes,
+# so the transient holds the equations' current over the whole rise.
+LOADED = 300e-15
+
+
+@pytest.fixture(scope="module")
+def loaded_netlist(root, tmp_path_factory):
+    text = (root / BLOCK / "stim_driver.spice").read_text()
+    text = text.replace(".ends stim_driver", f"Cflip lsb vss {LOADED}\n.ends stim_driver")
+    path = tmp_path_factory.mktemp("loaded") / "stim_driver.spice"
+    path.write_text(text)
+    return path
+
+
+def transient_flip(folder, corner, netlist, vcc, vdd):
+    """Rise of VST at 5 us, and the time until lsa and lsb have each crossed
+    the middle of their swing."""
+    folder.mkdir(parents=True, exist_ok=True)
+    process, temp = read_grid().corner(corner).process, read_grid().corner(corner).temp
+    body = "\n".join([
+        f"Vcc vcc 0 {vcc}", f"Vdd vdd 0 {vdd}", f"Vst vst 0 pulse(0 {vdd} 5u 1n 1n 20u 40u)", "Iref vdd iref 2u",
+        "Xdut vcc vdd 0 vst iref vro1 vro2 stim_driver", "Rl vro2 0 133k", "Cl vro2 0 5p",
+    ])
+    deck = corner_header(process, temp, vdd, netlist) + body + \
+        "\n.control\ntran 2n 12u 0 5n\nwrdata flip.txt v(vst) v(xdut.lsa) v(xdut.lsb)\n.endc\n.end\n"
+    code, log = run_ngspice(deck, folder, "flip", AssertionError)
+    assert code == 0, log.read_text()[-2000:]
+    data = np.loadtxt(folder / "flip.txt")
+    time, lsa, lsb = data[:, 0], data[:, 3], data[:, 5]
+    start = lsb[time < 5e-6][-1]
+    flips = [crossing(time, lsa, 5e-6, (vcc + lsa.min()) / 2, False),
+             crossing(time, lsb, 5e-6, (start + vcc) / 2, True)]
+    assert None not in flips, "the latch does not flip"
+    return max(flips) - 5e-6, start
+
+
+@pytest.mark.parametrize("corner", ["sf_cold", "fs_cold"])
+def test_flip_time_at_trough(sizes, g, conditions, loaded_netlist, tmp_path_factory, corner):
+    """sf is the slowest cold corner at the trough and fs among the fastest,
+    some ten times apart."""
+    vcc, vdd = trough(conditions), conditions.vdd[0]
+    simulated, start = transient_flip(tmp_path_factory.mktemp(corner), corner, loaded_netlist, vcc, vdd)
+    tap = sizes["ladder"]["protect_tap"] * vcc
+    assert latch_lowest(g, corner, vcc, tap, LATCH_LEAK) == pytest.approx(start, abs=0.02)
+    predicted = flip_time(g, corner, vcc, tap, vdd, LOADED, start=start)
+    assert simulated > 0
+    assert predicted == pytest.approx(simulated, rel=0.25)
+
+
+def test_sf_is_the_slowest_flip_at_trough(g, conditions, sizes):
+    vcc = trough(conditions)
+    tap = sizes["ladder"]["protect_tap"] * vcc
+    times = {corner: flip_time(g, corner, vcc, tap, conditions.vdd[0], conditions.latch_node)
+             for corner in COLD_CORNERS}
+    assert max(times, key=times.get) == "sf_cold", times
+
+
+# ngspice's gmin holds the resting lsb some 0.2 V above where a junction
+# leakage of 1 fA would, and the flip at the trough then takes about three
+# times as long: 6.1 us at sf, -25 C with the extraction's latch_node, over
+# the flip's share of the settling row.
+@pytest.mark.xfail(strict=True, reason="the flip at the region 1 trough relies on ngspice's gmin to hold the "
+                                       "resting latch node up (tests:misses row in signoff/pending)")
+def test_flip_within_share_at_femtoampere_leakage(g, conditions, sizes, limits):
+    from jalstimsizer.designs.stim_driver import FLIP_SHARE
+    vcc = trough(conditions)
+    tap = sizes["ladder"]["protect_tap"] * vcc
+    start = latch_lowest(g, "sf_cold", vcc, tap, 1e-15)
+    seconds = flip_time(g, "sf_cold", vcc, tap, conditions.vdd[0], conditions.latch_node, start=start)
+    assert seconds <= FLIP_SHARE * limits["settling"] * 1e-6, seconds
 
 
 # ---- The flip constraint at its limit ----------------------------------------

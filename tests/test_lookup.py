@@ -71,6 +71,23 @@ def measured(tmp_path_factory):
     return values
 
 
+@pytest.fixture(scope="module")
+def measured_narrow(tmp_path_factory):
+    """Drain current of a 1 um by 0.5 um PMOS at sf, -25 C, VSG 1.3 V, VSD 3.7 V and VSB 1.0 V."""
+    folder = tmp_path_factory.mktemp("narrow")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = "\n".join(["* narrow PMOS near threshold", f".lib {model_library()} sf", ".temp -25",
+                       "Vs s 0 3.83", "Vb b 0 4.83", "Vg g 0 2.53", "Vd d 0 0.13", "Vm s si 0",
+                       "X1 d g si b sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5",
+                       ".control", "op", "print i(vm)", ".endc", ".end", ""])
+    (folder / "narrow.spice").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "narrow.spice"], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr[-2000:]
+    found = re.findall(r"^i\(vm\) = (\S+)", run.stdout, re.M)
+    assert len(found) == 1, run.stdout[-2000:]
+    return float(found[0])
+
+
 # ---- Table against ngspice ---------------------------------------------------
 @pytest.mark.parametrize("device", DEVICES)
 @pytest.mark.parametrize("quantity, rel", [("id", 1e-3), ("vth", 1e-3), ("vdsat", 1e-3),
@@ -229,4 +246,27 @@ def test_partial_table_fails(root):
 def test_index_lists_every_device(root):
     index = json.loads((root / "build/gmid/index.json").read_text())
     assert set(index["devices"]) == {"nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_01v8",
-                                     "pfet_01v8", "pfet_01v8_lvt"}
+                                     "pfet_01v8", "pfet_01v8_lvt", "nfet_g5v0d10v5_w1",
+                                     "pfet_g5v0d10v5_w1", "pfet_g5v0d10v5_w0p42"}
+    assert index["devices"]["pfet_g5v0d10v5_w1"]["transistor"] == "pfet_g5v0d10v5"
+
+
+# ---- Tables at a device's own width ------------------------------------------
+@pytest.mark.parametrize("transistor, w, expected", [
+    ("pfet_g5v0d10v5", 0.42, "pfet_g5v0d10v5_w0p42"),
+    ("pfet_g5v0d10v5", 1.0,  "pfet_g5v0d10v5_w1"),
+    ("nfet_g5v0d10v5", 1.0,  "nfet_g5v0d10v5_w1"),
+    ("pfet_g5v0d10v5", 1.01, "pfet_g5v0d10v5"),
+    ("nfet_g5v0d10v5", 0.42, "nfet_g5v0d10v5"),
+])
+def test_table_at_width(tables, transistor, w, expected):
+    assert tables.at_width(transistor, w).name == expected
+
+
+def test_narrow_table_against_operating_point(tables, measured_narrow):
+    """A 1 um PMOS near threshold, where the kit's narrow device carries some
+    five times the current per width of the 10 um table at sf, -25 C."""
+    wide = tables.device("pfet_g5v0d10v5").lookup("id", corner="sf_cold", l=0.5, vgs=1.3, vds=3.7, vsb=1.0)
+    narrow = tables.at_width("pfet_g5v0d10v5", 1.0).lookup("id", corner="sf_cold", l=0.5, vgs=1.3, vds=3.7, vsb=1.0)
+    assert narrow == pytest.approx(measured_narrow, rel=0.05)
+    assert wide / tables.device("pfet_g5v0d10v5").w < 0.5 * narrow / 1.0

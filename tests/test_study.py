@@ -61,6 +61,9 @@ def moved(name, raw, conditions, limits, past, monkeypatch):
         monkeypatch.setattr(design, "CASCODE_MARGIN", min(corners(raw, "saturation")) + sign * VOLTS)
     elif name == "latch":
         monkeypatch.setitem(design.RATINGS[design.PMOS], "gate", max(corners(raw, "latch_gate")) * (1 - sign * STEP))
+    elif name == "flip":
+        monkeypatch.setattr(design, "FLIP_SHARE",
+                            max(corners(raw, "flip_time")) / (limits["settling"] * 1e-6) * (1 - sign * STEP))
     elif name == "ripple":
         resistance = conditions.ripple_pp / max(corners(raw, "sag"))
         monkeypatch.setattr(design, "GATE_LAG",
@@ -70,7 +73,7 @@ def moved(name, raw, conditions, limits, past, monkeypatch):
     return conditions, limits
 
 
-@pytest.mark.parametrize("name", ["floor", "spread", "settling", "iref", "cascode", "latch", "ripple"])
+@pytest.mark.parametrize("name", ["floor", "spread", "settling", "iref", "cascode", "latch", "ripple", "flip"])
 @pytest.mark.parametrize("past", [True, False])
 def test_constraint_just_past_its_limit(measured, conditions, limits, name, past, monkeypatch):
     _, result = measured
@@ -91,6 +94,21 @@ def test_constraint_takes_the_worst_corner(measured, conditions, limits):
             raw["corners"][corner]["sigma"] = 0.1e-6 * (rank + 1)
         expected = 0.1 * len(order) - design.SPREAD_SHARE * limits["spread"]
         assert design.constraints(raw, conditions, limits)["spread"] == pytest.approx(expected)
+
+
+def test_flip_takes_the_slowest_corner(measured, conditions, limits):
+    """The flip time at one cold corner raised above every other, in both
+    orders of the corners: the constraint follows the slowest."""
+    _, result = measured
+    raw = copy.deepcopy(result.raw)
+    cold = [corner for corner, values in raw["corners"].items() if "flip_time" in values]
+    assert len(cold) == len(design.COLD_CORNERS)
+    allowed = design.FLIP_SHARE * limits["settling"] * 1e-6
+    for order in (cold, cold[::-1]):
+        for rank, corner in enumerate(order):
+            raw["corners"][corner]["flip_time"] = allowed * 0.3 * (rank + 1)
+        expected = 0.3 * len(order) - 1.0
+        assert design.constraints(raw, conditions, limits)["flip"] == pytest.approx(expected)
 
 
 def test_constraint_not_judged_reads_zero(measured, conditions, limits):

@@ -19,6 +19,12 @@ LIMITS = {"idle_ua": 5.0, "overhead": 0.35, "off_current_ua": 0.1}
 # The region 4 top, the bench's eighth point
 SUM_POINT = 7
 
+# The VDD-absent points follow: power-up, then brown-out, each at the region 4
+# VCC with 100 and 250 kOhm and at the highest VCC with 250 kOhm. The second
+# is the power-up at the region 4 top.
+ABSENT_POINTS = 6
+POWER_UP_POINT = 1
+
 HEADER = """* {title}
 .lib {library} tt
 .include {netlist}
@@ -27,7 +33,8 @@ HEADER = """* {title}
 """
 
 # One operating point with VST high, then one with VST low, at a bench point.
-# VST is driven directly: with the switch on, the latch has one DC state.
+# VST is driven directly: with the switch on, the latch has one DC state. A
+# third has no VDD, and so no IREF, and reads the ladder's top diode.
 BRANCHES = """* branch currents from VCC at one point
 .lib {library} tt
 .include {netlist}
@@ -44,6 +51,11 @@ op
 alter vst dc = 0
 op
 {low}
+alter vdd dc = 0
+alter iref dc = 0
+op
+let ladder = abs(@m.xdut.xmld1.msky130_fd_pr__pfet_g5v0d10v5[id])
+print ladder
 .endc
 .end
 """
@@ -85,7 +97,8 @@ def supply_devices(text):
 
 def branch_sums(text, folder, root, vcc, load, iref):
     """The sum of every VCC branch current and the electrode current, with VST
-    high and then low, from operating points."""
+    high and then low, and the ladder's current without VDD, from operating
+    points."""
     paths = supply_devices(text)
     cell = folder / "stim_driver.spice"
     cell.write_text(text)
@@ -97,13 +110,20 @@ def branch_sums(text, folder, root, vcc, load, iref):
 
     log = simulate(BRANCHES.format(library=model_library(), netlist=cell, vcc=vcc, load=load, iref=iref,
                                    high=lines("high"), low=lines("low")), folder / "branches")
-    return {name: printed(log, name) for name in ("sum_high", "electrode_high", "sum_low", "electrode_low")}
+    return {name: printed(log, name) for name in ("sum_high", "electrode_high", "sum_low", "electrode_low", "ladder")}
 
 
-def bench(text, folder, root, extra=""):
+# The VDD-absent points, left out where a test reads the other points alone
+ABSENT = "let absent = length(absent_vcc)"
+
+
+def bench(text, folder, root, extra="", absent=True):
     cell = folder / "stim_driver.spice"
     cell.write_text(text)
     deck = deck_text(root / "blocks/stim_driver/benches/supply.sp")
+    if not absent:
+        assert ABSENT in deck
+        deck = deck.replace(ABSENT, "let absent = 0")
     header = HEADER.format(title="supply", library=model_library(), netlist=cell)
     simulate(header + deck.replace(".end\n", extra + ".end\n") if extra else header + deck, folder / "bench")
     return supply_figures(folder / "bench")
@@ -121,7 +141,7 @@ def design(root, tmp_path_factory, points, bench_parameters):
 def test_design_holds_the_rows(design, points):
     values, _ = design
     for figure, limit in LIMITS.items():
-        assert len(values[figure]) == len(points)
+        assert len(values[figure]) == len(points) + ABSENT_POINTS * (figure != "overhead")
         assert all(0 <= value <= limit for value in values[figure]), (figure, values[figure])
 
 
@@ -139,6 +159,15 @@ def test_idle_is_the_branch_sum(design):
     assert sums["electrode_low"] == pytest.approx(0.0, abs=1e-9)
     assert sums["sum_low"] > 1e-6
     assert values["idle_ua"][SUM_POINT] == pytest.approx(sums["sum_low"] * 1e6, rel=0.02)
+
+
+# ---- VDD absent --------------------------------------------------------------
+def test_absent_draw_is_the_ladder(design, points):
+    """The power-up point at the region 4 top against the ladder's current in
+    an operating point without VDD: every other branch from VCC is off."""
+    values, sums = design
+    assert sums["ladder"] > 0.1e-6
+    assert values["idle_ua"][len(points) + POWER_UP_POINT] == pytest.approx(sums["ladder"] * 1e6, rel=0.25)
 
 
 # ---- One extra known leak ----------------------------------------------------
@@ -203,8 +232,10 @@ def ammeter_bench(text, folder, root):
     cell = folder / "stim_driver.spice"
     cell.write_text(split(text))
     deck = deck_text(root / "blocks/stim_driver/benches/supply.sp")
-    for old, new in (("save v(vst) v(vro1) v(vro2) i(vcc)", "save v(vst) v(vro1) v(vro2) i(vcc) i(v.xdut.vro)"),
-                     ("let ro_v   = v(vro1) - v(vro2)", "let ro_v   = i(v.xdut.vro)")):
+    for old, new in (("save v(vst) v(vdd) v(vro1) v(vro2) i(vcc)",
+                      "save v(vst) v(vdd) v(vro1) v(vro2) i(vcc) i(v.xdut.vro)"),
+                     ("let ro_v   = v(vro1) - v(vro2)", "let ro_v   = i(v.xdut.vro)"),
+                     (ABSENT, "let absent = 0")):
         assert old in deck
         deck = deck.replace(old, new)
     simulate(HEADER.format(title="supply", library=model_library(), netlist=cell) + deck, folder / "bench")
@@ -215,7 +246,7 @@ def off_currents(text, root, factory, name, first, iref):
     """Bench off currents, the ammeter's in the same bench, and the ammeter
     reading of an operating point at the first point, on the netlist text given."""
     folder = factory.mktemp(name)
-    values = bench(text, folder, root)
+    values = bench(text, folder, root, absent=False)
     (folder / "split").mkdir()
     through = ammeter_bench(text, folder / "split", root)
     cell = folder / "split.spice"

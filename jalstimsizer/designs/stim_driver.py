@@ -133,6 +133,7 @@ class Conditions:
     pmos_tap_floor: float
     vcc_max: float
     tap_wiring: float
+    latch_node: float
     floor: float = 30e-6
     ceiling: float = 50e-6
     ripple_limit: float = 2e-6
@@ -163,7 +164,7 @@ def read_conditions(block_dir, limits=None):
             sense=float(data["sense"]),
             vdd=tuple(float(value) for value in data["vdd"]),
             pmos_tap_floor=float(data["pmos_tap_floor"]), vcc_max=float(data["vcc_max"]),
-            tap_wiring=float(data["tap_wiring"]))
+            tap_wiring=float(data["tap_wiring"]), latch_node=float(data["latch_node"]))
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise HeadroomError(f"block conditions {path} are garbled: {error}") from None
     if not regions or any(len(row) != 3 for row in regions):
@@ -272,6 +273,9 @@ def groups(sizes, tables):
         length, top = d[name]["l"], table.axes["l"][-1]
         return Device(table, d[name]["w"] * min(1.0, top / length), min(length, top), m)
 
+    def shifter(model, name):
+        return device(tables.at_width(model, d[name]["w"]), name)
+
     return {
         "mp1":   device(pmos, "pmos_mirror", output["output_m"]),
         "mp2":   device(pmos, "pmos_cascode", output["output_m"]),
@@ -293,10 +297,10 @@ def groups(sizes, tables):
         "mnc":   device(nmos, "clamp"),
         "mnb":   device(nmos, "bias_sink"),
         "mnd2":  device(nmos, "pulldown"),
-        "mshp":  device(nmos, "shifter_protect"),
-        "mshs":  device(nmos, "shifter_switch"),
-        "mshq":  device(pmos, "shifter_protect_p"),
-        "mshl":  device(pmos, "shifter_latch"),
+        "mshp":  shifter(NMOS, "shifter_protect"),
+        "mshs":  shifter(NMOS, "shifter_switch"),
+        "mshq":  shifter(PMOS, "shifter_protect_p"),
+        "mshl":  shifter(PMOS, "shifter_latch"),
         "mpu":   device(pmos, "pullup"),
         "mld":   device(pmos, "ladder"),
         "ratio": mirror["ratio"],
@@ -604,6 +608,18 @@ FLIP_RATIO = 2.0
 # Source-drain voltage at which the pull-up's current is read
 PULLUP_VSD = 0.1
 
+# Leakage that holds a low latch node up at rest in ngspice: its gmin of 1 pS
+# across the node's junctions at some 3.5 V. The channel tables hold none of
+# it, and the flip at the region 1 trough slows as it falls (doc/design_review.rst, R31).
+LATCH_LEAK = 3.5e-12
+
+# Steps of the freed latch node's rise over which the flip time is summed
+FLIP_STEPS = 8
+
+# Step down from VCC in which the balance of the switch side's node is
+# bracketed before it is refined
+BALANCE_STEP = 0.1
+
 
 def latch_low(g, corner, vcc, tap, current):
     """Level of a latch node pulled down through its PMOS protect device,
@@ -614,17 +630,17 @@ def latch_low(g, corner, vcc, tap, current):
                        tap + 1.0)
 
 
-def latch_lowest(g, corner, vcc, tap):
+def latch_lowest(g, corner, vcc, tap, leak=0.0):
     """The lowest level of a latch node that its switch holds down: where its
     PMOS protect device, body on VCC, passes the leakage of the latch PMOS
-    that is off above it. The tables start at VGS = 0, so a node that would
-    settle below the tap is read at the tap; the node's junctions, all in the
-    n-well on VCC, draw it up."""
+    that is off above it, or a larger leakage given. The tables start at
+    VGS = 0, so a node that would settle below the tap is read at the tap;
+    the node's junctions, all in the n-well on VCC, draw it up."""
     latch = g["mshl"]
     top = latch.table.axes["vds"][-1]
-    leak = latch.table.lookup("id_w", corner=corner, l=latch.l, vgs=0.0, vds=min(vcc - tap, top),
-                              vsb=0.0) * latch.w * latch.m
-    return latch_low(g, corner, vcc, tap, leak)
+    channel = latch.table.lookup("id_w", corner=corner, l=latch.l, vgs=0.0, vds=min(vcc - tap, top),
+                                 vsb=0.0) * latch.w * latch.m
+    return latch_low(g, corner, vcc, tap, max(channel, leak))
 
 
 def protect_source(device, corner, current, gate, drain, top, body):
@@ -684,6 +700,60 @@ def flip(g, corner, vcc, tap, vdd):
     hold = latch.current(corner, vcc - lowest, threshold)
     down = pull_down(g, corner, vcc, tap, vdd, node)
     return Flip(down / hold, down, hold, node, lowest)
+
+
+@dataclass
+class Release:
+    """The switch side's latch node where its pull balances the holding PMOS,
+    and the current of the freed latch PMOS, its gate on that node."""
+    node: float
+    up: float
+
+
+def release(g, corner, vcc, tap, vdd, gate, top=None):
+    """Once the other side's switch lets go, the latch PMOS that holds the
+    switch side's node has its gate on the floating node, at a level. The
+    switch side pulls its node down to where it draws what that PMOS
+    passes, and the other latch PMOS then charges the floating node. The
+    balance is looked for below top, VCC unless given."""
+    latch = g["mshl"]
+
+    def excess(node):
+        return pull_down(g, corner, vcc, tap, vdd, node) - latch.current(corner, vcc - gate, vcc - node)
+
+    high = vcc - 1e-3 if top is None else top
+    node = high
+    if excess(high) > 0:
+        while True:
+            low = max(high - BALANCE_STEP, tap + 1e-3)
+            if excess(low) <= 0:
+                node = brentq(excess, low, high, xtol=1e-5)
+                break
+            if low <= tap + 1e-3:
+                node = low
+                break
+            high = low
+    return Release(node, latch.current(corner, vcc - node, vcc - gate))
+
+
+def flip_time(g, corner, vcc, tap, vdd, capacitance, start=None, steps=FLIP_STEPS):
+    """Time for the freed latch PMOS to lift the floating latch node from its
+    level at rest to the middle of its swing, with the charge that the node,
+    the middle node below it and their wiring take for each volt of its rise.
+    The switch side's node follows the balance at each level on the way, so
+    the flip speeds up as the holding PMOS lets go."""
+    start = latch_lowest(g, corner, vcc, tap, LATCH_LEAK) if start is None else start
+    levels = np.linspace(start, (start + vcc) / 2, steps + 1)
+    currents, top = [], None
+    for level in levels:
+        # A higher gate holds less, so the balance only falls from one level to the next
+        found = release(g, corner, vcc, tap, vdd, level, top)
+        currents.append(found.up)
+        top = found.node
+    currents = np.array(currents)
+    if np.any(currents <= 0):
+        return math.inf
+    return capacitance * float(np.trapezoid(1.0 / currents, levels))
 
 
 def pullup_current(g, corner, vcc, tap):
@@ -1163,9 +1233,12 @@ CASCODE_MARGIN = -0.02
 SPREAD_SHARE = 0.6
 
 # The equations' t90 is held to the settle bench within 25 %, and the latch's
-# flip, up to 2.1 us at sf and -25 C at the region 1 trough, is not in it, so
-# t90 is allowed half the settling row.
+# flip is not in it, so t90 is allowed half the settling row.
 SETTLING_SHARE = 0.5
+
+# The latch's flip takes 2.2 us at sf and -25 C at the region 1 trough on the
+# extraction, and is allowed three tenths of the settling row beside t90.
+FLIP_SHARE = 0.3
 
 # The IREF pin is held 50 mV clear of its row. The equations read it 5 mV
 # above the crossings run at fs and -25 C, where it is lowest (0.383 against
@@ -1369,6 +1442,19 @@ def settling_time(g, corner, branch, conditions):
     return gate * vsg / branch.diode + math.log(10) * (load + conditions.sense) * ELECTRODE_CAP
 
 
+# The shifter's devices and the tap are the same for every trial of a study,
+# so each flip time is worked out once.
+FLIPS = {}
+
+
+def shifter_flip(g, corner, vcc, protect, vdd, capacitance):
+    key = (tuple((id(g[name].table), g[name].w, g[name].l, g[name].m) for name in ("mshs", "mshp", "mshq", "mshl")),
+           corner, vcc, protect, vdd, capacitance)
+    if key not in FLIPS:
+        FLIPS[key] = flip_time(g, corner, vcc, protect * vcc, vdd, capacitance)
+    return FLIPS[key]
+
+
 @dataclass
 class Measure:
     """A trial's area, constraints and figures in report units; raw holds
@@ -1423,6 +1509,8 @@ def corner_figures(g, sizes, conditions, corner):
     }
     if corner in COLD_CORNERS:
         figures["flip"] = flip(g, corner, conditions.vcc_high, protect * conditions.vcc_high, vdd).ratio
+        figures["flip_time"] = max(shifter_flip(g, corner, supply, protect, vdd, conditions.latch_node)
+                                   for supply in (trough, conditions.vcc_high))
     return figures
 
 
@@ -1469,7 +1557,8 @@ def constraints(figures, conditions, limits):
         "pullup":   max(values["gate_charge"] / settling / values["pullup"] for values in corners.values()) - 1.0,
     }
     if any("flip" in values for values in corners.values()):
-        found["flip"] = 1.0 - worst("flip", min) / FLIP_RATIO
+        found["flip"] = max(1.0 - worst("flip", min) / FLIP_RATIO,
+                            worst("flip_time") / (FLIP_SHARE * limits["settling"] * 1e-6) - 1.0)
     if all(corner in screen for corner in SCREEN_CORNERS):
         sigma_screen = worst("sigma", among=screen)
         upper_screen = min(worst("upper", min, screen), conditions.ceiling - 3 * sigma_screen)
@@ -1520,6 +1609,7 @@ def shown(figures, found, conditions):
             "sag_ua": each("sag", 1e6), "saturation_v": each("saturation"), "t90_us": each("t90", 1e6),
             "iref_headroom_v": each("pin"), "worst_pair": figures["worst_pair"] or 0.0, "overhead": each("overhead"),
             "idle_ua": each("idle", 1e6), "latch_gate_v": each("latch_gate"), "flip_ratio": each("flip"),
+            "flip_us": each("flip_time", 1e6),
             "pullup_ua": each("pullup", 1e6), "pullup_gate_v": each("pullup_gate"),
             "rout_mohm": conditions.ripple_pp / max(max(values["sag"] for values in corners.values()), 1e-15) / 1e6,
             "floor_ua": (conditions.floor + 3 * sigma) * 1e6, "corners": list(corners),

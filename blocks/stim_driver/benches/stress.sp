@@ -7,6 +7,7 @@
 * leakage sources ahead of this body, and saves the node voltages it checks.
 
 .include conditions.spice
+.include iref_source.spice
 
 * The bias generator's current, which section 4 raises
 .param iref_bias = {iref_a}
@@ -16,13 +17,7 @@ Vss  vss 0   0
 Vcc  vcc vss dc {vcc_max}
 Vdd  vdd vss dc {vdd}
 Vst  vst vss dc {vdd}
-
-* The bias generator runs from VDD, so its current fades to zero over the last
-* 0.3 V below VDD and is zero without VDD. The smoothstep keeps the slope
-* continuous for the Newton steps.
-.func smoothstep(x) {x * x * (3 - 2 * x)}
-.func fade(headroom) {smoothstep(min(max(headroom / 0.3, 0), 1))}
-Biref vdd iref I = {iref_bias} * fade(v(vdd) - v(iref))
+Xiref vdd iref iref_source current={iref_bias}
 
 * ---- Driver and electrode ----------------------------------------------------
 Xdut vcc vdd vss vst iref vro1 vro2 stim_driver
