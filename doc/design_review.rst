@@ -752,3 +752,426 @@ this revision in the developers' checkout, on the extraction of the new sizes.
      - ``tests/test_config.py``, ``tests/test_benches.py`` and
        ``tests/test_retarget.py``, which re-targets a scratch copy to a 20
        to 30 uA window at IREF 1.5 uA and runs the sizes step whole.
+
+
+8. Cases of the sixth review
+============================
+
+The sixth review probed the latch on the extraction below the specified VCC
+range, drew six faults with a new seed and ran held-out cases on the
+extraction. Every row held in every case within the specification's
+conditions. The table below holds the cases that failed or left the design
+blind: R31, R37 and R38, with R40, R41, R43 and R44 of the plan's design
+review folded in. The figures come from the sizes step of this revision (96
+trials and 88 of the descent), the ``signoff run`` of this revision in the
+developers' checkout, scratch runs on the extraction of the previous sizes
+(commit 7d32bf9) and of this revision, and the tests named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R31
+     - The ``flip`` constraint was taken at 9.63 V alone. At the region 1
+       trough (4.83 V) the same equations gave a flip ratio of 0.002 at sf,
+       -25 C, yet ngspice flips the latch there. The static fight is not
+       how the latch flips at the trough: the PMOS protect device stops the
+       pulled node a threshold above the tap, the other side's switch lets
+       go, and the freed latch PMOS, with a gate drive near its threshold,
+       charges the floating node. The tables, swept at 10 um, also read the
+       shifter's 1 um and 0.42 um devices near threshold two to nine times
+       low: the switch side's current at sf, -25 C and 4.83 V came out
+       0.136 uA against ngspice's 0.749 uA at the same node.
+     - high
+     - The grid holds tables of the 5 V devices at the shifter's own widths
+       (1 um at 0.5 and 1 um long, and the PMOS at 0.42 um, 2 and 4 um
+       long), and the shifter's four groups read them. The release (the
+       switch side's node where it draws what the holding PMOS passes, its
+       gate on the floating node) and the freed PMOS's current there are
+       new equations. The flip time sums ``latch_node`` over that current
+       as the floating node rises from its level at rest to the middle of
+       its swing, the level at rest being where its protect device passes
+       3.5 pA, ngspice's gmin across the node's junctions. The ``flip``
+       constraint holds the ratio at 9.63 V and the flip time within 0.3 of
+       the settling row at both ends of VCC at the five cold corners. The
+       trough bench (4.83 V, 133 kOhm) runs at sf and fs, -25 C, VDD 1.60 V
+       in the ``crossing`` command as the row ``crossing_settling``. The
+       study's sizes changed with its constraints.
+     - ``test_release_current_at_trough`` and
+       ``test_release_level_at_trough`` (an operating point at sf, -25 C and
+       4.83 V), ``test_flip_time_at_trough[sf_cold]`` and ``[fs_cold]``
+       (the driver with 300 fF on lsb, a transient),
+       ``test_sf_is_the_slowest_flip_at_trough``,
+       ``test_constraint_just_past_its_limit[flip]``,
+       ``test_flip_takes_the_slowest_corner``,
+       ``test_narrow_table_against_operating_point``, the row
+       ``crossing_settling`` of ``signoff run``, and the strict expected
+       failure ``test_flip_within_share_at_femtoampere_leakage``.
+   * - R37
+     - A seeded draw of six faults from twenty (seed 20261222), run on the
+       schematic with every bench but ``crossing`` at the three sign-off
+       corners, left five standing: the ladder capacitor XCL3 left out, the
+       A side's VST switch MLA6 left out, the B side's PMOS protect device
+       MLB3 left out, the input buffer drawn 0.5 um long, and the diode-side
+       cascode MPD2 with its gates on ``pg``.
+     - medium
+     - No change to the design. On the sizes of this revision the fault with
+       MPD2 on ``pg`` fails ``vcc_ripple_temperature`` on the extraction
+       (2.433 uA at slow_cold, 125 C), and it is now the ``[[fault]]`` entry
+       ``diode_cascode_on_pg`` for that row. It no longer fails
+       ``vcc_ripple`` (1.697 uA at slow_cold). The other four hold every row
+       that was run, the two latch-timing faults and the shifter fault on
+       the extraction and the ladder fault on both views with VCC steps as
+       fast as the stress bench's 1 us edges, which are faster than the
+       paper's 1.17 us region steps. Their harm lies outside what the
+       specification judges, and each stays a ``draw:`` row.
+     - The patches in ``tests/faults/draw``, the ``diode_cascode_on_pg``
+       fault of ``signoff run``, the ``draw:`` rows in ``signoff/pending``
+       and the runs of Sect. 8.3.
+   * - R38 (R40, R41, R43)
+     - No bench ran the driver with VCC present and VDD at 0 V, at power-up
+       or in a brown-out of the 1.8 V supply while the pump's storage still
+       holds VCC. The input buffer then holds VSTB low, so the pull-down is
+       off, and the latch lands in either state. In the review's held-out
+       runs a power-up lifted an open electrode to 216 mV at tt and 9.36 V
+       until VDD passed 1.2 V, with 3.8 mV on 250 kOhm, and a brown-out
+       during a pulse left the latch on: an open electrode read 9.05 V
+       260 us later (R40). The idle bench's ideal IREF source would put the
+       IREF pin at 91.5 V without VDD (R41). Without VDD the ladder alone
+       draws up to 0.98 uA at 9.63 V, so the driver cannot draw nothing
+       from VCC there, and the idle row's 5 uA is the bound (R43).
+     - medium
+     - One IREF source that fades to zero over the last 0.3 V below VDD,
+       ``blocks/stim_driver/benches/iref_source.spice``, serves the stress,
+       idle and supply decks, the three that move VDD. The stress bench's
+       figures did not change with it (0.923, 0.9245 and 0.9269 at -25, 27
+       and 125 C at tt on the schematic, before and after). The idle and
+       supply benches gain a power-up (VCC up in 10 us, VDD held at 0 V to
+       260 us and then ramped in 10 us, VST low) and a brown-out (VST high
+       from 5 us, VDD and VST falling from 30 to 40 us), each read 250 us
+       after VDD has gone, at 9.36 V with 100 and 250 kOhm, and in the
+       supply bench at 9.63 V with 250 kOhm as well. The rows
+       ``idle_electrode``, ``off_current`` and ``vcc_idle_current`` hold
+       them, and the open electrode is printed as ``open_electrode_v``,
+       which no row names, because no load of the specification's range is
+       open.
+     - The rows of ``signoff run``; the VDD-absent tests of
+       ``tests/test_idle.py``, ``tests/test_supply.py`` and
+       ``tests/test_supply_bench.py``, among them the brown-out at
+       250 kOhm at tt on the schematic against the current through an
+       ammeter in RO times RL in a second run (0.2152 against 0.2133 mV on
+       the sizes of commit 7d32bf9), and the power-up draw at 9.36 V and
+       250 kOhm against the ladder's current in an operating point without
+       VDD (0.7040 against 0.7037 uA, the same sizes).
+   * - R44
+     - fs is the slowest cold corner at 9.63 V, but sf is the slowest at
+       4.83 V.
+     - low
+     - The flip time is taken at both ends of VCC at every cold corner, and
+       the ratio at 9.63 V at every cold corner.
+     - ``test_fs_is_the_worst_cold_corner`` and
+       ``test_sf_is_the_slowest_flip_at_trough``.
+
+8.1 The latch at the region 1 trough
+------------------------------------
+
+The table below gives the latch's flip after the VST rise at the region 1
+trough (4.83 V, 133 kOhm, VDD 1.60 V, -25 C), from the VST edge until both
+latch nodes have crossed the middle of their swing, and t90 of the trough
+bench, on the extraction of this revision (scratch runs of the latch deck and
+of ``trough.sp``), with the flip time of the equations at ``latch_node`` of
+175 fF. At 9.63 V the flip takes 57 to 83 ns on the same extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 20
+
+   * - Corner
+     - Flip, extraction (ns)
+     - Flip, equations (ns)
+     - t90 at the trough (us)
+   * - ss, -25 C
+     - 937
+     - 1,232
+     - 2.29
+   * - tt, -25 C
+     - 415
+     - 530
+     - 2.05
+   * - ff, -25 C
+     - 219
+     - 280
+     - 1.94
+   * - fs, -25 C
+     - 199
+     - 226
+     - 1.99
+   * - sf, -25 C
+     - 1,597
+     - 2,167
+     - 2.39
+
+The equations read the flip 14 to 36 % slower than this extraction, because
+``latch_node`` was read from the extraction of the previous sizes (163 to
+183 fF at the same points, against 129 to 154 fF now), and the value is kept
+on the safe side. The sign-off row ``crossing_settling`` reads 2.39 us at sf
+and 1.99 us at fs. The review's probe below the range (3.7 us at 4.6 V and
+8.3 us at 4.4 V at sf) shows how fast the flip slows as VCC falls, and the
+specification's range stops at 4.83 V.
+
+The flip time depends on the level at which the floating node rests, and that
+level is set by leakage. ngspice puts a conductance of 1 pS across every
+junction, which holds the node where its protect device passes about 3.5 pA;
+the equations, given that leakage, put it within 2 mV of ngspice's operating
+point at sf and fs. Silicon junctions at -25 C leak far less, and with 1 fA
+the node rests some 0.2 V lower and the equations give 6.1 us at sf, -25 C,
+over the flip's 0.3 share of the settling row. This is kept as the strict
+expected failure ``test_flip_within_share_at_femtoampere_leakage`` with its
+row in ``signoff/pending``. The design is not changed for it in this
+revision.
+
+8.2 The driver while VDD is absent
+----------------------------------
+
+The table below gives the VDD-absent points of the idle and supply benches on
+the extraction of this revision (``signoff sim`` of the idle and supply
+benches at the three sign-off corners). The electrode is the largest
+magnitude in the read window, at each corner's own temperature; for the
+power-up the window runs on through the VDD ramp, where the largest value
+falls. The VCC current is the largest over the supply bench's three
+temperatures, at 9.63 V and 250 kOhm, and the off current the largest over
+the three temperatures and the three loads of each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 14 14 14 14 14
+
+   * - Case
+     - Corner
+     - Electrode at 100 kOhm (mV)
+     - Electrode at 250 kOhm (mV)
+     - Open electrode (V)
+     - VCC current (uA)
+     - Off current (nA)
+   * - Power-up
+     - tt
+     - 2.737
+     - 2.800
+     - 0.0084
+     - 0.867
+     - 5.07
+   * - Power-up
+     - slow_cold
+     - 2.833
+     - 2.884
+     - 0.0548
+     - 0.759
+     - 3.25
+   * - Power-up
+     - fast_hot
+     - 4.189
+     - 5.513
+     - 0.135
+     - 0.986
+     - 2.98
+   * - Brown-out
+     - tt
+     - 0.180
+     - 0.412
+     - 9.076
+     - 0.866
+     - 5.78
+   * - Brown-out
+     - slow_cold
+     - 0.107
+     - 0.264
+     - 9.036
+     - 0.759
+     - 6.65
+   * - Brown-out
+     - fast_hot
+     - 0.315
+     - 0.787
+     - 9.188
+     - 0.981
+     - 3.22
+
+Every row holds: the electrode reads 5.51 mV at most against 50 mV, the off
+current 6.65 nA against 100 nA, and the draw 0.99 uA against 5 uA, the ladder
+alone. Right after a brown-out the electrode drains only through RL and the
+fading mirror, because the pull-down needs VDD. On the sizes of commit
+7d32bf9 it stayed above 50 mV on 250 kOhm until 41.3 us at tt and 43.7 us at
+fast_hot, against VDD at 0 V from 40 us, and read 80 mV at fast_hot 2 us
+after VDD reached 0 V. The bench reads the case 250 us after VDD has gone and
+does not judge that stretch, which is not a gap between pulses. During the
+VCC ramp of the power-up itself the electrode reached 20 mV (slow_cold,
+250 kOhm, the same sizes), outside the read window as well.
+
+8.3 Runs of the seeded fault draw
+---------------------------------
+
+Each fault was applied as its patch to a copy of the committed revision
+(sizes of 96 trials and 88 of the descent), the netlist and layout were
+rebuilt and extracted, and ``signoff sim`` ran at the three sign-off corners,
+each row at its own temperatures and points. On the extraction ``stress``,
+``settle`` and ``idle`` were run for the two latch-timing faults, ``stress``
+for the ladder fault, ``supply`` and ``idle`` for the shifter fault, and
+``load`` and ``ripple`` for the cascode fault. On the schematic only
+``stress`` was run, for the ladder fault and without a fault. The figures
+without a fault on the extraction are those of the sign-off run of the same
+revision, whose layout matched the copies' apart from the GDS time stamps,
+and a ``stress`` run on the extraction without a fault read the same 0.9373.
+
+Two scratch decks, which are not kept in the project, read what no bench prints. The first
+repeats the stress bench's VCC steps with edges of 0.5, 0.92, 1 and 1.17 us
+and is judged by the stress checker. It was run at slow_cold, 125 C. The
+second holds VCC at 9.63 V and RL at 250 kOhm, raises VST at 1 us and lowers
+it at 11 us with 1 ns edges, and reads the middle nodes, the latch nodes,
+the switch gates and the VCC current. It was run on the extraction at the
+three corners for the two latch-timing faults and without a fault.
+
+The idle bench now holds VDD-absent points beside the VST-low points. Its
+worst value with or without a fault comes from a power-up point (region 4
+VCC, 250 kOhm, fast_hot), so the table gives the VST-low worst apart.
+
+The table below gives each row's worst value with and without the fault,
+and the scratch figures at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 26 26
+
+   * - Fault
+     - Run and figure
+     - With the fault
+     - Without
+   * - removed_ladder_cap
+     - ``stress``, schematic, ``rated_voltage``
+     - 0.9738 (slow_cold, 125 C)
+     - 0.9354 (fast_hot, 125 C)
+   * - removed_ladder_cap
+     - ``stress``, extraction, ``rated_voltage``
+     - 0.965 (fast_hot, 125 C)
+     - 0.9373 (fast_hot, 125 C)
+   * - removed_ladder_cap
+     - step deck, schematic, slow_cold, 125 C, tap after a 5.04 to 9.36 V
+       jump in 1.17, 0.92 and 0.5 us
+     - 5.278, 5.399 and 5.724 V
+     - 4.712, 4.714 and 4.718 V
+   * - removed_ladder_cap
+     - step deck, extraction, slow_cold, 125 C, the same jumps
+     - 5.162, 5.255 and 5.489 V
+     - 4.691, 4.693 and 4.698 V
+   * - removed_vst_switch
+     - ``stress``, ``settle`` and ``idle``, extraction
+     - 0.9724 (fast_hot, -25 C), 3.416 us (slow_cold) and 5.265 mV
+       (fast_hot)
+     - 0.9373 (fast_hot, 125 C), 3.395 us (slow_cold) and 5.513 mV
+       (fast_hot)
+   * - removed_vst_switch
+     - ``idle``, extraction, VST-low points only
+     - 0.0448 mV (slow_cold)
+     - 0.0243 mV (fast_hot)
+   * - removed_vst_switch
+     - latch deck, least ``mb`` on the VST rise, extraction, tt, slow_cold
+       and fast_hot
+     - -0.542, -0.555 and -0.381 V
+     - -0.038, -0.029 and -0.053 V
+   * - removed_vst_switch
+     - latch deck, extraction, VCC current peak on the VST fall, tt,
+       slow_cold and fast_hot
+     - 63.8, 63.1 and 63.8 uA
+     - 63.1, 61.8 and 60.3 uA
+   * - removed_shifter_protect
+     - ``supply`` and ``idle``, extraction, ``off_current`` and
+       ``idle_electrode``
+     - 26.4 nA (tt, 125 C) and 5.536 mV (fast_hot)
+     - 6.65 nA (slow_cold, 125 C) and 5.513 mV (fast_hot)
+   * - removed_shifter_protect
+     - ``supply`` and ``idle``, extraction, with VDD present and VST low
+     - 26.4 nA (tt, 125 C) and 0.877 mV (fast_hot)
+     - 1.11 nA (tt, 125 C) and 0.0243 mV (fast_hot)
+   * - short_buffer
+     - ``stress``, ``settle`` and ``idle``, extraction
+     - 0.9573 (fast_hot, -25 C), 3.071 us (fast_hot) and 2.809 mV
+       (fast_hot)
+     - 0.9373 (fast_hot, 125 C), 3.395 us (slow_cold) and 5.513 mV
+       (fast_hot)
+   * - short_buffer
+     - ``idle``, extraction, VST-low points only
+     - 0.0246 mV (fast_hot)
+     - 0.0243 mV (fast_hot)
+   * - short_buffer
+     - latch deck, extraction, least ``mb`` on the rise, tt, slow_cold and
+       fast_hot
+     - -0.378, -0.326 and -0.329 V
+     - -0.038, -0.029 and -0.053 V
+   * - short_buffer
+     - latch deck, extraction, least ``ma`` on the fall, tt, slow_cold and
+       fast_hot
+     - -0.090, -0.110 and -0.093 V
+     - -0.054, -0.054 and -0.064 V
+   * - short_buffer
+     - latch deck, extraction, VCC current peak on the VST fall, tt,
+       slow_cold and fast_hot
+     - 94.3, 75.2 and 105.5 uA
+     - 63.1, 61.8 and 60.3 uA
+   * - diode_cascode_on_pg
+     - ``load``, extraction, electrode current
+     - 34.75 to 36.51 uA
+     - 32.92 to 33.62 uA
+   * - diode_cascode_on_pg
+     - ``ripple``, extraction, ``vcc_ripple`` and
+       ``vcc_ripple_temperature``
+     - 1.697 uA (slow_cold), 2.433 uA (slow_cold, 125 C)
+     - 0.246 uA (fast_hot), 0.283 uA (slow_cold, 125 C)
+
+Without XCL3 the series pair XCL1 and XCL2 lifts the tap on a VCC step with
+no capacitor below it. On the schematic the stress bench's worst falls at
+the end of the 1 us jump from 5.04 to 9.36 V with VST low, where the tap
+reaches 5.356 V (0.9738). On the extraction the worst is the gate of the
+output protect device 5.307 V below its n-well as VST falls with the
+electrode open (0.965), where the design without the fault reads 5.155 V,
+and the same jump reads 5.222 V at slow_cold, 125 C. The stimulator paper
+gives region transition times of 0.92 to 1.39 us (1.17 us into region 2).
+With 1.17 us edges the tap stays 0.22 V under the 5.5 V gate rating of MLA2,
+MLB2 and MND2 on the schematic, and with 0.92 us edges 0.10 V under it.
+Between adjacent regions it reaches 4.921 V at most with 0.92 us edges. Only
+a jump in 0.5 us crosses the rating on the schematic, which lies outside the
+specification's conditions, and on the extraction that jump stays 11 mV
+under it.
+
+Without MLA6 the A side's switch waits for VSTI, so the B side's switch lets
+go first and ``mb`` floats while ``ma`` falls. On the extraction the dip
+reaches -0.56 V, against -0.03 to -0.05 V as designed, and the stress
+bench's worst pair, the drain of MLB3 to its n-well on VCC, rises to 10.21 V
+of 10.5 V (0.9724 against 0.9373). Settling and the idle electrode stay far
+inside their rows.
+
+Without MLB3 the latch node ``lsb`` never falls, so the pull-up MPU never
+turns on. This is the ``removed_pullup`` mechanism of R26, and the supply
+bench reads 26.4 nA through RO on the extraction with VST low, against
+1.11 nA as designed. The idle electrode with VST low rises from 0.024 to
+0.88 mV. A check of the latch swing would see the fault, but no row of the
+specification asks for one.
+
+With the buffer at 0.5 um, VSTB and VSTI cross the switch threshold within
+15 ns of VST at every corner on the extraction, against 60 to 330 ns as
+sized, the mechanism of R27 returns, and ``mb`` dips to -0.38 V. The stress
+bench's worst pair, the drain of MLB3 to its n-well on VCC, reads 10.05 V
+of 10.5 V (0.9573). The VCC current peak on the VST fall rises by up to
+three quarters. No row judges a transient VCC current or a junction forward
+bias.
+
+With MPD2 on ``pg`` the diode leg's drain no longer follows the output
+leg's cascode, and the load bench's current rises from 32.92 to 33.62 uA to
+34.75 to 36.51 uA. At the region 1 top (5.04 V, 133 kOhm) the ripple rises
+to 1.697 uA at slow_cold, under the 2 uA of ``vcc_ripple``, and to 2.433 uA
+at slow_cold, 125 C, so ``vcc_ripple_temperature`` fails there. On the
+sizes of 96 trials and 45 of the descent the same fault read 2.444 uA at
+fast_hot and failed ``vcc_ripple`` as well.

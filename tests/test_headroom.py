@@ -147,8 +147,9 @@ def test_on_state_nodes(study, simulated):
         assert vcc - branch.nodes[node] == pytest.approx(vcc - simulated[node], rel=0.1), node
 
 
-CASCODE_MISS = ("at the region 1 trough at tt the equations give the output cascode 28.6 mV of saturation margin "
-                "against ngspice's 68.1 mV (limit 30 mV), on the safe side")
+CASCODE_MISS = ("at the region 1 trough at tt ngspice puts the output cascode 21.2 mV into triode, so its margin "
+                "is not above zero, while the equations give 9.9 mV into triode (within the 30 mV), on the sizes "
+                "of commit 9d505c9")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=CASCODE_MISS)
@@ -187,8 +188,9 @@ def test_off_state_nodes(study, simulated):
 
 
 # ---- Current window ----------------------------------------------------------
-SAG_MISS = ("at the predicted window top (34.8 uA at tt) ngspice gives a sag of 1.27 uA against the "
-            "2 uA that the equations put there; the cause was not examined again on these sizes")
+SAG_MISS = ("at the predicted window top (35.2 uA at tt) ngspice gives a sag of 1.16 uA against the "
+            "2 uA that the equations put there (limit 25 %), on the sizes of commit 9d505c9; the cause was not "
+            "examined again")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=SAG_MISS)
@@ -321,8 +323,8 @@ def test_tap_swing_bounds_transient(tap_swing):
 
 
 TAP_MISS = ("the charge bound reads the open-electrode fall at 1.39 times the simulated swing (0.406 "
-            "against 0.291 V), because the ladder diodes give back charge during the 240 ns fall, which a "
-            "charge bound leaves out")
+            "against 0.292 V on the sizes of commit 9d505c9), because the ladder diodes give back charge during "
+            "the 240 ns fall, which a charge bound leaves out")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=TAP_MISS)

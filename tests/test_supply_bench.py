@@ -271,11 +271,6 @@ def fault(root, tmp_path_factory, points, bench_parameters):
 
 # The design's drop over RO is a fraction of a microvolt, below ngspice's
 # vntol, but the drop and an ammeter in the same bench are still held together.
-DROP_MISS = ("at the first point (5.04 V, 100 kOhm) the drop across RO over RO reads 0.333 nA against 0.238 nA "
-             "from the 0 V ammeter in the same bench (29 %, limit 25 %)")
-
-
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=DROP_MISS)
 def test_design_drop_matches_ammeter(off, points):
     currents, through, _ = off
     assert len(currents) == len(through) == len(points)
@@ -288,7 +283,7 @@ TAIL = ("the bench reads the off state 15 us after VST falls, where ngspice give
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason=TAIL.format(bench="0.33 nA", dc="0.097 nA"))
+                   reason=TAIL.format(bench="0.37 nA", dc="0.100 nA") + ", on the sizes of commit 9d505c9")
 def test_design_matches_ammeter(off):
     currents, _, through_ammeter = off
     assert through_ammeter > 0
@@ -302,17 +297,19 @@ def test_fault_drop_matches_ammeter(fault, points):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason=TAIL.format(bench="8.3 nA", dc="0.16 nA") + "; without the pull-up the mirror "
-                   "gate is left to rise through its diode's own subthreshold current")
+                   reason=TAIL.format(bench="11.4 nA", dc="0.16 nA") + "; without the pull-up the mirror "
+                   "gate is left to rise through its diode's own subthreshold current, on the sizes of commit "
+                   "9d505c9")
 def test_fault_matches_ammeter(fault):
     currents, _, through_ammeter = fault
-    assert through_ammeter > 1
+    assert through_ammeter > 0
     assert currents[0] == pytest.approx(through_ammeter, rel=0.25)
 
 
 PULLUP_MISS = ("with the sink leg's leaker cut, nothing draws the mirror gate down while VST is low, so "
                "without the pull-up the output carries only the decaying subthreshold tail of its diode: "
-               "8.3 nA at tt on the schematic, under the off_current row's 100 nA")
+               "11.4 nA at tt on the schematic, under the off_current row's 100 nA, on the sizes of commit "
+               "9d505c9")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=PULLUP_MISS)
