@@ -610,7 +610,8 @@ PULLUP_VSD = 0.1
 
 # Leakage that holds a low latch node up at rest in ngspice: its gmin of 1 pS
 # across the node's junctions at some 3.5 V. The channel tables hold none of
-# it, and the flip at the region 1 trough slows as it falls (doc/design_review.rst, R31).
+# it, and the flip at the region 1 trough slows as it falls (stim_driver
+# design review table, Sect. 8.1).
 LATCH_LEAK = 3.5e-12
 
 # Steps of the freed latch node's rise over which the flip time is summed
@@ -1236,8 +1237,9 @@ SPREAD_SHARE = 0.6
 # flip is not in it, so t90 is allowed half the settling row.
 SETTLING_SHARE = 0.5
 
-# The latch's flip takes 2.2 us at sf and -25 C at the region 1 trough on the
-# extraction, and is allowed three tenths of the settling row beside t90.
+# The latch's flip took up to 2.2 us at sf and -25 C at the region 1 trough on
+# the extractions of 2026-12-21, and is allowed three tenths of the settling
+# row beside t90.
 FLIP_SHARE = 0.3
 
 # The IREF pin is held 50 mV clear of its row. The equations read it 5 mV
