@@ -8,16 +8,15 @@ import sys
 
 import numpy as np
 
-from .waves import WaveError, edges, reduce_traces, stimulus_trace
+from .waves import WaveError, absent_span, edges, reduce_traces, stimulus_trace
 
 # The electrode is judged from this long after each VST falling edge
 DELAY = 2e-6
 
 # A VDD-absent trace is read from WINDOW before VDD returns or the run ends,
 # whichever comes first, to the end of the run, so that the power-up ramp
-# counts as well. VDD must have been absent HELD or longer by then.
+# counts as well.
 WINDOW = 4e-6
-HELD = 200e-6
 
 # A load above this is the open electrode, whose voltage is printed, not judged
 OPEN_LOAD = 1e8
@@ -77,26 +76,11 @@ def electrode_mv(folder, count):
 # VDD absent
 # ==============================================================================
 
-def absent_span(time, vdd, error=IdleError, held=HELD):
-    """Start and end of the one stretch over which VDD stays under a tenth of
-    its swing, the start or end of the trace where VDD is absent there."""
-    falls = edges(time, vdd, rising=False, error=error, level=0.1)
-    rises = edges(time, vdd, rising=True, error=error, level=0.1)
-    if falls.size > 1 or rises.size > 1 or (falls.size and rises.size and rises[0] < falls[0]):
-        raise error(f"VDD falls {falls.size} and rises {rises.size} times; the bench wants one stretch without it")
-    start = falls[0] if falls.size else time[0]
-    end = rises[0] if rises.size else time[-1]
-    if end - start < held:
-        raise error(f"VDD is absent for {(end - start) * 1e6:.4g} us, under the {held * 1e6:.4g} us that the "
-                    f"bench reads after")
-    return start, end
-
-
 def absent_voltage(time, vdd, electrode):
     """Largest electrode voltage magnitude from WINDOW before the end of the
     VDD-absent stretch to the end of the trace."""
     time, vdd, electrode = stimulus_trace(time, vdd, electrode, IdleError)
-    _, end = absent_span(time, vdd)
+    _, end = absent_span(time, vdd, IdleError)
     start = end - WINDOW
     inside = np.abs(electrode[time > start])
     return max(abs(float(np.interp(start, time, electrode))), float(np.max(inside, initial=0)))

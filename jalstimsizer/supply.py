@@ -9,8 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .idle import absent_span
-from .waves import WaveError, edges, read_vectors, reduce_traces
+from .waves import WaveError, absent_span, edges, read_vectors, reduce_traces
 
 # Each state is read as the mean over WINDOW seconds that end GUARD before
 # the state does, so that no part of the next edge enters, and that start

@@ -18,6 +18,10 @@ class WaveError(SizesError):
     pass
 
 
+# A VDD-absent trace must have been without VDD this long when it is read
+HELD = 200e-6
+
+
 def numbered(folder, prefix, count, error=WaveError):
     """The raw files PREFIX_0.raw to PREFIX_<count-1>.raw in the deck's order."""
     pattern = re.compile(rf"{re.escape(prefix)}_(\d+)\.raw$")
@@ -99,6 +103,21 @@ def edges(time, wave, rising, error=WaveError, level=0.5):
     turns = turns[above[turns + 1] == rising]
     fraction = (threshold - wave[turns]) / (wave[turns + 1] - wave[turns])
     return time[turns] + fraction * (time[turns + 1] - time[turns])
+
+
+def absent_span(time, vdd, error=WaveError, held=HELD):
+    """Start and end of the one stretch over which VDD stays under a tenth of
+    its swing, the start or end of the trace where VDD is absent there."""
+    falls = edges(time, vdd, rising=False, error=error, level=0.1)
+    rises = edges(time, vdd, rising=True, error=error, level=0.1)
+    if falls.size > 1 or rises.size > 1 or (falls.size and rises.size and rises[0] < falls[0]):
+        raise error(f"VDD falls {falls.size} and rises {rises.size} times; the bench wants one stretch without it")
+    start = falls[0] if falls.size else time[0]
+    end = rises[0] if rises.size else time[-1]
+    if end - start < held:
+        raise error(f"VDD is absent for {(end - start) * 1e6:.4g} us, under the {held * 1e6:.4g} us that the "
+                    f"bench reads after")
+    return start, end
 
 
 def post_main(argv, prog, description, figure, reduce, error):

@@ -10,10 +10,10 @@ import pytest
 from conftest import run_on_stand_in
 from jalstimsizer.benches import deck_text
 from jalstimsizer.gmid import run_ngspice
-from jalstimsizer.idle import (DELAY, HELD, OPEN_LOAD, WINDOW, IdleError, absent_figures, absent_point,
+from jalstimsizer.idle import (DELAY, OPEN_LOAD, WINDOW, IdleError, absent_figures, absent_point,
                                absent_voltage, electrode_mv, idle_voltage, main)
 from jalstimsizer.kit import model_library
-from jalstimsizer.waves import read_vectors
+from jalstimsizer.waves import HELD, read_vectors
 
 PERIOD = 1.25e-3
 HIGH = 0.5e-3

@@ -7,7 +7,7 @@ import pytest
 
 from conftest import run_on_stand_in
 from jalstimsizer.gmid import run_ngspice
-from jalstimsizer.idle import HELD
+from jalstimsizer.waves import HELD
 from jalstimsizer.supply import (GUARD, SETTLED, WINDOW, SupplyError, absent_figures, figures, main, mean,
                                  point_counts, supply_figures)
 
