@@ -9,7 +9,7 @@ BLOCK  := blocks/stim_driver
 BUILD  := build
 GMID   := $(BUILD)/gmid
 
-.PHONY: all setup tools tables headroom size benchmark benchmark-study predict netlist layout cascode crossings train signoff check-deep-nwell test clean
+.PHONY: all setup tools tables headroom size benchmark benchmark-study predict netlist layout cascode crossings train signoff check-deep-nwell arrays-drawing test clean
 
 all: netlist layout
 
@@ -66,6 +66,13 @@ netlist: setup
 
 layout: netlist
 	$(PY) -m jalstimsizer.cli layout $(BLOCK) --build $(BUILD)
+
+# ---- Drawings ----------------------------------------------------------------
+# The matched arrays of the floorplan as drawn in the GDS, with the klayout
+# module of $(PYTHON_EXE).
+arrays-drawing:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: the arrays drawing needs a Python with the klayout module" >&2; exit 2; }
+	$(PYTHON_EXE) jalstimsizer/drawings/arrays.py $(BUILD)/stim_driver/stim_driver.gds $(BLOCK)/floorplan.toml --out doc/stim_driver_arrays.svg
 
 # ---- Studies -----------------------------------------------------------------
 # Ripple against the output cascode length; doc/cascode_study.md is committed.

@@ -1175,3 +1175,46 @@ to 1.697 uA at slow_cold, under the 2 uA of ``vcc_ripple``, and to 2.433 uA
 at slow_cold, 125 C, so ``vcc_ripple_temperature`` fails there. On the
 sizes of 96 trials and 45 of the descent the same fault read 2.444 uA at
 fast_hot and failed ``vcc_ripple`` as well.
+
+9. Findings of the matched-array layout
+=======================================
+
+The layout of the matched arrays (the README, Sect. 14) changed the study's
+objective, so the sizes step chose new sizes, and the sign-off of those sizes
+failed two rows that the verify step had not run on an extraction. The table
+below holds that finding. The figures come from the ``signoff run`` of the
+sizes of 96 trials and 44 of the descent in the developers' checkout, from
+scratch decks of the idle bench's power-up point on their extraction, and
+from the verify step's runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - With VDD absent at power-up nothing drives the level shifter's
+       latch, and its state followed the drawn wiring. On the extraction of
+       the sizes of 96 trials and 44 of the descent the B node came up high,
+       so the pull-up stayed off, the mirror gate sank to 1.1 V under VCC,
+       and the mirror conducted for about 1 us when VDD returned:
+       ``idle_electrode`` read 296.3 mV at tt (row 50 mV) and
+       ``off_current`` 0.1749 uA at ff, -25 C (row 0.1 uA). The schematic
+       of the same sizes held both rows, and the verify step ran the
+       VDD-absent points on the schematic alone. The sizes of commit
+       9d505c9, drawn by the same generator, read 2.4 mV.
+     - high
+     - A MiM capacitor (CLA, 5 x 5 um) from the latch's A node to VCC pulls
+       that node up with VCC at power-up. In the scratch deck 30 fF held
+       the power-up point under 0.14 mV at tt, ss and ff at -25, 27 and
+       125 C, and 15 fF did not. Across CLA the A node stays within 5 V of
+       VCC, under the MiM's rating. The flip time adds CLA to
+       ``latch_node``. The verify step now runs the ``supply`` bench at
+       -25, 27 and 125 C and the ``idle`` bench on the candidate's own
+       extraction, and it rejected the first two candidates without CLA.
+     - the verify step (``tests/test_study.py``, the extraction and idle
+       cases); ``idle_electrode`` and ``off_current`` in sign-off

@@ -78,6 +78,11 @@ def main(argv=None):
     train.add_argument("--out", default="doc/pulse_train.md")
     train.add_argument("--table", default="doc/pulse_train.csv")
 
+    wiring = commands.add_parser("wiring", help="capacitance from one net to others in an extracted netlist")
+    wiring.add_argument("netlist")
+    wiring.add_argument("net")
+    wiring.add_argument("others", nargs="+", metavar="other")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "netlist":
@@ -86,8 +91,14 @@ def main(argv=None):
             print(write_netlist(args.block, args.out))
             print(write_conditions(args.block, args.conditions))
         elif args.command == "layout":
-            from .layout import draw
-            print(draw(Path(args.block), Path(args.build), run=not args.script_only))
+            from .layout import area_report, draw, read_floorplan, best_layout, read_netlist
+            block = Path(args.block)
+            print(draw(block, Path(args.build), run=not args.script_only))
+            drawing, bounds = best_layout(*read_netlist(block / f"{block.name}.spice", block.name),
+                                          read_floorplan(block))
+            for note in drawing.notes:
+                print(note)
+            print(area_report(block, bounds))
         elif args.command == "tables":
             from .gmid import GRID, build_tables
             build_tables(args.grid or GRID, args.out, args.jobs,
@@ -135,6 +146,9 @@ def main(argv=None):
             results = run(args.netlist, args.build, echo=lambda text: print(text, flush=True))
             for path in write_report(results, args.out, args.table, "jalstimsizer train", args.netlist):
                 print(path)
+        elif args.command == "wiring":
+            from .parasitics import coupling, report
+            print(report(coupling(args.netlist, args.net, args.others)))
         elif args.command == "plot":
             from .plots import draw_gmid
             for path in draw_gmid(args.tables, args.out):

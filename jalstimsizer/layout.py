@@ -2,6 +2,7 @@
 # layout.py    Magic layout of a block from its netlist
 # ------------------------------------------------------------------------------
 
+import itertools
 import os
 import re
 import subprocess
@@ -54,6 +55,13 @@ CAP_GAP = 400
 CAP_CLEARANCE = 300  # channel metal3 keeps 1.34 um from capm (capm.8)
 END = 45
 MINIMUM_TRACK = 240
+# array tap ring: gap to the units, band, and well margin outside it
+RING_INSET = 100
+RING_BAND = 100
+RING_WELL = 100
+ARRAY_SIDE = RING_INSET + RING_BAND + RING_WELL
+BAR_GAP = 60
+UNIT_GAP = 60  # diffusion to diffusion of two units of an array (difftap.3)
 
 
 class LayoutError(SizesError):
@@ -151,6 +159,7 @@ class Tile:
     x: int = 0
     y: int = 0
     body: bool = False
+    guard: bool = True
 
     @property
     def body_net(self):
@@ -160,7 +169,7 @@ class Tile:
         w = self.width / UNIT
         l = self.length / UNIT
         if self.kind in ("nmos", "pmos"):
-            return (f"w {w:g} l {l:g} nf 1 m 1 guard 1 topc 1 botc 0 "
+            return (f"w {w:g} l {l:g} nf 1 m 1 guard {int(self.guard)} topc 1 botc 0 "
                     f"viagl 100 viasrc 100 viadrn 100 viagate 100")
         if self.kind == "cap":
             return f"w {w:g} l {l:g}"
@@ -187,7 +196,7 @@ class Tile:
         return [(net, self.x + dx, self.y + dy, jog, "metal2") for net, dx, dy, jog in pins]
 
 
-def make_tile(element, copy):
+def make_tile(element, copy, guard=True):
     kind = MODELS[element.model]
     params = element.params
     name = element.name if copy is None else f"{element.name}_{copy}"
@@ -202,6 +211,11 @@ def make_tile(element, copy):
     length = units(number(params["l"]))
     if width % 2 or length % 2:
         raise LayoutError(f"{element.name}: W and L must sit on a 10 nm grid")
+    if not guard:
+        # a unit of an array leaves its body to the array's well and ring
+        margin_x, margin_y = (58, 57) if kind == "nmos" else (94, 81)
+        return Tile(element, kind, width, length, name, length // 2 + margin_x, width // 2 + margin_y,
+                    guard=False)
     half_y = width // 2 + (162 if kind == "nmos" else 167)
     return Tile(element, kind, width, length, name, length // 2 + 163, half_y)
 
@@ -228,6 +242,7 @@ class Segment:
 class Row:
     inside: bool
     segments: list = field(default_factory=list)
+    array: str = ""
     base: int = 0
     top: int = 0
     tracks: dict = field(default_factory=dict)
@@ -240,7 +255,10 @@ def read_floorplan(block_dir):
     path = Path(block_dir) / "floorplan.toml"
     if path.is_file():
         with path.open("rb") as handle:
-            plan.update(tomllib.load(handle).get("floorplan", {}))
+            data = tomllib.load(handle)
+        plan.update(data.get("floorplan", {}))
+        plan["array"] = data.get("array", [])
+        plan["earlier"] = data.get("earlier", {})
     return plan
 
 
@@ -301,6 +319,163 @@ def pack(groups, limit, gap, inside):
     return [row for row in rows if row.segments]
 
 
+# ---- Matched arrays ----------------------------------------------------------
+
+def symmetric_pattern(counts):
+    """Device of each slot of one row, every device's units placed in pairs
+    symmetric about the row's centre, the fewer units spread among the more."""
+    order = list(counts)
+    slots = sum(counts.values())
+    if not slots:
+        return []
+    pairs = {device: counts[device] // 2 for device in order}
+    singles = [device for device in order if counts[device] % 2]
+    pattern = [None] * slots
+    if slots % 2:
+        majority = max(order, key=lambda device: counts[device])
+        centre = majority if majority in singles else singles[0]
+        singles.remove(centre)
+        pattern[slots // 2] = centre
+
+    # pair slots q stand for the slots q and slots - 1 - q
+    majority = max(order, key=lambda device: pairs[device])
+    minority = [(device, device) for device in order if device != majority for _ in range(pairs[device])]
+    minority += [(singles[index], singles[index + 1]) for index in range(0, len(singles), 2)]
+    free = list(range(slots // 2))
+    taken = {}
+    for index, item in enumerate(minority):
+        ideal = int((index + 0.5) * len(free) / len(minority)) if minority else 0
+        site = min((q for q in free if q not in taken), key=lambda q: (abs(q - ideal), q))
+        taken[site] = item
+    for q in free:
+        left, right = taken.get(q, (majority, majority))
+        pattern[q], pattern[slots - 1 - q] = left, right
+    return pattern
+
+
+def row_counts(totals, share, rows):
+    """Units of each device in each row of an array. Rows listed by a device
+    pair off from the outside in, and the two rows of a pair take equal counts,
+    so every device keeps its centroid on the array's middle row. Among such
+    splits the one with the fewest rows that cannot be symmetric, then the
+    shortest longest row, then the fewest rows left without a device that they
+    list, then the most even spread is kept, whatever the order of the
+    devices."""
+    choices = []
+    for device, total in totals.items():
+        listed = share[device]
+        pairs = len(listed) // 2
+        middles = [total] if not pairs else (range(total % 2, total + 1, 2) if len(listed) % 2 else [0])
+        options = []
+        for middle in middles:
+            count = [0] * rows
+            rest = total - middle
+            for pair in range(pairs):
+                each = rest // 2 // pairs + (1 if pair < rest // 2 % pairs else 0)
+                count[listed[pair]] += each
+                count[listed[-1 - pair]] += each
+            if rest % 2:
+                count[listed[0]] += 1
+            if len(listed) % 2:
+                count[listed[pairs]] += middle
+            options.append(count)
+        choices.append((device, options))
+
+    def quality(split):
+        lengths = [sum(split[device][row] for device in split) for row in range(rows)]
+        lopsided = sum(1 for row in range(rows)
+                       if sum(split[device][row] % 2 for device in split) > lengths[row] % 2)
+        missing = sum(1 for device in split for row in share[device] if not split[device][row])
+        spread = sum(max(split[device][row] for row in share[device])
+                     - min(split[device][row] for row in share[device]) for device in split)
+        return lopsided, max(lengths), missing, spread, sorted(split.items())
+
+    best = None
+    for picks in itertools.product(*(options for _, options in choices)):
+        split = {device: pick for (device, _), pick in zip(choices, picks)}
+        if best is None or quality(split) < quality(best):
+            best = split
+    return best
+
+
+def array_rows(elements, plan, notes=None):
+    """Rows of the floorplan's matched arrays, and the elements left over."""
+    used = set()
+    rows = []
+    notes = [] if notes is None else notes
+    for array in plan.get("array", []):
+        name, ring, specs = array.get("name"), array.get("ring"), array.get("rows")
+        if not name or not ring or not isinstance(specs, list) or not specs:
+            raise LayoutError(f"array {array} needs a name, a ring net and rows")
+        units = {}
+        for spec in specs:
+            for device in spec:
+                if device in units:
+                    continue
+                pattern = re.compile(re.escape(device) + r"(_\d+)?")
+                matched = [element for element in elements if pattern.fullmatch(element.name)]
+                if not matched:
+                    # a sizing or a fault may leave a device out
+                    notes.append(f"array {name}: {device} is not in the netlist")
+                    continue
+                units[device] = []
+                for element in matched:
+                    if element.name in used:
+                        raise LayoutError(f"array {name}: {element.name} is in two arrays")
+                    used.add(element.name)
+                    count = multiplicity(element)
+                    units[device] += [(element, None if count == 1 else copy + 1) for copy in range(count)]
+
+        # A device unlike the row's most numerous one cannot be matched to
+        # it, so it is drawn in the ordinary rows, as the study may make one.
+        shape = {}
+        for device, found in units.items():
+            kinds = {(element.model, number(element.params.get("w", "0")), number(element.params.get("l", "0")),
+                      element.nets[-1]) for element, _ in found}
+            if len(kinds) > 1:
+                raise LayoutError(f"array {name}: the units of {device} are of unlike size")
+            shape[device] = kinds.pop()
+        specs = [[device for device in spec if device in units] for spec in specs]
+        specs = [spec for spec in specs if spec]
+        if not specs:
+            continue
+        apart = set()
+        for spec in specs:
+            leader = max(spec, key=lambda device: len(units[device]))
+            apart.update(device for device in spec if shape[device] != shape[leader])
+        for device in apart:
+            used.difference_update(element.name for element, _ in units.pop(device))
+        specs = [[device for device in spec if device not in apart] for spec in specs]
+        if not all(specs):
+            raise LayoutError(f"array {name}: a row is left with no device")
+        notes.extend(f"array {name}: {device} is unlike the units beside it and is drawn apart"
+                     for device in sorted(apart))
+
+        share = {device: [index for index, spec in enumerate(specs) if device in spec] for device in units}
+        split = row_counts({device: len(found) for device, found in units.items()}, share, len(specs))
+
+        taken = {device: 0 for device in units}
+        for index, spec in enumerate(specs):
+            counts = {device: split[device][index] for device in spec}
+            tiles = []
+            for device in symmetric_pattern(counts):
+                element, copy = units[device][taken[device]]
+                taken[device] += 1
+                tiles.append(make_tile(element, copy, guard=False))
+            first = tiles[0]
+            if first.body_net != ring or first.kind not in ("nmos", "pmos"):
+                raise LayoutError(f"array {name}: the ring net {ring} is not the body of its transistors")
+            ends = []
+            for side in ("L", "R"):
+                dummy = Element(f"XDUM_{name}_{index + 1}_{side}", [ring] * 4, first.element.model,
+                                {"w": first.element.params["w"], "l": first.element.params["l"]})
+                ends.append(make_tile(dummy, None, guard=False))
+            well = "pwell" if first.kind == "nmos" else "nwell"
+            row = Row(True, [Segment(well, ring, [ends[0]] + tiles + [ends[1]])], array=name)
+            rows.append(row)
+    return rows, [element for element in elements if element.name not in used]
+
+
 def place_row(row, left, base, gap):
     x = left
     for index, segment in enumerate(row.segments):
@@ -308,6 +483,13 @@ def place_row(row, left, base, gap):
             x += gap
         for position, tile in enumerate(segment.tiles):
             previous = segment.tiles[position - 1] if position else None
+            if not tile.guard:
+                x += UNIT_GAP if previous is not None else 0
+                tile.body = False
+                tile.x = x + tile.half_x
+                tile.y = base + tile.half_y
+                x += 2 * tile.half_x
+                continue
             # Abutted NMOS rings leave the HV n implants 0.68 um apart, short of hvntm.2.
             tile.body = previous is None or previous.half_y != tile.half_y or tile.kind != "pmos"
             if previous is not None and tile.body:
@@ -330,6 +512,8 @@ def place_row(row, left, base, gap):
 class Drawing:
     def __init__(self):
         self.devices, self.wells, self.wiring, self.ports = [], [], [], []
+        self.rows = []
+        self.notes = []
 
     def rect(self, target, layer, x1, y1, x2, y2):
         target.append(f"rect {layer} {x1} {y1} {x2} {y2}")
@@ -381,17 +565,50 @@ def spine_columns(spans):
     return columns
 
 
+def tap_band(drawing, kind, x1, y1, x2, y2):
+    """One straight tap band on diffusion, local interconnect and metal1, p
+    taps in a p-well or the substrate, n taps in an n-well."""
+    drawing.rect(drawing.wells, f"mv{kind}sd", x1, y1, x2, y2)
+    drawing.rect(drawing.wells, "locali", x1 + 20, y1 + 20, x2 - 20, y2 - 20)
+    cx1, cy1, cx2, cy2 = x1 + 33, y1 + 33, x2 - 33, y2 - 33
+    if x2 - x1 > y2 - y1:
+        cx1, cx2 = cx1 + 100, cx2 - 100
+    else:
+        cy1, cy2 = cy1 + 100, cy2 - 100
+    drawing.rect(drawing.wells, f"mv{kind}sc", cx1, cy1, cx2, cy2)
+    drawing.rect(drawing.wells, "viali", cx1, cy1, cx2, cy2)
+    drawing.rect(drawing.wells, "metal1", x1 + 20, y1 + 20, x2 - 20, y2 - 20)
+
+
+def tap_ring(drawing, kind, rx1, ry1, rx2, ry2):
+    """A closed tap ring of RING_BAND over the box."""
+    band = RING_BAND
+    for x1, y1, x2, y2 in ((rx1, ry1, rx2, ry1 + band), (rx1, ry2 - band, rx2, ry2),
+                           (rx1, ry1, rx1 + band, ry2), (rx2 - band, ry1, rx2, ry2)):
+        tap_band(drawing, kind, x1, y1, x2, y2)
+
+
 def layout(ports, elements, plan):
     drawing = Drawing()
+    matched, elements = array_rows(elements, plan, drawing.notes)
     wells, outer = group(elements, plan)
     limit = units(plan["row_width"])
     inner_gap = units(plan["inner_gap"])
     outer_gap = units(plan["outer_gap"])
     pitch = units(plan["track_pitch"])
-    inner_rows = pack(wells, limit, inner_gap, True)
-    span = max(place_row(row, 0, 0, inner_gap) for row in inner_rows) if inner_rows else limit
+    inner_rows = pack(wells, limit, inner_gap, True) + matched
+    widths = {id(row): place_row(row, 0, 0, inner_gap) for row in inner_rows}
+    array_width = {}
+    for row in matched:
+        array_width[row.array] = max(array_width.get(row.array, 0), widths[id(row)])
+    span = max([widths[id(row)] for row in inner_rows if not row.array]
+               + [width + 2 * ARRAY_SIDE for width in array_width.values()]) if inner_rows else limit
     # The outer row may run a little past the inner rows, because a second
     # outer row costs its own channel and the deep n-well clearance.
+    # Outside the deep n-well the tallest groups go first, so that the
+    # capacitors share rows and the short devices fill the row they leave.
+    outer = dict(sorted(outer.items(), key=lambda item: -max(
+        make_tile(element, None).half_y for element in item[1])))
     rows = pack(outer, max(limit, span) + units(plan["outer_slack"]), outer_gap, False) + inner_rows
 
     # channel nets
@@ -399,7 +616,7 @@ def layout(ports, elements, plan):
         nets = []
         for segment in row.segments:
             for tile in segment.tiles:
-                tile.body = tile.kind != "cap"
+                tile.body = tile.kind != "cap" and tile.guard
                 for net, *_ in tile.terminals():
                     if net not in nets:
                         nets.append(net)
@@ -424,6 +641,7 @@ def layout(ports, elements, plan):
     deep_bottom = deep_top = None
     right = left
     outer_well_top = 0
+    rings = {}
     for index, row in enumerate(rows):
         if row.inside and deep_bottom is None:
             deep_bottom = max(y, outer_well_top + units(plan["deep_well_clearance"]))
@@ -432,11 +650,29 @@ def layout(ports, elements, plan):
         # below, so its metal3 and capm need the same clearance there.
         if index and any(tile.kind == "cap" for segment in row.segments for tile in segment.tiles):
             y += CAP_CLEARANCE
-        right = max(right, place_row(row, left, y, inner_gap if row.inside else outer_gap))
+        if row.array:
+            # rows of an array are centred on one axis inside their tap ring
+            if row.array not in rings:
+                rings[row.array] = [left + RING_WELL, y + RING_WELL,
+                                    left + ARRAY_SIDE + array_width[row.array] + RING_INSET + RING_BAND,
+                                    None, row.segments[0].net, row.segments[0].well, []]
+                y += ARRAY_SIDE
+            offset = (array_width[row.array] - widths[id(row)]) // 4 * 2
+            end = place_row(row, left + ARRAY_SIDE + offset, y, inner_gap)
+            right = max(right, rings[row.array][2] + RING_WELL)
+        else:
+            end = place_row(row, left, y, inner_gap if row.inside else outer_gap)
+        right = max(right, end)
         for segment in row.segments:
             if segment.well == "nwell" and not row.inside:
                 outer_well_top = max(outer_well_top, segment_box(segment)[3] + 95)
         first = row.top + 150
+        last = index + 1 == len(rows) or rows[index + 1].array != row.array
+        if row.array and not last:
+            # a tap bar above each inner row of an array keeps every diffusion
+            # within the latch-up distance of a tap (LU.2, LU.3)
+            rings[row.array][6].append(row.top + BAR_GAP)
+            first += BAR_GAP + RING_BAND
         track_y = {net: first + slot * pitch for net, slot in row.tracks.items()}
 
         # columns to tracks
@@ -473,6 +709,17 @@ def layout(ports, elements, plan):
                 low, high = reach.get(net, (site, site))
                 reach[net] = (min(low, site), max(high, site))
 
+        # the array's tap ring lands on its net's track at the ring's left side
+        if row.array:
+            ring = rings[row.array]
+            if ring[4] not in track_y:
+                raise LayoutError(f"array {row.array}: no track of its ring net {ring[4]}")
+            ring_x = ring[0] + RING_BAND // 2
+            drawing.via("via1", ring_x, track_y[ring[4]], VIA1)
+            drawing.via("via2", ring_x, track_y[ring[4]], VIA2)
+            low, high = reach[ring[4]]
+            reach[ring[4]] = (min(low, ring_x), high)
+
         # tracks
         for net, ty in track_y.items():
             low, high = reach[net]
@@ -483,7 +730,11 @@ def layout(ports, elements, plan):
             drawing.rect(drawing.wiring, "metal3", low - END, ty - TRACK // 2, high + END, ty + TRACK // 2)
         row.track_y = track_y
         row.reach = reach
-        y = first + (len(track_y) - 1) * pitch + TRACK // 2 + units(1.0)
+        channel_top = first + (len(track_y) - 1) * pitch + TRACK // 2
+        y = channel_top + units(1.0)
+        if row.array and last:
+            rings[row.array][3] = channel_top + RING_INSET + RING_BAND
+            y = rings[row.array][3] + RING_WELL + units(1.0)
         if row.inside:
             deep_top = y
 
@@ -500,28 +751,28 @@ def layout(ports, elements, plan):
         drawing.rect(drawing.wells, "nwell", dx1 - 100, dy1 - 100, dx2 + 100, dy2 + 100)
         for row in rows:
             for segment in row.segments:
-                if segment.well == "pwell":
+                if segment.well == "pwell" and not row.array:
                     x1, y1, x2, y2 = segment_box(segment)
                     drawing.wells.append(f"hole nwell {x1 - 100} {y1 - 100} {x2 + 100} {y2 + 100}")
                     drawing.rect(drawing.wells, "pwell", x1 - 100, y1 - 100, x2 + 100, y2 + 100)
+        for x1, y1, x2, y2, _, well, _ in rings.values():
+            if well == "pwell":
+                drawing.wells.append(f"hole nwell {x1 - RING_WELL} {y1 - RING_WELL} "
+                                     f"{x2 + RING_WELL} {y2 + RING_WELL}")
+                drawing.rect(drawing.wells, "pwell", x1 - RING_WELL, y1 - RING_WELL,
+                             x2 + RING_WELL, y2 + RING_WELL)
         y = dy2 + 100 + units(3.0)
 
     # substrate ring
     ring = units(plan["ring_margin"])
     rx1, ry1, rx2, ry2 = -ring, -ring, right + units(4.0), y + ring - units(2.0)
-    band = 100
-    for x1, y1, x2, y2 in ((rx1, ry1, rx2, ry1 + band), (rx1, ry2 - band, rx2, ry2),
-                           (rx1, ry1, rx1 + band, ry2), (rx2 - band, ry1, rx2, ry2)):
-        drawing.rect(drawing.wells, "mvpsd", x1, y1, x2, y2)
-        drawing.rect(drawing.wells, "locali", x1 + 20, y1 + 20, x2 - 20, y2 - 20)
-        cx1, cy1, cx2, cy2 = x1 + 33, y1 + 33, x2 - 33, y2 - 33
-        if x2 - x1 > y2 - y1:
-            cx1, cx2 = cx1 + 100, cx2 - 100
-        else:
-            cy1, cy2 = cy1 + 100, cy2 - 100
-        drawing.rect(drawing.wells, "mvpsc", cx1, cy1, cx2, cy2)
-        drawing.rect(drawing.wells, "viali", cx1, cy1, cx2, cy2)
-        drawing.rect(drawing.wells, "metal1", x1 + 20, y1 + 20, x2 - 20, y2 - 20)
+    band = RING_BAND
+    tap_ring(drawing, "p", rx1, ry1, rx2, ry2)
+    for x1, y1, x2, y2, _, well, bars in rings.values():
+        kind = "p" if well == "pwell" else "n"
+        tap_ring(drawing, kind, x1, y1, x2, y2)
+        for bar in bars:
+            tap_band(drawing, kind, x1, bar, x2, bar + RING_BAND)
     substrate = plan["substrate_net"]
     ring_y = ry1 + band // 2
     sx = spine_x[substrate]
@@ -563,6 +814,7 @@ def layout(ports, elements, plan):
             drawing.ports.append(f"pin {port} {index} metal4 {sx - SPINE // 2} {low - VIA3 // 2} "
                                  f"{sx + SPINE // 2} {low + VIA3 // 2}")
 
+    drawing.rows = rows
     bounds = (rx1 / UNIT, ry1 / UNIT, rx2 / UNIT, ry2 / UNIT)
     return drawing, bounds
 
@@ -614,6 +866,29 @@ def script(block_dir, cell):
         ports=drawing.ports,
     )
     return text, bounds
+
+
+def area_report(block_dir, bounds):
+    """The generator's box against the stretch row of the block's locked
+    limits and against the floorplan's earlier layouts."""
+    block_dir = Path(block_dir).resolve()
+    limits = block_dir.parent.parent / "signoff" / f"{block_dir.name}.limits.toml"
+    if not limits.is_file():
+        raise LayoutError(f"limits {limits} are missing")
+    with limits.open("rb") as handle:
+        rows = [row for row in tomllib.load(handle).get("spec", []) if row.get("name") == "area"]
+    if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)):
+        raise LayoutError(f"limits {limits} hold no single area row with a max")
+    width, height = bounds[2] - bounds[0], bounds[3] - bounds[1]
+    area = width * height
+    lines = [f"box {width:.2f} x {height:.2f} um = {area:,.0f} um2",
+             f"  {area / rows[0]['max']:.3f} of the area row's {rows[0]['max']:,.0f} um2"]
+    earlier = read_floorplan(block_dir).get("earlier", {})
+    for name, value in earlier.items():
+        if not isinstance(value, (int, float)) or value <= 0:
+            raise LayoutError(f"floorplan: earlier box {name} = {value!r} is not an area")
+        lines.append(f"  {area / value:.3f} of the {name.replace('_', ' ')}'s {value:,.0f} um2")
+    return "\n".join(lines)
 
 
 def draw(block_dir: Path, build_dir: Path, run: bool = True) -> Path:

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import re
 import shutil
 import subprocess
 
@@ -140,8 +141,10 @@ def test_drawn_driver_passes(python, root, tmp_path):
     result = run_check(python, root, gds)
     assert result.returncode == 0, result.stdout + result.stderr
     lines = dict(line.split(": ", 1) for line in result.stdout.splitlines() if " at (" not in line)
-    # every NMOS instance of the netlist, none of them outside
+    # every NMOS instance of the netlist and every NMOS dummy, none of them outside
     nmos_count = sum(1 for line in (block / "stim_driver.spice").read_text().splitlines()
                      if line.startswith("X") and "nfet_g5v0d10v5" in line)
-    assert int(lines["NMOS gates"]) == nmos_count
+    dummies = len(re.findall(r"^device \S+nfet\S+ XDUM_", (gds.parent / "stim_driver.tcl").read_text(), re.M))
+    assert dummies == 6
+    assert int(lines["NMOS gates"]) == nmos_count + dummies
     assert counts(result) == (0, 0)

@@ -147,9 +147,8 @@ def test_on_state_nodes(study, simulated):
         assert vcc - branch.nodes[node] == pytest.approx(vcc - simulated[node], rel=0.1), node
 
 
-CASCODE_MISS = ("at the region 1 trough at tt ngspice puts the output cascode 21.2 mV into triode, so its margin "
-                "is not above zero, while the equations give 9.9 mV into triode (within the 30 mV), on the sizes "
-                "of commit 9d505c9")
+CASCODE_MISS = ("at the region 1 trough at tt ngspice puts the output cascode 76.9 mV into triode, so its margin "
+                "is not above zero, on the sizes of 96 trials and 65 of the descent; the ripple row holds at 0.300 uA")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=CASCODE_MISS)
@@ -188,8 +187,8 @@ def test_off_state_nodes(study, simulated):
 
 
 # ---- Current window ----------------------------------------------------------
-SAG_MISS = ("at the predicted window top (35.2 uA at tt) ngspice gives a sag of 1.16 uA against the "
-            "2 uA that the equations put there (limit 25 %), on the sizes of commit 9d505c9; the cause was not "
+SAG_MISS = ("at the predicted window top at tt ngspice gives a sag of 1.13 uA against the "
+            "2 uA that the equations put there (limit 25 %), on the sizes of 96 trials and 65 of the descent; the cause was not "
             "examined again")
 
 
@@ -322,8 +321,8 @@ def test_tap_swing_bounds_transient(tap_swing):
     assert 0.2 < simulated <= predicted
 
 
-TAP_MISS = ("the charge bound reads the open-electrode fall at 1.39 times the simulated swing (0.406 "
-            "against 0.292 V on the sizes of commit 9d505c9), because the ladder diodes give back charge during "
+TAP_MISS = ("the charge bound reads the open-electrode fall at 1.45 times the simulated swing (0.501 "
+            "against 0.346 V on the sizes of 96 trials and 65 of the descent), because the ladder diodes give back charge during "
             "the 240 ns fall, which a charge bound leaves out")
 
 

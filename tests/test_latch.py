@@ -215,7 +215,7 @@ def test_sf_is_the_slowest_flip_at_trough(g, conditions, sizes):
 
 # ngspice's gmin holds the resting lsb some 0.2 V above where a junction
 # leakage of 1 fA would, and the flip at the trough then takes about three
-# times as long: 6.1 us at sf, -25 C with the extraction's latch_node, over
+# times as long: 6.29 us at sf, -25 C with the extraction's latch_node, over
 # the flip's share of the settling row.
 @pytest.mark.xfail(strict=True, reason="the flip at the region 1 trough relies on ngspice's gmin to hold the "
                                        "resting latch node up (tests:misses row in signoff/pending)")

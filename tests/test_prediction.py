@@ -51,8 +51,8 @@ def test_branch_current(predicted, simulated, branch):
     assert predicted.currents[branch] == pytest.approx(simulated.currents[branch], rel=0.25)
 
 
-ROUT_LOW = ("on the sizes of the sizes step, with the cascodes 1.7 um by 0.5 um, the equations give 2.005 MOhm "
-            "against ngspice's 4.639 MOhm at tt, 5.04 V and 133 kOhm (0.43 times), low and so on the ripple "
+ROUT_LOW = ("on the sizes of the sizes step, with the cascodes 3.0 um by 0.6 um, the equations give 5.433 MOhm "
+            "against ngspice's 8.648 MOhm at tt, 5.04 V and 133 kOhm (0.63 times), low and so on the ripple "
             "constraint's safe side")
 
 
@@ -77,18 +77,13 @@ def test_stack_order(predicted, simulated, upper, lower):
 
 
 # ---- Tables at ngspice's own nodes -------------------------------------------
-ROUT_MISS = ("at ngspice's nodes the tables give 2.932 MOhm against ngspice's 4.639 MOhm (0.63 times) at tt, "
-             "5.04 V and 133 kOhm, on the sizes of the sizes step")
-# The tables are swept at 10 um, and these devices are 1.35 um (MBA) and
-# 1.7 um by 0.5 um (the cascodes) wide on the sizes of the sizes step.
+# The tables are swept at 10 um, and MBB is 1.4 um by 0.5 um on the sizes of
+# the sizes step.
 WIDTH_MISSES = {
-    "mba":  "the tables give MBA's gm/ID at ngspice's nodes as 4.211 /V against ngspice's 3.283 /V (1.28 times)",
-    "mp2":  "the tables give MP2's gm/ID at ngspice's nodes as 14.50 /V against ngspice's 11.48 /V (1.26 times)",
-    "mpd2": "the tables give MPD2's gm/ID at ngspice's nodes as 15.20 /V against ngspice's 11.93 /V (1.27 times)",
+    "mbb":  "the tables give MBB's gm/ID at ngspice's nodes as 13.63 /V against ngspice's 10.06 /V (1.36 times)",
 }
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=ROUT_MISS)
 def test_output_resistance_at_simulated_nodes(at_nodes, simulated):
     assert at_nodes.rout == pytest.approx(simulated.rout, rel=0.25)
 

@@ -175,7 +175,7 @@ def passing():
     """Bench figures inside every row of the verify step at three corners."""
     corner = {"load.iout_ua": [31.0] * 8, "load.ro_kohm": [2.0] * 8, "load.iref_headroom_v": [0.45],
               "ripple.iout_pp_ua": [0.3] * 16, "supply.idle_ua": [3.0] * 9, "supply.overhead": [0.3] * 9,
-              "supply.off_current_ua": [0.001] * 9}
+              "supply.off_current_ua": [0.001] * 9, "idle.electrode_mv": [0.01] * 14}
     values = {name: copy.deepcopy(corner) for name in ("tt", "slow_cold", "fast_hot")}
     rated = {name: 0.95 for name in values}
     drawn = {name: [33.0 + 0.5 * ((seed % 5) - 2) for seed in range(40)] for name in values}
@@ -211,6 +211,40 @@ def test_ripple_just_past_its_row(rows, value, missed):
     values["tt"]["ripple.iout_pp_ua"][11] = value
     misses, _ = design.verdicts(rows, values, rated, drawn)
     assert any("vcc_ripple" in miss for miss in misses) == missed, misses
+
+
+@pytest.mark.parametrize("value, missed", [(50.01, True), (49.99, False)])
+def test_idle_electrode_just_past_its_row(rows, value, missed):
+    values, rated, drawn = passing()
+    values["fast_hot"]["idle.electrode_mv"][12] = value
+    misses, _ = design.verdicts(rows, values, rated, drawn)
+    assert any(miss.startswith("fast_hot: idle_electrode") for miss in misses) == missed, misses
+
+
+def test_missing_idle_figure_fails(rows):
+    values, rated, drawn = passing()
+    del values["slow_cold"]["idle.electrode_mv"]
+    with pytest.raises(Exception, match="idle.electrode_mv"):
+        design.verdicts(rows, values, rated, drawn)
+
+
+def test_supply_rows_run_at_their_temperatures(root):
+    assert design.supply_temperatures(root / "signoff" / "stim_driver.toml") == [-25.0, 27.0, 125.0]
+
+
+def test_candidate_extraction(root, tmp_path):
+    netlist = root / BLOCK / "stim_driver.spice"
+    extracted = design.extract(root / BLOCK, netlist, tmp_path)
+    text = extracted.read_text()
+    assert ".subckt stim_driver vcc vdd vss vst iref vro1 vro2" in text
+    assert sum(1 for line in text.splitlines() if line.startswith("Cw")) > 100
+
+
+def test_candidate_extraction_of_a_garbled_netlist(root, tmp_path):
+    netlist = tmp_path / "stim_driver.spice"
+    netlist.write_text((root / BLOCK / "stim_driver.spice").read_text().replace("XMRT iref iref nr", "XMRT iref nr"))
+    with pytest.raises(design.HeadroomError, match="signoff extract of the candidate failed"):
+        design.extract(root / BLOCK, netlist, tmp_path / "run")
 
 
 @pytest.mark.parametrize("scale, missed", [(1.001, True), (0.999, False)])

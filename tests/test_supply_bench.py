@@ -283,7 +283,7 @@ TAIL = ("the bench reads the off state 15 us after VST falls, where ngspice give
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason=TAIL.format(bench="0.37 nA", dc="0.100 nA") + ", on the sizes of commit 9d505c9")
+                   reason=TAIL.format(bench="0.44 nA", dc="0.102 nA") + ", on the sizes of 96 trials and 65 of the descent")
 def test_design_matches_ammeter(off):
     currents, _, through_ammeter = off
     assert through_ammeter > 0
@@ -297,9 +297,8 @@ def test_fault_drop_matches_ammeter(fault, points):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason=TAIL.format(bench="11.4 nA", dc="0.16 nA") + "; without the pull-up the mirror "
-                   "gate is left to rise through its diode's own subthreshold current, on the sizes of commit "
-                   "9d505c9")
+                   reason=TAIL.format(bench="11.9 nA", dc="0.16 nA") + "; without the pull-up the mirror "
+                   "gate is left to rise through its diode's own subthreshold current, on the sizes of 96 trials and 65 of the descent")
 def test_fault_matches_ammeter(fault):
     currents, _, through_ammeter = fault
     assert through_ammeter > 0
@@ -308,8 +307,7 @@ def test_fault_matches_ammeter(fault):
 
 PULLUP_MISS = ("with the sink leg's leaker cut, nothing draws the mirror gate down while VST is low, so "
                "without the pull-up the output carries only the decaying subthreshold tail of its diode: "
-               "11.4 nA at tt on the schematic, under the off_current row's 100 nA, on the sizes of commit "
-               "9d505c9")
+               "11.9 nA at tt on the schematic, under the off_current row's 100 nA, on the sizes of 96 trials and 65 of the descent")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=PULLUP_MISS)

@@ -5,6 +5,7 @@
 import math
 import re
 import shutil
+import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
@@ -17,7 +18,8 @@ from ..kit import (MIM_DENSITY, MIM_GROWTH, RATINGS, SizesError, corner_header, 
                    threshold_mismatch)
 from ..benches import CONDITIONS, deck_text, write_conditions
 from ..crossings import Case, Limit, Row, bound, judge, printed, read_limits, run_bench, simulate, spice_options
-from ..layout import box_area, read_floorplan
+from ..idle import absent_figures, electrode_mv
+from ..layout import box_area, draw, read_floorplan
 from ..netlist import render
 from ..stress import checks, parse_cell, stress
 
@@ -86,7 +88,7 @@ DEVICE_GROUPS = (
     "buffer_n", "buffer_p", "mirror_top", "mirror_bottom", "mirror_switch",
     "sink", "bias_sink", "pmos_mirror", "pmos_cascode", "output_protect",
     "bias_top", "bias_bottom", "pullup", "shifter_switch", "shifter_protect",
-    "shifter_protect_p", "shifter_latch", "pulldown", "clamp", "ladder",
+    "shifter_protect_p", "shifter_latch", "latch_cap", "pulldown", "clamp", "ladder",
 )
 TABLES = {
     "mirror": ("ratio", "bias_ratio"),
@@ -831,6 +833,12 @@ def cap_value(side):
     return MIM_DENSITY * (side + MIM_GROWTH) ** 2
 
 
+def latch_cap_value(sizes):
+    """The latch's power-up capacitor, which a flip charges with the A node."""
+    cap = sizes["device"]["latch_cap"]
+    return MIM_DENSITY * (float(cap["w"]) + MIM_GROWTH) * (float(cap["l"]) + MIM_GROWTH)
+
+
 def tap_charge(g, corner, vcc, tap, branch, count=41):
     """Charge that the protect tap takes when an open electrode falls from
     VCC. The output protect device's source and drain fall together while
@@ -1511,7 +1519,8 @@ def corner_figures(g, sizes, conditions, corner):
     }
     if corner in COLD_CORNERS:
         figures["flip"] = flip(g, corner, conditions.vcc_high, protect * conditions.vcc_high, vdd).ratio
-        figures["flip_time"] = max(shifter_flip(g, corner, supply, protect, vdd, conditions.latch_node)
+        node = conditions.latch_node + latch_cap_value(sizes)
+        figures["flip_time"] = max(shifter_flip(g, corner, supply, protect, vdd, node)
                                    for supply in (trough, conditions.vcc_high))
     return figures
 
@@ -1724,7 +1733,45 @@ def mismatch_sample(case, netlist, folder, seed, options, bench_dir):
     return printed(text, "iout_ua", 1, f"{case.name} mismatch sample {seed}")[0]
 
 
-VERIFY_BENCHES = ("load", "ripple", "supply")
+VERIFY_BENCHES = ("load", "ripple")
+
+# The idle bench's pulse-train and VDD-absent traces, as its post step reads
+# them in the sign-off configuration
+IDLE_POINTS = 8
+IDLE_ABSENT = 6
+IDLE_FIGURE = "idle.electrode_mv"
+
+
+def idle_limit(block_dir):
+    """The idle electrode row of the block's locked limits."""
+    block_dir = Path(block_dir)
+    path = block_dir.parent.parent / "signoff" / f"{block_dir.name}.limits.toml"
+    rows = [row for row in read_toml(path, "limits file", HeadroomError).get("spec", [])
+            if row.get("figure") == IDLE_FIGURE and "samples" not in row]
+    if not rows:
+        raise HeadroomError(f"{path} has no row for {IDLE_FIGURE}")
+    return Limit(IDLE_FIGURE, [Row(str(row.get("name")), IDLE_FIGURE, bound(row, "min", path),
+                                   bound(row, "max", path), str(row.get("unit", ""))) for row in rows])
+
+
+def idle_bench(build, case, netlist, options, bench_dir):
+    """The idle bench at one corner: the electrode voltage between pulses of
+    the train and with VDD absent (mV), the open electrode left out."""
+    folder = Path(build) / case.name / "idle"
+    header = corner_header(case.process, case.temp, case.vdd, netlist, case.res, case.cap, options)
+    simulate(header + deck_text(Path(bench_dir) / "idle.sp"), folder, "idle")
+    loaded, _ = absent_figures(folder, IDLE_ABSENT)
+    return {IDLE_FIGURE: electrode_mv(folder, IDLE_POINTS) + loaded}
+
+
+def supply_temperatures(config):
+    """The temperatures that the supply rows name in their at tables."""
+    specs = read_toml(config, "sign-off configuration", HeadroomError).get("spec", [])
+    temps = set()
+    for row in specs:
+        if row.get("figure") in SUPPLY_FIGURES and "samples" not in row:
+            temps.update(float(temp) for temp in row.get("at", {}).get("temp", []))
+    return sorted(temps)
 
 
 def verify_limits(block_dir):
@@ -1738,14 +1785,43 @@ def verify_limits(block_dir):
               read_limits((root / "signoff" / f"{block_dir.name}.limits.toml", config)).items()
               if figure.split(".")[0] in ("load", "ripple")}
     limits.update(supply_limits(config))
+    limits[IDLE_FIGURE] = idle_limit(block_dir)
     return limits, rated_row(block_dir), mismatch_rows(block_dir)
 
 
+def extract(block_dir, netlist, folder):
+    """The candidate drawn by the layout generator and extracted by
+    sign-off's extraction, in the run folder."""
+    block_dir, folder = Path(block_dir).resolve(), Path(folder).resolve()
+    cell = block_dir.name
+    block = folder / "block" / cell
+    block.mkdir(parents=True, exist_ok=True)
+    shutil.copy(netlist, block / f"{cell}.spice")
+    shutil.copy(block_dir / "floorplan.toml", block)
+    gds = draw(block, folder / "layout")
+    config = folder / "extract.toml"
+    limits = block_dir.parent.parent / "signoff" / f"{cell}.limits.toml"
+    config.write_text(f'include = "{limits}"\n\n[library]\ncells     = ["{cell}"]\n'
+                      f'layout    = "{gds}"\nschematic = "{block / cell}.spice"\n')
+    try:
+        result = subprocess.run(["signoff", "extract", str(config), cell], cwd=folder, capture_output=True,
+                                text=True, timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise HeadroomError(f"signoff extract of the candidate did not run: {error}") from None
+    extracted = folder / "build" / "extracted" / f"{cell}.spice"
+    if result.returncode or not extracted.is_file():
+        (folder / "extract.log").write_text(result.stdout + result.stderr)
+        raise HeadroomError(f"signoff extract of the candidate failed (see {folder / 'extract.log'})")
+    return extracted
+
+
 def verify(block_dir, sizes, folder, jobs=2, echo=print):
-    """The load, ripple, supply and stress benches at every sign-off corner,
-    each at its own temperature, and the mismatch bench over its samples, on
-    the sizes rendered into the run folder; the rows they miss, and their
-    figures. The supply rows' own mismatch samples and the stress bench's
+    """The rows that the sizes rendered into the run folder miss, and their
+    figures: the load, ripple, idle and stress benches at every sign-off
+    corner at its own temperature, the supply bench there and at the supply
+    rows' temperatures, and the mismatch bench over its samples. The supply
+    and idle benches run on the candidate's extraction, the others on its
+    netlist. The supply rows' own mismatch samples and the stress bench's
     other temperatures are left to sign-off."""
 
     block_dir, folder = Path(block_dir), Path(folder)
@@ -1763,11 +1839,22 @@ def verify(block_dir, sizes, folder, jobs=2, echo=print):
     shutil.copytree(block_dir / "benches", bench_dir, dirs_exist_ok=True)
     write_conditions(block_dir, bench_dir / CONDITIONS)
 
+    # The VDD-absent points of the supply and idle benches turn on the
+    # latch's power-up state, which the drawn shifter's parasitic capacitance
+    # decides, so those two benches run on the candidate's extraction.
+    extracted = extract(block_dir, netlist, folder / "extraction")
     cases = {case.name: case for case in signoff_corners(block_dir)}
     _, spread_corners, _, current_corners = rows[2]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         benches = {(name, bench): pool.submit(run_bench, folder, case, bench, netlist, options, bench_dir)
                    for name, case in cases.items() for bench in VERIFY_BENCHES}
+        benches.update({(name, "idle"): pool.submit(idle_bench, folder, case, extracted, options, bench_dir)
+                        for name, case in cases.items()})
+        benches.update({(name, f"supply_{temp:g}"): pool.submit(run_bench, folder / f"temp_{temp:g}",
+                                                                 replace(case, temp=temp), "supply", extracted,
+                                                                 options, bench_dir)
+                        for name, case in cases.items()
+                        for temp in sorted({case.temp, *supply_temperatures(config)})})
         stresses = {name: pool.submit(rated_fraction, case, netlist, folder / name / "stress", options, bench_dir)
                     for name, case in cases.items()}
         samples = {(name, seed): pool.submit(mismatch_sample, cases[name], netlist,
@@ -1776,7 +1863,8 @@ def verify(block_dir, sizes, folder, jobs=2, echo=print):
                    for seed in range(1, MISMATCH_SAMPLES + 1)}
         values = {name: {} for name in cases}
         for (name, bench), future in benches.items():
-            values[name].update(future.result())
+            for figure, found in future.result().items():
+                values[name].setdefault(figure, []).extend(found)
         drawn = {}
         for (name, seed), future in samples.items():
             drawn.setdefault(name, []).append(future.result())
