@@ -101,8 +101,14 @@ check-deep-nwell:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: the deep n-well check needs a Python with the klayout module" >&2; exit 2; }
 	$(PYTHON_EXE) jalstimsizer/checks/deep_nwell.py $(BUILD)/stim_driver/stim_driver.gds
 
+# The sizes step's tests run two whole studies, so they run in a pytest of
+# their own beside the rest, which mostly run one ngspice at a time.
+STUDY_TESTS := tests/test_size.py tests/test_retarget.py
+
 test: setup tables
-	$(PY) -m pytest -q -rxX
+	@mkdir -p $(BUILD)
+	@rm -f $(BUILD)/pytest-studies.status
+	@( $(PY) -m pytest -q -rxX $(STUDY_TESTS) > $(BUILD)/pytest-studies.txt 2>&1; 	   echo $$? > $(BUILD)/pytest-studies.status ) & 	$(PY) -m pytest -q -rxX $(addprefix --ignore=,$(STUDY_TESTS)); status=$$?; wait; 	echo "---- $(STUDY_TESTS) ----"; cat $(BUILD)/pytest-studies.txt; 	test $$status -eq 0 && test "$$(cat $(BUILD)/pytest-studies.status)" = 0
 
 clean:
 	rm -rf $(BUILD) spec

@@ -354,6 +354,17 @@ def symmetric_pattern(counts):
 
 
 def row_counts(totals, share, rows):
+    key = (tuple(totals.items()), tuple((device, tuple(listed)) for device, listed in share.items()), rows)
+    if key not in SPLITS:
+        SPLITS[key] = best_split(totals, share, rows)
+    return {device: list(counts) for device, counts in SPLITS[key].items()}
+
+
+# Splits already found; the row width search asks for the same one each time
+SPLITS = {}
+
+
+def best_split(totals, share, rows):
     """Units of each device in each row of an array. Rows listed by a device
     pair off from the outside in, and the two rows of a pair take equal counts,
     so every device keeps its centroid on the array's middle row. Among such

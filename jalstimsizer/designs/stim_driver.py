@@ -1821,8 +1821,9 @@ def verify(block_dir, sizes, folder, jobs=2, echo=print):
     corner at its own temperature, the supply bench there and at the supply
     rows' temperatures, and the mismatch bench over its samples. The supply
     and idle benches run on the candidate's extraction, the others on its
-    netlist. The supply rows' own mismatch samples and the stress bench's
-    other temperatures are left to sign-off."""
+    netlist. A candidate that misses a bench row is left there, without its
+    stress runs and mismatch samples. The supply rows' own mismatch samples
+    and the stress bench's other temperatures are left to sign-off."""
 
     block_dir, folder = Path(block_dir), Path(folder)
     root = block_dir.parent.parent
@@ -1855,16 +1856,24 @@ def verify(block_dir, sizes, folder, jobs=2, echo=print):
                                                                  options, bench_dir)
                         for name, case in cases.items()
                         for temp in sorted({case.temp, *supply_temperatures(config)})})
+        values = {name: {} for name in cases}
+        for (name, bench), future in benches.items():
+            for figure, found in future.result().items():
+                values[name].setdefault(figure, []).extend(found)
+
+        # A candidate that misses a bench row is not worth its stress runs
+        # and mismatch samples.
+        early = [f"{name}: {miss}" for name, found in values.items() for miss in judge(rows[0], found)]
+        if early:
+            echo("verify: " + "; ".join(early))
+            return early, {"runs": len(benches)}
+
         stresses = {name: pool.submit(rated_fraction, case, netlist, folder / name / "stress", options, bench_dir)
                     for name, case in cases.items()}
         samples = {(name, seed): pool.submit(mismatch_sample, cases[name], netlist,
                                              folder / name / f"mismatch_{seed}", seed, options, bench_dir)
                    for name in sorted(set(spread_corners) | set(current_corners))
                    for seed in range(1, MISMATCH_SAMPLES + 1)}
-        values = {name: {} for name in cases}
-        for (name, bench), future in benches.items():
-            for figure, found in future.result().items():
-                values[name].setdefault(figure, []).extend(found)
         drawn = {}
         for (name, seed), future in samples.items():
             drawn.setdefault(name, []).append(future.result())

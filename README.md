@@ -17,8 +17,10 @@ Both commands start from a fresh clone and install what they need into `.venv`.
 | Build the driver's netlist and layout and sign it off | `make signoff` |
 | Run the tests | `make test` |
 
-Both first build the gm/ID tables (Sect. 4) when they are missing or older
-than their grid, because the `swap_gmid_axes` fault of the sign-off runs a test
+`make test` runs the sizes step's two tests (`tests/test_size.py` and
+`tests/test_retarget.py`, each a whole study) in a pytest of their own beside
+the rest, and prints their report after the others. Both commands first build
+the gm/ID tables (Sect. 4) when they are missing or older than their grid, because the `swap_gmid_axes` fault of the sign-off runs a test
 that reads them. `make signoff` then draws the netlist and the layout and ends
 in `signoff run signoff/stim_driver.toml`. On a fresh clone with an empty HOME
 it took 742 s on six cores of the developers' machine, set-up included, and
