@@ -844,12 +844,15 @@ centroid, which is how those figures were read.
 The layout command prints the generator's box against the `area` row and
 earlier layouts. On the committed sizes it reads 77.38 by 195.43 um,
 15,122 um2, 0.945 of the row's 16,000 um2 and 0.827 of the 18,289 um2 of the
-column of rows in netlist order, and sign-off measures 15,223 um2 on the GDS.
-Magic's full rules and the kit's KLayout deck find no violation, and LVS
-matches 103 devices, the 14 dummies dropped. `jalstimsizer wiring` reads
-the wiring from the protect tap to the electrode nets on sign-off's
-extraction: 8.555 fF on the column layout, 7.209 fF on the matched arrays of
-the same sizes, and 7.206 fF on the committed sizes, all under the 8 fF of
+column of rows in netlist order. In the clean-clone CI run of commit
+c035d22, sign-off measured 15,223 um2 on the GDS, Magic's full rules and the
+kit's KLayout deck found no violation, and LVS passed; the `signoff run` of
+the same sizes in the developers' checkout matched 103 devices, the 14
+dummies dropped. `jalstimsizer wiring` reads the wiring from the protect tap
+to the electrode nets on sign-off's extraction (`signoff extract` and
+`signoff run` in the developers' checkout): 8.555 fF on the column layout of
+commit 828cd84, 7.209 fF on the matched arrays of the same sizes, and
+7.206 fF on the committed sizes, all under the 8 fF of
 `tap_wiring` in `blocks/stim_driver/conditions.toml`, which the headroom step
 reads. The headroom step with that value keeps the committed ladder of four
 steps, the protect tap at half of VCC and 18 um capacitors. The MiM
