@@ -1182,10 +1182,12 @@ fast_hot and failed ``vcc_ripple`` as well.
 The layout of the matched arrays (the README, Sect. 14) changed the study's
 objective, so the sizes step chose new sizes, and the sign-off of those sizes
 failed two rows that the verify step had not run on an extraction. The table
-below holds that finding. The figures come from the ``signoff run`` of the
+below holds that finding (L1) and a supply sequence that the committed sizes
+do not hold (L2). The figures of L1 come from the ``signoff run`` of the
 sizes of 96 trials and 44 of the descent in the developers' checkout, from
 scratch decks of the idle bench's power-up point on their extraction, and
-from the verify step's runs named.
+from the verify step's runs named. The figure of L2 comes from the scratch
+deck of the README, Sect. 8.
 
 .. list-table::
    :header-rows: 1
@@ -1218,3 +1220,9 @@ from the verify step's runs named.
        extraction, and it rejected the first two candidates without CLA.
      - the verify step (``tests/test_study.py``, the extraction and idle
        cases); ``idle_electrode`` and ``off_current`` in sign-off
+   * - L2
+     - VCC and VDD ramped together over 1 ms leave 153.5 mV on the electrode
+       at tt (row 50 mV).
+     - low
+     - The README, Sect. 8, names the sequences that hold.
+     - a scratch deck, no bench

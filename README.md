@@ -337,30 +337,48 @@ fraction of a millivolt against the row's 50 mV, so the bench lists it in
 `as_printed`.
 
 Both the idle and the supply bench also run the driver with VCC present and
-VDD absent, where the input buffer holds VSTB low, so the pull-down is off
-and nothing drives the latch. A MiM capacitor (CLA, 5 x 5 um) from the
-latch's A node to VCC pulls that node up with VCC at power-up, so that the B
-node and the pull-up's gate start low. Without it the latch's state follows
-the drawn wiring, and on the extraction of the sizes that the study wrote
-before it existed, the B node came up high, the pull-up stayed off and the
-mirror conducted for about a microsecond when VDD returned, 231 mV on
-100 kOhm at tt and 0.81 V at ff, -25 C in a scratch deck of the power-up
-point; a 30 fF capacitor in that deck held every point under 0.14 mV at tt,
-ss and ff, at -25, 27 and 125 C, and 15 fF did not. The power-up brings VCC up in 10 us
-with VDD held at 0 V until 260 us and then ramped in 10 us, with VST low. The
-brown-out raises VST at 5 us and lets VDD and VST fall from 30 to 40 us. Both
-run at 9.36 V with 100 and 250 kOhm, the supply bench at 9.63 V with 250 kOhm
-as well, and each is read 250 us after VDD has gone, where the tail of the
-pulse has slowed to a few per cent in 10 us. IREF comes from the bias
-generator on VDD, so these decks and the stress deck take one IREF source
-that fades to zero over the last 0.3 V below VDD
+VDD absent, where the input buffer holds VSTB low, so the pull-down is off and
+nothing drives the latch. A MiM capacitor (CLA, 5 x 5 um) from the latch's A
+node to VCC pulls that node up with VCC at power-up, so that the B node and
+the pull-up's gate start low. Without it the latch's state follows the drawn
+wiring, and on the extraction of the sizes that the study wrote before it
+existed, the B node came up high, the pull-up stayed off and the mirror
+conducted for about a microsecond when VDD returned, 231 mV on 100 kOhm at tt
+and 0.81 V at ff, -25 C in a scratch deck of the power-up point; a 30 fF
+capacitor in that deck held every point under 0.14 mV at tt, ss and ff, at
+-25, 27 and 125 C, and 15 fF did not. The power-up brings VCC up in 10 us with
+VDD held at 0 V until 260 us and then ramped in 10 us, with VST low. The
+electrode is held at power-up when VDD reaches 1.60 V before VCC rises, or
+when VCC is at its region's value before VDD rises from 0 V, with VST low in
+both cases. With VCC and VDD rising together, the output can conduct while VDD
+is below its range. The input inverters then give no logic levels, and VSTI
+stands above VSTB and turns on the A-side switch and the output mirror's
+switch while VCC is still too low for the latch to hold its off state. At
+9.36 V and 250 kOhm the electrode is not held within 50 mV, so that sequence
+fails the idle row. The figures that follow come from a scratch deck of
+2026-12-22 on the extraction of the committed sizes, with VST at 0 V, IREF
+from the fading source and 250 kOhm with 5 pF. Both supplies ramped together
+from 0 V to 9.36 V and the corner's VDD left 153.5 mV on the electrode at tt,
+354.9 mV at slow_cold and 38.9 mV at fast_hot over 1 ms, and 703, 1120 and
+272 mV over 0.1 ms. At tt the electrode rose above 5 mV while VDD was between
+0.68 and 0.83 V, and with VDD at 0.80 V VSTI read 0.76 V against 0.62 V on
+VSTB. The same 1 ms ramp to 5.04 V with 133 kOhm left at most 0.21 mV at the
+three corners. At 9.36 V with 250 kOhm and at 5.04 V with 133 kOhm, VDD ramped
+over 1 ms and then VCC over the next 1 ms left at most 0.35 mV at the three
+corners, and VDD ramped over 1 ms with VCC already up left at most 9.4 mV
+(slow_cold at 5.04 V). The brown-out raises VST at 5 us and lets VDD and VST
+fall from 30 to 40 us. Both run at 9.36 V with 100 and 250 kOhm, the supply
+bench at 9.63 V with 250 kOhm as well, and each is read 250 us after VDD has
+gone, where the tail of the pulse has slowed to a few per cent in 10 us. IREF
+comes from the bias generator on VDD, so these decks and the stress deck take
+one IREF source that fades to zero over the last 0.3 V below VDD
 (`blocks/stim_driver/benches/iref_source.spice`). An ideal source would put
 the IREF pin at 91.5 V without VDD. The rows `idle_electrode`, `off_current`
 and `vcc_idle_current` hold these points, and the idle bench prints the open
 electrode's voltage beside them as `open_electrode_v`, which no row names: it
 reads 9.08 V after a brown-out at tt on the extraction, because the latch
-stays on, and no load of the specification's range is open. The post command takes the counts as
-`--points 8 --absent 6`.
+stays on, and no load of the specification's range is open. The post command
+takes the counts as `--points 8 --absent 6`.
 
 The settling row is measured by `blocks/stim_driver/benches/settle.sp`. VST
 rises in 1 ns, 1 us after an operating point with VST low, at each region's
